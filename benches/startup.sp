@@ -1,0 +1,25 @@
+* startup: VIN ramped from 0 in 10 us with every node at 0 V and no load, time until VOUT stays within 3% of VREF
+.include cells/ldo.spice
+.include benches/harness.spice
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+xsupply supply vin supply_feed
+vreference reference 0 pwl(0 0 10u {vref})
+xreference reference vref reference_feed
+vhi hi_source 0 pwl(0 0 10u {vdd})
+xhi hi_source hi logic_feed
+xdut vin vout vref hi hi hi hi 0 ldo
+cload vout 0 100p
+
+.control
+set num_threads=1
+save v(vout) v(reference)
+tran 5n 90u uic
+* the last sample outside the 3% band, counted from the end of the ramp; never inside gives 80 us
+let outside = time * (abs(v(vout) - v(reference)) gt 0.03 * v(reference))
+let t_reg_us = (vecmax(outside) - 10u) * 1e6
+meas tran vout_end avg v(vout) from=88u to=90u
+echo "t_reg_us = $&t_reg_us"
+echo "vout_end_v = $&vout_end"
+.endc
+.end

@@ -1,0 +1,70 @@
+* step_hi: load step 0.1 to 20 mA with 200 ns edges, high range, then load bursts and the release
+.include cells/ldo.spice
+.include benches/harness.spice
+
+vsupply supply 0 {vdd}
+xsupply supply vin supply_feed
+vreference reference 0 {vref}
+xreference reference vref reference_feed
+vhi hi_source 0 {vdd}
+xhi hi_source hi logic_feed
+xdut vin vout vref hi hi hi hi 0 ldo
+cload vout 0 100p
+
+* step at 15 us, bursts 20-0.1-20 mA with gaps of 20 ns, 100 ns, 500 ns and 2 us, release at 80 us
+iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m
++ 30u 20m 30.2u 0.1m 30.22u 0.1m 30.42u 20m
++ 42u 20m 42.2u 0.1m 42.3u 0.1m 42.5u 20m
++ 54u 20m 54.2u 0.1m 54.7u 0.1m 54.9u 20m
++ 66u 20m 66.2u 0.1m 68.2u 0.1m 68.4u 20m
++ 80u 20m 80.2u 0.1m)
+
+.control
+set num_threads=1
+save v(vout) v(xdut.xopen.vbn)
+tran 2n 95u
+
+* single step
+meas tran vbefore find v(vout) at=14.99u
+meas tran vlow min v(vout) from=15u to=20u
+let undershoot_mv = (vbefore - vlow) * 1000
+meas tran vfinal avg v(vout) from=29u to=29.9u
+let outside = time * (abs(v(vout) - vfinal) gt 6m) * (time gt 15u) * (time lt 29.9u)
+let settle_us = (vecmax(outside) - 15u) * 1e6
+* first sample past the boost dead band; a run where vbn never crosses prints about 1e9 ns
+let vbn_late = time + (v(xdut.xopen.vbn) le 0.5) + (time lt 15u)
+let t_vbn_ns = (vecmin(vbn_late) - 15u) * 1e9
+
+* bursts: the settled 20 mA level minus the least value after the load returns
+meas tran vb1 find v(vout) at=29.99u
+meas tran vm1 min v(vout) from=30.22u to=35.22u
+meas tran vb2 find v(vout) at=41.99u
+meas tran vm2 min v(vout) from=42.3u to=47.3u
+meas tran vb3 find v(vout) at=53.99u
+meas tran vm3 min v(vout) from=54.7u to=59.7u
+meas tran vb4 find v(vout) at=65.99u
+meas tran vm4 min v(vout) from=68.2u to=73.2u
+let burst_20ns_mv = (vb1 - vm1) * 1000
+let burst_100ns_mv = (vb2 - vm2) * 1000
+let burst_500ns_mv = (vb3 - vm3) * 1000
+let burst_2us_mv = (vb4 - vm4) * 1000
+let burst_short = (burst_20ns_mv + burst_100ns_mv + abs(burst_20ns_mv - burst_100ns_mv)) / 2
+let burst_long = (burst_500ns_mv + burst_2us_mv + abs(burst_500ns_mv - burst_2us_mv)) / 2
+let burst_undershoot_mv = (burst_short + burst_long + abs(burst_short - burst_long)) / 2
+
+* release
+meas tran vhigh max v(vout) from=80u to=85u
+meas tran vloaded find v(vout) at=79.99u
+let overshoot_mv = (vhigh - vloaded) * 1000
+
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "settle_us = $&settle_us"
+echo "t_vbn_ns = $&t_vbn_ns"
+echo "burst_20ns_mv = $&burst_20ns_mv"
+echo "burst_100ns_mv = $&burst_100ns_mv"
+echo "burst_500ns_mv = $&burst_500ns_mv"
+echo "burst_2us_mv = $&burst_2us_mv"
+echo "burst_undershoot_mv = $&burst_undershoot_mv"
+.endc
+.end

@@ -1,0 +1,62 @@
+* err: common-gate error stage with replica and boost devices
+.subckt err vin vout vg x v1 vdyn vbn vbp ibn ibp vss
+
+* common-gate input and replica
+* M1 and ML6 sit at gm/Id 10 at 1 uA and 5.8 at 4.5 uA. A longer or narrower pair lowers gm
+* further but drops vset below ML7's headroom in the high range at slow_cold.
+XM1 x vset vout vout sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um2 for VSG matching
+XML6 vset vset v1 v1 sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of M1
+
+* nmos mirror from ibn
+XDN diode ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit device, long L for matching
+XML7_0 sink ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units for I
+XML7_1 sink ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML7_2 sink ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML7_3 sink ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3_0 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units for 2I
+XM3_1 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3_2 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3_3 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3_4 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3_5 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3_6 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3_7 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* minimum load
+* The pass device must carry more than M1's current at no load, or its gm falls to that of M1
+* and the common-gate loop loses its margin. These sink 2I from vout in either range.
+XMBL_0 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units for 2I
+XMBL_1 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_2 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_3 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_4 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_5 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_6 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_7 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascodes on vdyn
+* Sky130 nfets lose a few percent of current below 0.4 V drain voltage even at long L. These
+* replicas of M2 at the same current density put the diode and ML7 drains at the level of x,
+* so M3, ML7 and the diode match.
+XMCD ibn vdyn diode vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ quarter of M2 for the line current
+XMC7 vset vdyn sink vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ same as M2, same current
+
+* pmos source from ibp
+XDP ibp ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit device, wide for a low VSG at 1.38 V, long L for matching
+XM4_0 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units for I
+XM4_1 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4_2 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4_3 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4_4 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4_5 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4_6 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4_7 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode to the pass gate
+XM2 vg vdyn x vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ x near 0.2 V at rest, over 1 mA at vdyn 1.2 V
+
+* boost devices, off at rest
+XM3B x vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.05 as=3.05 pd=23.1 ps=23.1 $ 25x the ota_b output diode, up to 50 uA; wider is slower through its own gate load
+* L = 0.15 leaks 0.13 uA at fast_hot with vbp at vin - 0.1 V, so M4B uses 0.18
+XM4B vg vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=5 ad=5.8 as=5.8 pd=42.58 ps=42.58 $ 48x the ota_t output diode, up to 95 uA
+.ends err
