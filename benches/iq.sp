@@ -14,7 +14,7 @@ cload vout 0 100p
 .control
 set num_threads=1
 save i(vsupply) v(vout)
-tran 10n 40u
+tran 10n 40u 0 100n
 meas tran isupply_hi avg i(vsupply) from=38u to=40u
 meas tran vout_hi avg v(vout) from=38u to=40u
 let iq_hi_ua = -isupply_hi * 1e6
@@ -22,7 +22,7 @@ echo "iq_hi_ua = $&iq_hi_ua"
 echo "vout_hi_v = $&vout_hi"
 
 alter vhi dc = 0
-tran 10n 60u
+tran 10n 60u 0 100n
 meas tran isupply_lo avg i(vsupply) from=58u to=60u
 meas tran vout_lo avg v(vout) from=58u to=60u
 let iq_lo_ua = -isupply_lo * 1e6

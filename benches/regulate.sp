@@ -23,7 +23,7 @@ save v(vout) v(reference)
 + @m.xdut.xopen.xerr.xml6.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xopen.xerr.xm3b.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xopen.xerr.xm4b.msky130_fd_pr__pfet_01v8[id]
-tran 5n 200u
+tran 5n 200u 0 50n
 
 * settled error: the last 2 us of every load and range
 let deviation = abs(v(vout) - v(reference)) * 1000

@@ -14,7 +14,7 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(reference)
-tran 5n 90u uic
+tran 5n 90u 0 50n uic
 * the last sample outside the 3% band, counted from the end of the ramp; never inside gives 80 us
 let outside = time * (abs(v(vout) - v(reference)) gt 0.03 * v(reference))
 let t_reg_us = (vecmax(outside) - 10u) * 1e6

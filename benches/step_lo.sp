@@ -22,7 +22,7 @@ iload vout 0 pwl(0 0.05m 15u 0.05m 15.2u 5m
 .control
 set num_threads=1
 save v(vout) v(xdut.xopen.vbn)
-tran 2n 95u
+tran 2n 95u 0 20n
 
 * single step
 meas tran vbefore find v(vout) at=14.99u
@@ -31,9 +31,10 @@ let undershoot_mv = (vbefore - vlow) * 1000
 meas tran vfinal avg v(vout) from=29u to=29.9u
 let outside = time * (abs(v(vout) - vfinal) gt 6m) * (time gt 15u) * (time lt 29.9u)
 let settle_us = (vecmax(outside) - 15u) * 1e6
-* first sample past the boost dead band; a run where vbn never crosses prints about 1e9 ns
-let vbn_late = time + (v(xdut.xopen.vbn) le 0.5) + (time lt 15u)
-let t_vbn_ns = (vecmin(vbn_late) - 15u) * 1e9
+* vbn past the boost dead band; a run where it never crosses keeps the 1 s start value
+let tvbn = 1
+meas tran tvbn when v(xdut.xopen.vbn)=0.5 rise=1 from=15u to=20u
+let t_vbn_ns = (tvbn - 15u) * 1e9
 
 * bursts: the settled 5 mA level minus the least value after the load returns
 meas tran vb1 find v(vout) at=29.99u

@@ -52,12 +52,15 @@ XRcore4 rcore3 vss vss sky130_fd_pr__res_high_po w=0.35 l=42 $ segment
 * start-up
 * sx starts at vss with its capacitor, so Xstart feeds ng until the core's own copy (Xsense)
 * lifts sx to vin. Once started nothing flows: Xstart is off and Xsense sees no load.
+* Xleak is an off NMOS whose leakage outweighs that of the off Xsense units, so the zero-current
+* state is no DC solution either: with the core off, sx sinks to vss and Xstart conducts.
 Xstart ng sx vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and weak, only kicks ng
 Xsense1 sx pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, four charge sx in about 1.5 us
 Xsense2 sx pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xsense3 sx pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xsense4 sx pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xstart_cap sx vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF holds sx low during the vin ramp
+Xleak sx vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off, short L for leakage far above the L = 4 PMOS units
 
 * range control
 Xinv_p bias_lo bias_hi vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic inverter

@@ -24,8 +24,9 @@ XM3_7 x ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58
 
 * minimum load
 * The pass device must carry more than M1's current at no load, or its gm falls to that of M1
-* and the common-gate loop loses its margin. These sink 2I from vout in either range.
-XMBL_0 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units for 2I
+* and the common-gate loop loses its margin. These sink 3I from vout in either range, which
+* also sets how fast an overshoot drains once the pass device is off.
+XMBL_0 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 units for 3I
 XMBL_1 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBL_2 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBL_3 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,6 +34,10 @@ XMBL_4 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=
 XMBL_5 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBL_6 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBL_7 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_8 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_9 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_10 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL_11 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascodes on vdyn
 * Sky130 nfets lose a few percent of current below 0.4 V drain voltage even at long L. These
@@ -57,6 +62,8 @@ XM2 vg vdyn x vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd
 
 * boost devices, off at rest
 XM3B x vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.05 as=3.05 pd=23.1 ps=23.1 $ 25x the ota_b output diode, up to 50 uA; wider is slower through its own gate load
-* L = 0.15 leaks 0.13 uA at fast_hot with vbp at vin - 0.1 V, so M4B uses 0.18
-XM4B vg vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=5 ad=5.8 as=5.8 pd=42.58 ps=42.58 $ 48x the ota_t output diode, up to 95 uA
+* L = 0.15 leaks 0.13 uA at fast_hot with vbp at vin - 0.1 V, so M4B uses 0.18. M4B is kept
+* weak on purpose: at 48x it wound the gate up to vin after a low-range release, and VOUT
+* then fell 0.3 V below VREF when the gate came back.
+XM4B vg vbp vin vin sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 10x the ota_t output diode, up to 20 uA
 .ends err

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix that is now in the cells. Figures come from schematic simulations at the corner named.
+
+## Boost loop
+
+**Relaxation oscillation after a load step (tt, high range).** The first cut drove M3B (20 um) and dynbias's MD4 straight from the high-impedance outputs of ota_b and ota_t. After the 0.1 to 20 mA step, vbn went rail to rail, vdyn rose to 1.65 V and the gate fell far past its 20 mA level, so VOUT shot up to 1.78 V. ota_t then fired M4B, VOUT fell again, and the cycle repeated every 75 ns with VOUT swinging from 0.7 to 1.75 V for the whole 15 us window. The cause was a bang-bang boost whose turn-off (the OTA slewing back with 2 uA) was slower than the gate's response to 1 mA. The fix gives each OTA a diode-connected output device and makes M3B, MD4 and M4B mirrors of it, so the boost current is a bounded multiple of the OTA's output current (25x for M3B, 1x for MD4, 10x for M4B). The step now settles in 4.3 us.
+
+**Wider M3B was slower.** With the current-mode boost, M3B at 25x, 50x, 100x and 150x the diode gave 253, 274, 272 and 295 mV of undershoot (tt, high range). The gate load of a wide M3B on vbn delays the boost more than its extra current helps, so M3B stays at 25x.
+
+**Slow ota_b mirror.** The ota_b mirror at L = 4 put vbn's 0.5 V crossing 46 ns after the step. At L = 1 it is 31 ns. The mirror's offset grows at L = 1, so the built-in ratio went from 3:2 to 2:1 to keep the dead band above 5 sigma.
+
+**Gate wind-up after a low-range release (tt).** With M4B at 48x the ota_t diode, a 1 to 0 mA release in the low range drove the gate to vin. VOUT stayed 0.28 V high while only the minimum load drained it, then fell 0.3 V below VREF when the gate came back down at I / 30 pF. At 10x, and with the minimum load raised from 2I to 3I, the settled error 18 us after the release is 8 mV. The burst rows still show the remaining wind-up in the high range (see the review table).
+
+## Error stage and loop
+
+**No-load phase margin.** At no load the pass device carries only M1's current, so its gm was 3.4 (high) and 2.0 (low) times that of M1, and loop_cg gave 45 and 37 degrees at tt with 20 pF. M1 cannot go further into strong inversion without taking vset below ML7's headroom at slow_cold. A minimum load of 3I from vout (repeated units of the err mirror, so it scales with the range) and 29 pF of Miller capacitance give 72 and 64 degrees at no load and 52 degrees at 20 mA (tt).
+
+**Mirror ratios with nf.** Mirrors built with nf=4 or nf=8 against an nf=1 diode were 4 to 6% off in current. Every mirror is now repeated nf=1 units.
+
+**NMOS mirrors at low drain voltage.** Sky130 nfets lose 3 to 4% of current at VDS = 0.2 V against the diode, even at L = 8, which put I(M1)/I(ML6) at 0.95 to 0.97 and VOUT 5 to 8 mV low. Cascodes XMCD and XMC7 on vdyn put the ibn diode and ML7 drains at the level of x, and the ratio is now 1.00 to 1.02 (tt).
+
+**M4 and M4B sizes.** The M4 unit at L = 2 ran 1.5% low at the no-load gate level, so it is W 8, L 4. M4B at L = 0.15 leaked 127 nA at fast_hot with vbp at vin - 0.1 V, and at L = 0.18 it leaks 3.9 nA.
+
+**Bad bins.** An nfet of total width 5 to 7 um at L = 0.15 (for example W 6, nf 2), and pfets with nf above 1 in some bins (W 6, L 1, nf 3), picked model bins with a third of the expected current or negative saturation parameters. Every device was moved off those sizes, and multi-finger devices are avoided where matching matters.
+
+## Pass device
+
+**Width bins.** A single 1.125 mm instance would not load because the kit bins pfet_01v8 on total width up to 1.01 mm. Each segment is two 562.5 um instances.
+
+**Logic and switch leakage.** Minimum-length logic PMOS leaked about 50 nA/um at fast_hot (0.43 uA in all), so logic PMOS are L 0.25. The strong PMOS switch at L 0.15, or as lvt, leaked up to 14 uA into vg when off at fast_hot, so it is regular Vt at L 0.18.
+
+**Soft join stalled at slow_cold.** With a regular-Vt weak PMOS the join stalled 256 mV short of vg at 0.9 V. An lvt weak PMOS (0.42/6) brings that to 96 mV, which the strong switch closes 1 us later.
+
+**Strong-switch dead band at slow_cold.** Near vg = 0.9 V both strong-switch devices lose their overdrive from a 1.5 V supply, and the switch RC reaches 10 ns against the 2 ns aim. An lvt PMOS would fix it but leaks 5 to 14 uA when off at fast_hot. This stays open.
+
+## Bias and transient OTAs
+
+**Floating source nodes.** Range switching in the source of the bias line mirrors left a floating shared node, and the low-range lines sat at 6 to 70% of target for tens of us after a change. The segments are now switched at their gates, with a pull-up or pull-down holding them off.
+
+**OTA headroom at 1.38 V.** ota_b's tail had only 0.07 V at slow_cold and 1.38 V, and ota_t's pair 0.07 V. vcm_b moved to a lower tap (0.12 V) and vcm_t came down by 40 mV.
+
+**OTA offset.** ota_b's offset sigma was 5.8 mV with a mirror at L = 1 and a small pair. The pair is now 40 um2 a side. ota_t's dead band was 3.5 sigma at a 1.5x ratio and is now 1.75x.
