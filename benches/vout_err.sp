@@ -34,13 +34,13 @@ let err_max_pct = (worst_two + err_20ma + abs(worst_two - err_20ma)) / 2
 let m3b_rest = abs(@m.xdut.xopen.xerr.xm3b.msky130_fd_pr__nfet_01v8[id])
 let m4b_rest = abs(@m.xdut.xopen.xerr.xm4b.msky130_fd_pr__pfet_01v8[id])
 let replica = abs(@m.xdut.xopen.xerr.xml6.msky130_fd_pr__pfet_01v8_lvt[id])
-meas dc m3b_na find m3b_rest at=0
-meas dc m4b_na find m4b_rest at=0
-meas dc replica_ua find replica at=0
-let boost_m3b_rest_pct = m3b_na / replica_ua * 100
-let boost_m4b_rest_pct = m4b_na / replica_ua * 100
-let boost_m3b_rest_na = m3b_na * 1e9
-let boost_m4b_rest_na = m4b_na * 1e9
+meas dc m3b_amps find m3b_rest at=0
+meas dc m4b_amps find m4b_rest at=0
+meas dc replica_amps find replica at=0
+let boost_m3b_rest_pct = m3b_amps / replica_amps * 100
+let boost_m4b_rest_pct = m4b_amps / replica_amps * 100
+let boost_m3b_rest_na = m3b_amps * 1e9
+let boost_m4b_rest_na = m4b_amps * 1e9
 meas dc vout_0ma find v(vout) at=0
 meas dc vout_20ma find v(vout) at=20m
 let load_regulation_mv = (vout_0ma - vout_20ma) * 1000
