@@ -222,8 +222,10 @@ def draw_mos(drawing, x0, y0, unit, nets):
 
 
 def nearest_device(group, position, devices):
+    """The device a dummy copies: its nearest neighbour, looking toward the group's middle first."""
+    inward = 1 if 2 * position < len(group) - 1 else -1
     for step in range(1, len(group)):
-        for index in (position + step, position - step):
+        for index in (position + inward * step, position - inward * step):
             if 0 <= index < len(group) and group[index].lower() != "dummy":
                 return devices[group[index].lower()]
     sys.exit(f"core.py: a dummy stands in a group with no device: {group}")
