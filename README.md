@@ -54,6 +54,27 @@ Other figures of the same run, at tt:
 | regulate | VOUT move after a range change | 72.9 mV (low to high at 5 mA) | 12.3 mV (high to low at 0 mA) |
 | dropout (slow_cold, 1.38 V) | headroom of ML7, its cascode, M3, ML5 | 47, 137, 46, 118 mV | |
 
+### Drawn core
+
+The four cells of the core (err, ota_t, ota_b, dynbias) are drawn by layout/core.py and signed off alone by `signoff run signoff/core.toml`. That run passes: DRC is clean in the kit's KLayout deck and in Magic's full rules, every cell matches its schematic in LVS, and the planted layout fault is caught. The row core_function runs benches/core.sp on the extracted cells (capacitance only), with VREF feeding v1 through 1 kOhm in place of lvgc, bench current sources at the bias cell's high-range levels, the OTA inputs held at vcm_t and vcm_b through resistors, and the full 4.5 mm pass device with 29 pF of Miller capacitance and 100 pF of load.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| core_function, worst of 0 and 20 mA | at most 36 mV | 3.41 mV | 5.07 mV | 3.42 mV |
+
+| cell | area (um2) | devices matched |
+|---|---|---|
+| err | 4290.7 | 41 |
+| ota_t | 1002.4 | 19 |
+| ota_b | 829.7 | 14 |
+| dynbias | 422.6 | 14 |
+
+![drawn core](doc/core_layout.png)
+
+Each cell is drawn as rows of devices, with a tap strip under every row and a channel of horizontal met2 tracks above it, one track for each net of the row. Every source, drain and gate contact rises on its own met1 strap to its net's track, and nets that appear in several channels are joined by met1 columns on the right. The p rows sit in n-wells, one for each group of the placement, tied to that group's body net. M3 is interdigitated with ML7 and the ibn diode, and M1 and ML6 are each split in two and placed as a common centroid in three wells (M1, ML6 twice, M1), because M1's well is tied to vout and ML6's to v1. Each OTA pair is split into four units a side in a common-centroid row, and the mirror units sit side by side. Dummies close every matched row, with all their terminals on the row's rail, so LVS drops them.
+
+The script reads every device's w, l and nf from cells/*.spice, so a resize needs only `make gds`. The placement in layout/core.py (PLACEMENT) names every instance by its name in the netlist, and a name listed k times is drawn as k parallel units. When an instance is added or renamed, its name must be put into its cell's PLACEMENT entry, and until it is the script stops and names what it misses.
+
 ## How it works
 
 The error stage (cells/err.spice) is the heart of the loop. M3 sinks 2I from node x, M4 sources I into the pass gate, and the cascode M2 carries I from the gate to x, so M1 carries I. When VOUT falls, M1 starves, M2 takes the difference from the gate, and the pass device conducts more. I is 4.5 uA in the high range and 1 uA in the low range. M1 and ML6 are lvt devices in wells tied to their sources, sized for strong inversion, so that vset stays near 0.4 V and ML7 keeps its headroom at slow_cold.
@@ -75,18 +96,22 @@ The sequencer rangectl is not built yet, so every bench drives bias_hi and en1 t
 | path | contents |
 |---|---|
 | cells/ | one leaf cell a file, and ldo.spice with `ldo_open` (loop break points brought out) and `ldo` |
+| layout/ | core.py, which draws err, ota_t, ota_b and dynbias into build/gds |
 | benches/ | one ngspice deck a row, harness.spice (supply, reference and pin feeds) and loopgain.py (Tian's method) |
-| signoff/ | succor.toml, the locked succor.limits.toml and the pending list |
+| signoff/ | succor.toml and core.toml, their locked limits files and the pending list |
 | tests/ | pytest tests of the measurement code and of the generated netlist; cases/ and faults/ |
-| doc/ | design_review.rst (review findings and their coverage) and design_notes.md (failures met and their fixes) |
+| doc/ | design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), and core_layout.png with its generator layout_plot.py |
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict is SIGNOFF OPEN.
+Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict is SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make` | the whole circuit at typical: regulate and step_hi through `signoff sim`, printing their figures |
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 | `signoff sim signoff/succor.toml BENCH --corner tt` | one bench at one corner while working |
+| `make gds` | draws the core into build/gds (every target that runs signoff does this first) |
+| `signoff run signoff/core.toml` | DRC, LVS, extraction, core_function and the layout fault of the drawn core, in about a minute |
+| `make layout-plot` | redraws doc/core_layout.png from build/gds |
 | `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |

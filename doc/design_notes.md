@@ -41,3 +41,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 **OTA headroom at 1.38 V.** ota_b's tail had only 0.07 V at slow_cold and 1.38 V, and ota_t's pair 0.07 V. vcm_b moved to a lower tap (0.12 V) and vcm_t came down by 40 mV.
 
 **OTA offset.** ota_b's offset sigma was 5.8 mV with a mirror at L = 1 and a small pair. The pair is now 40 um2 a side. ota_t's dead band was 3.5 sigma at a 1.5x ratio and is now 1.75x.
+
+## Drawn core
+
+**Tap contacts too near the strip ends (licon.7).** The first draw of the core failed Magic's DRC with 8 licon.7 errors in each of dynbias, err and ota_b ("tap overlap of tap contact < 0.12 um in one direction"). The end contacts of every tap strip sat 0.06 um from its ends. The strips now run 0.13 um beyond their end contacts.
+
+**Dummies drawn at the whole device width (LU.2, LU.3).** The same run gave 4 latch-up errors each in ota_t and ota_b, where a diffusion lay more than 15 um from a tap. The pair dummies were drawn at the full 16 and 20 um width of the pair device instead of the 4 and 5 um unit beside them. A dummy now copies its neighbour's unit, and the pair rows are 4 and 5 um tall.
+
+**Dummy copied the wrong device.** In the extracted err, the dummy between M4_7 and M4B had M4B's size (4.2/0.18) instead of an M4 unit (8/4), because it copied its right neighbour. Dummies now copy the nearest device toward the middle of their group.
