@@ -60,7 +60,10 @@ The four cells of the core (err, ota_t, ota_b, dynbias) are drawn by layout/core
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| core_function, worst of 0 and 20 mA | at most 36 mV | 3.41 mV | 5.07 mV | 3.42 mV |
+| core_function, worst of 0 and 20 mA, extracted | at most 36 mV | 3.41 mV | 5.07 mV | 3.42 mV |
+| the same on the schematic (recorded, not judged) | | 3.36 mV | 4.96 mV | 3.16 mV |
+
+The schematic figures come from `signoff sim signoff/core.toml core --corner CORNER --schematic`.
 
 | cell | area (um2) | devices matched |
 |---|---|---|
@@ -112,6 +115,6 @@ Required tools: `signoff` (the project's sign-off command), ngspice 45 with the 
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 | `signoff sim signoff/succor.toml BENCH --corner tt` | one bench at one corner while working |
 | `make gds` | draws the core into build/gds (every target that runs signoff does this first) |
-| `signoff run signoff/core.toml` | DRC, LVS, extraction, core_function and the layout fault of the drawn core, in about a minute |
+| `signoff run signoff/core.toml` | DRC, LVS, extraction, core_function and the layout fault of the drawn core, in under a minute |
 | `make layout-plot` | redraws doc/core_layout.png from build/gds |
 | `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |
