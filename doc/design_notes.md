@@ -49,3 +49,5 @@ Each entry is a failure met while building the first cut, with its cause and the
 **Dummies drawn at the whole device width (LU.2, LU.3).** The same run gave 4 latch-up errors each in ota_t and ota_b, where a diffusion lay more than 15 um from a tap. The pair dummies were drawn at the full 16 and 20 um width of the pair device instead of the 4 and 5 um unit beside them. A dummy now copies its neighbour's unit, and the pair rows are 4 and 5 um tall.
 
 **Dummy copied the wrong device.** In the extracted err, the dummy between M4_7 and M4B had M4B's size (4.2/0.18) instead of an M4 unit (8/4), because it copied its right neighbour. Dummies now copy the nearest device toward the middle of their group.
+
+**Fingers are binned apart in the extracted netlist.** Magic writes each finger of a drawn device as a device of its own, while the kit's models bin a multi-finger device by its total width. At tt, VGS 0.6 V and VDS 0.3 V, an L 0.15 nfet finger of 2.1 um (M3B, nf 5) carries 0.27 uA/um against 0.46 uA/um for the schematic's 10.5 um nf 5 device, and a 4 um finger (M2, MC7, MCD) 0.31 against 0.49 uA/um. At VGS 1.2 V the gap is under 10%. The static figures hardly move (core_function 3.41 mV extracted against 3.36 mV on the schematic at tt), but M3B's boost current near its threshold does. A device whose absolute current matters should be written as repeated nf=1 instances of the finger it is drawn with, so that both netlists bin it alike.
