@@ -67,6 +67,12 @@ VIA = 150
 VIA_END = 85
 TRACK = 300
 TRACK_PITCH = 600
+VIA2 = 200
+VIA2_END = 100
+COLUMN = 340            # met3, encloses via2 by 70
+COLUMN_PITCH = 700
+COLUMN_STEP = 50
+COLUMN_TO_VIA = 300
 DEVICE_GAP = 400        # pad to the next device's diffusion
 TAP = 290
 TAP_GAP = 400           # tap strip to the device diffusion
@@ -251,7 +257,6 @@ def draw_cell(name, layers):
     substrate = None
     channels = []
     y = 0
-    row_rights = []
     for kind, groups in rows:
         tap_top = y + TAP
         y_row = tap_top + TAP_GAP
@@ -310,7 +315,6 @@ def draw_cell(name, layers):
                             diff_right + LVT_ENCLOSURE, diff_top + LVT_ENCLOSURE)
             x = tap_right + WELL_GAP + 2 * WELL_ENCLOSURE
 
-        row_rights.append(x)
         nets = []
         for _, net, _ in row_straps:
             if net not in nets:
@@ -320,19 +324,8 @@ def draw_cell(name, layers):
         channels.append((row_straps, tracks))
         y = base + len(nets) * TRACK_PITCH + CHANNEL_MARGIN
 
-    # nets in more than one channel get a met1 column right of every row
-    count = {}
-    for _, tracks in channels:
-        for net in tracks:
-            count[net] = count.get(net, 0) + 1
-    column_x = {}
-    x = max(row_rights) + 600
-    for net in sorted(count, key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n)):
-        if count[net] > 1:
-            column_x[net] = x
-            x += TRACK_PITCH
-
-    labelled = set()
+    # straps and their vias down to each track
+    spans = []
     for straps, tracks in channels:
         span = {}
         for strap_x, net, strap_bottom in straps:
@@ -343,24 +336,50 @@ def draw_cell(name, layers):
                         strap_x + VIA // 2, track_y + VIA // 2)
             low, high = span.get(net, (strap_x, strap_x))
             span[net] = (min(low, strap_x), max(high, strap_x))
+        spans.append(span)
+
+    # A net in several channels is joined by a met3 column, placed where its tracks overlap so
+    # that no track runs further than its own straps need. Columns keep clear of each other
+    # and of the net's own via1s.
+    columns = {}
+    for net in sorted({net for _, tracks in channels for net in tracks}):
+        own = [span[net] for span in spans if net in span]
+        if len(own) < 2:
+            continue
+        low, high = max(s[0] for s in own), min(s[1] for s in own)
+        x = snap((low + high) // 2)
+        vias = [sx for straps, tracks in channels for sx, n, _ in straps if n == net]
+        taken = list(columns.values())
+        for step in range(400):
+            candidate = x + (step + 1) // 2 * COLUMN_STEP * (1 if step % 2 else -1)
+            if all(abs(candidate - c) >= COLUMN_PITCH for c in taken) and \
+                    all(abs(candidate - v) >= COLUMN_TO_VIA for v in vias):
+                columns[net] = candidate
+                break
+        else:
+            sys.exit(f"core.py: {name}: no room for the column of {net}")
+
+    labelled = set()
+    for (straps, tracks), span in zip(channels, spans):
         for net, track_y in tracks.items():
             low, high = span[net]
-            if net in column_x:
-                high = column_x[net]
-                drawing.box("via.drawing", high - VIA // 2, track_y - VIA // 2,
-                            high + VIA // 2, track_y + VIA // 2)
-            drawing.box("met2.drawing", low - VIA // 2 - VIA_END, track_y - TRACK // 2,
-                        high + VIA // 2 + VIA_END, track_y + TRACK // 2)
+            left, right = low - VIA // 2 - VIA_END, high + VIA // 2 + VIA_END
+            if net in columns:
+                x = columns[net]
+                left = min(left, x - VIA2 // 2 - VIA2_END)
+                right = max(right, x + VIA2 // 2 + VIA2_END)
+                drawing.box("via2.drawing", x - VIA2 // 2, track_y - VIA2 // 2,
+                            x + VIA2 // 2, track_y + VIA2 // 2)
+            drawing.box("met2.drawing", left, track_y - TRACK // 2, right, track_y + TRACK // 2)
             if net in ports and net not in labelled:
-                drawing.label("met2.label", net, (low + high) // 2, track_y)
-                drawing.box("met2.pin", low - VIA // 2 - VIA_END, track_y - TRACK // 2,
-                            high + VIA // 2 + VIA_END, track_y + TRACK // 2)
+                drawing.label("met2.label", net, (left + right) // 2, track_y)
+                drawing.box("met2.pin", left, track_y - TRACK // 2, right, track_y + TRACK // 2)
                 labelled.add(net)
 
-    for net, x in column_x.items():
+    for net, x in columns.items():
         ys = [tracks[net] for _, tracks in channels if net in tracks]
-        drawing.box("met1.drawing", x - STRAP // 2, min(ys) - VIA // 2 - VIA_END,
-                    x + STRAP // 2, max(ys) + VIA // 2 + VIA_END)
+        drawing.box("met3.drawing", x - COLUMN // 2, min(ys) - VIA2 // 2 - VIA2_END,
+                    x + COLUMN // 2, max(ys) + VIA2 // 2 + VIA2_END)
 
     unlabelled = [port for port in ports if port not in labelled]
     if unlabelled:

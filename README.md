@@ -67,14 +67,14 @@ The schematic figures come from `signoff sim signoff/core.toml core --corner COR
 
 | cell | area (um2) | devices matched |
 |---|---|---|
-| err | 4290.7 | 41 |
-| ota_t | 1002.4 | 19 |
-| ota_b | 829.7 | 14 |
-| dynbias | 422.6 | 14 |
+| err | 3963.6 | 41 |
+| ota_t | 922.0 | 19 |
+| ota_b | 741.0 | 14 |
+| dynbias | 390.9 | 14 |
 
 ![drawn core](doc/core_layout.png)
 
-Each cell is drawn as rows of devices, with a tap strip under every row and a channel of horizontal met2 tracks above it, one track for each net of the row. Every source, drain and gate contact rises on its own met1 strap to its net's track, and nets that appear in several channels are joined by met1 columns on the right. The p rows sit in n-wells, one for each group of the placement, tied to that group's body net. M3 is interdigitated with ML7 and the ibn diode, and M1 and ML6 are each split in two and placed as a common centroid in three wells (M1, ML6 twice, M1), because M1's well is tied to vout and ML6's to v1. Each OTA pair is split into four units a side in a common-centroid row, and the mirror units sit side by side. Dummies close every matched row, with all their terminals on the row's rail, so LVS drops them.
+Each cell is drawn as rows of devices, with a tap strip under every row and a channel of horizontal met2 tracks above it, one track for each net of the row. Every source, drain and gate contact rises on its own met1 strap to its net's track, and a net that appears in several channels is joined by a met3 column where its tracks overlap. The p rows sit in n-wells, one for each group of the placement, tied to that group's body net. M3 is interdigitated with ML7 and the ibn diode, and M1 and ML6 are each split in two and placed as a common centroid in three wells (M1, ML6 twice, M1), because M1's well is tied to vout and ML6's to v1. Each OTA pair is split into four units a side in a common-centroid row, and the mirror units sit side by side. Dummies close every matched row, with all their terminals on the row's rail, so LVS drops them.
 
 The script reads every device's w, l and nf from cells/*.spice, so a resize needs only `make gds`. The placement in layout/core.py (PLACEMENT) names every instance by its name in the netlist, and a name listed k times is drawn as k parallel units. When an instance is added or renamed, its name must be put into its cell's PLACEMENT entry, and until it is the script stops and names what it misses.
 

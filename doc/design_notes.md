@@ -51,3 +51,5 @@ Each entry is a failure met while building the first cut, with its cause and the
 **Dummy copied the wrong device.** In the extracted err, the dummy between M4_7 and M4B had M4B's size (4.2/0.18) instead of an M4 unit (8/4), because it copied its right neighbour. Dummies now copy the nearest device toward the middle of their group.
 
 **Fingers are binned apart in the extracted netlist.** Magic writes each finger of a drawn device as a device of its own, while the kit's models bin a multi-finger device by its total width. At tt, VGS 0.6 V and VDS 0.3 V, an L 0.15 nfet finger of 2.1 um (M3B, nf 5) carries 0.27 uA/um against 0.46 uA/um for the schematic's 10.5 um nf 5 device, and a 4 um finger (M2, MC7, MCD) 0.31 against 0.49 uA/um. At VGS 1.2 V the gap is under 10%. The static figures hardly move (core_function 3.41 mV extracted against 3.36 mV on the schematic at tt), but M3B's boost current near its threshold does. A device whose absolute current matters should be written as repeated nf=1 instances of the finger it is drawn with, so that both netlists bin it alike.
+
+**Wiring capacitance of the OTAs slows the undershoot boost.** As a what-if, the schematic run folder of `signoff sim signoff/succor.toml step_hi --corner tt` was rerun by hand with ngspice after its err, ota_t, ota_b and dynbias were replaced by the netlists that `signoff run signoff/core.toml` extracted. With met1 columns at the right edge joining the channels, undershoot_mv was 274.1 against 254.7 on the schematic, and vbn crossed 0.5 V at 38.8 ns against 30.4 ns. Without the extracted wiring capacitors the same run gave 254.8 mV, so the finger binning above does not matter here, and without only err's wiring capacitors 272.2 mV, so the loss sits in the OTAs and dynbias. The columns are now met3 and stand where a net's tracks overlap, which took ota_b's out node from 21.9 to 18.4 fF of wiring and its mirror node left from 23.7 to 19.1 fF. The same what-if then gave 268.7 mV and 36.9 ns. Wider track spacing (0.6 um) changed these nodes by under 1 fF, so the rest is the straps and the tracks' own area.
