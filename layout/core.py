@@ -127,7 +127,6 @@ def read_cell(cell):
                 "name": words[0],
                 "kind": match.group(1),
                 "lvt": bool(match.group(2)),
-                "model": model,
                 "nets": dict(zip("dgsb", nodes[:4])),
                 "w": float(params["w"]),
                 "l": float(params["l"]),
@@ -153,17 +152,15 @@ class Drawing:
         index = self.layout.layer(*self.layers[layer])
         self.cell.shapes(index).insert(db.Text(text, db.Trans(x, y)))
 
-    def cut_column(self, x, y1, y2, with_mcon=True):
-        """Licons (and mcons on them) centred on x between y1 and y2; returns the cut span."""
+    def cut_column(self, x, y1, y2):
+        """Licons and mcons centred on x between y1 and y2; returns the cut span."""
         count = max(1, (y2 - y1 - CUT) // CUT_PITCH + 1)
         span = CUT + (count - 1) * CUT_PITCH
-        bottom = y1 + (y2 - y1 - span) // 2
-        bottom = snap(bottom)
+        bottom = snap(y1 + (y2 - y1 - span) // 2)
         for index in range(count):
             y = bottom + index * CUT_PITCH
             self.box("licon1.drawing", x - CUT // 2, y, x + CUT // 2, y + CUT)
-            if with_mcon:
-                self.box("mcon.drawing", x - CUT // 2, y, x + CUT // 2, y + CUT)
+            self.box("mcon.drawing", x - CUT // 2, y, x + CUT // 2, y + CUT)
         self.box("li1.drawing", x - CUT // 2, bottom - LI_END, x + CUT // 2, bottom + span + LI_END)
         return bottom, bottom + span
 
