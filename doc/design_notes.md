@@ -41,3 +41,33 @@ Each entry is a failure met while building the first cut, with its cause and the
 **OTA headroom at 1.38 V.** ota_b's tail had only 0.07 V at slow_cold and 1.38 V, and ota_t's pair 0.07 V. vcm_b moved to a lower tap (0.12 V) and vcm_t came down by 40 mV.
 
 **OTA offset.** ota_b's offset sigma was 5.8 mV with a mirror at L = 1 and a small pair. The pair is now 40 um2 a side. ota_t's dead band was 3.5 sigma at a 1.5x ratio and is now 1.75x.
+
+## VOUT error over mismatch
+
+**The worst sample sat at 2.67 % against 3 %.** `signoff sim signoff/succor.toml vout_err --corner slow_cold --samples 40` (schematic) gave 2.67 % at sample 34, an offset flat over load, with the 40 samples at a mean of +6.9 mV and a sigma of 7.8 mV. We split each sample's error at no load with an operating point of the same deck and seed (the run.sp of each sample folder, its control block replaced by `op` and prints of node voltages and device currents, thresholds and gm). VOUT - VREF is the lvgc offset (v1 - VREF) plus the M1 to ML6 difference (VOUT - v1). The latter splits into a threshold term, |Vth(M1)| - |Vth(ML6)|, and a current term, (I(M1) - I(ML6)) / gm. At DC M1 carries I(M3) - I(M4), and ML6 carries I(ML7), so the current term is set by M3/ML7 and M4/ML7.
+
+| term (slow_cold, 40 samples) | mean | sigma | sample 34 |
+|---|---|---|---|
+| VOUT - VREF | +6.9 mV | 7.8 mV | +32.0 mV |
+| lvgc offset | -0.6 mV | 2.1 mV | +1.5 mV |
+| M1 to ML6 threshold | +0.5 mV | 3.1 mV | +2.6 mV |
+| current ratio | +7.5 mV | 7.2 mV | +28.9 mV |
+| I(M4) / I(ML7) | 0.966 | 5.3 % | 0.839 |
+| ibp_err / ibn_err line ratio | 0.955 | 3.7 % | 0.853 |
+| I(M4) / 8 I(XDP) | 1.001 | 2.0 % | 0.987 |
+| I(ML7) / 4 I(XDN) | 0.990 | 1.9 % | 1.004 |
+| I(M3) / I(ML7) | 2.024 | 2.4 % | 2.063 |
+
+So the current term dominates, and within it the ratio of the two bias lines that set M4 and M3. Because M1 carries 2I - I, a line ratio error moves I(M1) one for one, and at gm/Id near 7 a 1 % current error is 1.4 mV at VOUT. The ibp_err line passes through the sink reference, whose four PMOS units and four NMOS diode units (4 um2 each, weak inversion) carried most of the 3.7 %. The single XDN diode (16 um2) came next, since its error scales M3 and ML7 but not M4.
+
+The fix gives the sink reference sixteen units a side (0.5 uA, 0.375 uA more supply current in both ranges) and makes XDN, ML7 and M3 units of W 8, L 8 (64 um2, the same W/L). With the same decomposition the line ratio sigma fell to 2.3 %, ML7/XDN to 0.9 % and M3/ML7 to 1.3 %, the current term to 4.2 mV sigma and the total to 5.0 mV sigma. The signoff runs (schematic, 40 samples each) now give:
+
+| corner | worst sample | mean of VOUT - VREF | sigma |
+|---|---|---|---|
+| slow_cold | 1.35 % (sample 3) | +6.6 mV | 4.9 mV |
+| tt | 1.11 % (sample 30) | +0.6 mV | 5.4 mV |
+| fast_hot | 1.57 % (sample 30) | -2.9 mV | 5.7 mV |
+
+`signoff sim signoff/succor.toml dropout --corner slow_cold` still gives 82.7 mV, with headroom at 1.38 V of 48 mV (ML7), 137 mV (its cascode), 47 mV (M3) and 118 mV (ML5). loop_cg at tt is unchanged at 52.5 degrees. lvgc was not changed.
+
+The +6.6 mV mean at slow_cold is systematic. At 1.5 V the XDP diode holds the ibp_err units at a drain voltage of 0.34 V against 0.58 V on the sink reference diode, and the line runs about 3.5 % low, which no whole unit count corrects at every corner (the mean is +0.6 mV at tt). Deriving M4's reference inside err from the XDN diode would remove both the line ratio and its systematic part. It changes err's ports and the XDP line, so it is left for the next revision of err.
