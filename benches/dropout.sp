@@ -12,12 +12,16 @@ xdut vin vout vref hi hi hi hi 0 ldo
 cload vout 0 100p
 iload vout 0 dc 20m
 
+* bench replica of one M3 unit at M3's gate and drain voltages, for its saturation voltage
+* without reading a device inside the drawn core
+ereplica_gate replica_gate 0 xdut.xopen.ibn_err 0 1
+ereplica_drain replica_drain 0 xdut.xopen.x 0 1
+xm3_replica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .control
 set num_threads=1
-save v(vin) v(vout) v(xdut.xopen.x) v(xdut.xopen.xerr.vset) v(xdut.xopen.xerr.sink) v(xdut.v1)
-+ @m.xdut.xopen.xerr.xml7_0.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xopen.xerr.xmc7.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xopen.xerr.xm3_0.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vin) v(vout) v(xdut.xopen.x) v(xdut.v1)
++ @m.xm3_replica.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xopen.xlvgc.xml5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 * the supply pin follows the sweep down through 1 Ohm at 20 mA; the logic pin follows too
 dc vsupply 1.85 1.25 -0.0025
@@ -28,25 +32,18 @@ meas dc vout_drop find v(vout) when v(vout)=target cross=1
 let dropout_mv = (vin_drop - vout_drop) * 1000
 
 * headroom at VIN = 1.38 V: drain-source voltage less saturation voltage
-let ml7_margin = v(xdut.xopen.xerr.sink) - @m.xdut.xopen.xerr.xml7_0.msky130_fd_pr__nfet_01v8[vdsat]
-let mc7_margin = v(xdut.xopen.xerr.vset) - v(xdut.xopen.xerr.sink) - @m.xdut.xopen.xerr.xmc7.msky130_fd_pr__nfet_01v8[vdsat]
-let m3_margin = v(xdut.xopen.x) - @m.xdut.xopen.xerr.xm3_0.msky130_fd_pr__nfet_01v8[vdsat]
+* ML7 and its cascode sit on nets inside the drawn core; make records prints them
+let m3_margin = v(xdut.xopen.x) - @m.xm3_replica.msky130_fd_pr__nfet_01v8[vdsat]
 let ml5_margin = v(vin) - v(xdut.v1) - abs(@m.xdut.xopen.xlvgc.xml5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas dc headroom_ml7 find ml7_margin when v(vin)=1.38
-meas dc headroom_mc7 find mc7_margin when v(vin)=1.38
 meas dc headroom_m3 find m3_margin when v(vin)=1.38
 meas dc headroom_ml5 find ml5_margin when v(vin)=1.38
 meas dc vout_138 find v(vout) when v(vin)=1.38
-let headroom_ml7_mv = headroom_ml7 * 1000
-let headroom_mc7_mv = headroom_mc7 * 1000
 let headroom_m3_mv = headroom_m3 * 1000
 let headroom_ml5_mv = headroom_ml5 * 1000
 
 echo "dropout_mv = $&dropout_mv"
 echo "vout_at_1v8_v = $&vout_ref"
 echo "vout_at_1v38_v = $&vout_138"
-echo "headroom_ml7_mv = $&headroom_ml7_mv"
-echo "headroom_mc7_mv = $&headroom_mc7_mv"
 echo "headroom_m3_mv = $&headroom_m3_mv"
 echo "headroom_ml5_mv = $&headroom_ml5_mv"
 .endc

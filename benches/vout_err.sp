@@ -1,4 +1,4 @@
-* vout_err: worst |VOUT - VREF| / VREF over DC loads of 0, 1, 5, 10 and 20 mA, high range, and boost rest currents
+* vout_err: worst |VOUT - VREF| / VREF over DC loads of 0, 1, 5, 10 and 20 mA, high range, split at v1
 .include cells/ldo.spice
 .include benches/harness.spice
 
@@ -14,10 +14,7 @@ iload vout 0 dc 0
 
 .control
 set num_threads=1
-save v(vout) v(reference)
-+ @m.xdut.xopen.xerr.xm3b.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xopen.xerr.xm4b.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xopen.xerr.xml6.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vout) v(reference) v(xdut.v1)
 dc iload 0 20m 1m
 let error = abs(v(vout) - v(reference)) / v(reference) * 100
 meas dc err_0ma find error at=0
@@ -30,28 +27,20 @@ let worst_mid = (err_5ma + err_10ma + abs(err_5ma - err_10ma)) / 2
 let worst_two = (worst_low + worst_mid + abs(worst_low - worst_mid)) / 2
 let err_max_pct = (worst_two + err_20ma + abs(worst_two - err_20ma)) / 2
 
-* boost rest currents at no load, as a share of I
-let m3b_rest = abs(@m.xdut.xopen.xerr.xm3b.msky130_fd_pr__nfet_01v8[id])
-let m4b_rest = abs(@m.xdut.xopen.xerr.xm4b.msky130_fd_pr__pfet_01v8[id])
-let replica = abs(@m.xdut.xopen.xerr.xml6.msky130_fd_pr__pfet_01v8_lvt[id])
-meas dc m3b_amps find m3b_rest at=0
-meas dc m4b_amps find m4b_rest at=0
-meas dc replica_amps find replica at=0
-let boost_m3b_rest_pct = m3b_amps / replica_amps * 100
-let boost_m4b_rest_pct = m4b_amps / replica_amps * 100
-let boost_m3b_rest_na = m3b_amps * 1e9
-let boost_m4b_rest_na = m4b_amps * 1e9
+* lvgc offset and the M1 to ML6 difference at no load
+meas dc v1_0ma find v(xdut.v1) at=0
+meas dc vref_0ma find v(reference) at=0
 meas dc vout_0ma find v(vout) at=0
 meas dc vout_20ma find v(vout) at=20m
 let load_regulation_mv = (vout_0ma - vout_20ma) * 1000
+let lvgc_offset_mv = (v1_0ma - vref_0ma) * 1000
+let replica_diff_mv = (vout_0ma - v1_0ma) * 1000
 
 echo "err_max_pct = $&err_max_pct"
 echo "err_0ma_pct = $&err_0ma"
 echo "err_20ma_pct = $&err_20ma"
 echo "load_regulation_mv = $&load_regulation_mv"
-echo "boost_m3b_rest_na = $&boost_m3b_rest_na"
-echo "boost_m4b_rest_na = $&boost_m4b_rest_na"
-echo "boost_m3b_rest_pct = $&boost_m3b_rest_pct"
-echo "boost_m4b_rest_pct = $&boost_m4b_rest_pct"
+echo "lvgc_offset_mv = $&lvgc_offset_mv"
+echo "replica_diff_mv = $&replica_diff_mv"
 .endc
 .end
