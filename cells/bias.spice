@@ -49,12 +49,31 @@ XRcore2 rcore1 rcore2 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ segment
 XRcore3 rcore2 rcore3 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ segment
 XRcore4 rcore3 vss vss sky130_fd_pr__res_high_po w=0.35 l=42 $ segment
 
+* pg and nref hold
+* The switched drains still couple a few mV into pg and nref through their overlap capacitance
+* on every range change, and the common-mode generators turn that into tens of mV at vcm_t.
+* 5 pF on each node, against about 3 pF of gates, cuts it by three.
+Xpg_cap1 pg vin sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, four plates
+Xpg_cap2 pg vin sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ plate
+Xpg_cap3 pg vin sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ plate
+Xpg_cap4 pg vin sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ plate
+Xnref_cap1 nref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, four plates
+Xnref_cap2 nref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ plate
+Xnref_cap3 nref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ plate
+Xnref_cap4 nref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ plate
+
 * start-up
 * sx starts at vss with its capacitor, so Xstart feeds ng until the core's own copy (Xsense)
 * lifts sx to vin. Once started nothing flows: Xstart is off and Xsense sees no load.
 * Xleak is an off NMOS whose leakage outweighs that of the off Xsense units, so the zero-current
 * state is no DC solution either: with the core off, sx sinks to vss and Xstart conducts.
 Xstart ng sx vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and weak, only kicks ng
+* The core alone took 7 us to pull the pg capacitors down at slow_cold, limited by its source
+* resistors. While sx is low, Xstart_pg holds pg at vss, so every unit conducts and the Xsense
+* units charge sx at once; the core then settles from above.
+Xsx_p nsx sx vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic inverter
+Xsx_n nsx sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic inverter
+Xstart_pg pg nsx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off once sx is high
 Xsense1 sx pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, four charge sx in about 1.5 us
 Xsense2 sx pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xsense3 sx pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
