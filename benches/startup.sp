@@ -20,16 +20,18 @@ let outside = time * (abs(v(vout) - v(reference)) gt 0.03 * v(reference))
 let t_reg_us = (vecmax(outside) - 10u) * 1e6
 meas tran vout_end avg v(vout) from=88u to=90u
 
-* climb rate: from the later of the ramp's end and VOUT at half VREF, up to 95% of VREF
+* climb rate up to 95% of VREF: from the later of the ramp's end and VOUT at half VREF, or
+* from half VREF where VOUT is there before the ramp ends
 let half_ref = 0.5 * v(reference)
 let near_ref = 0.95 * v(reference)
 meas tran t_half when v(vout)=half_ref cross=1
 meas tran t_near when v(vout)=near_ref cross=1
-let t_from = (t_half + 10u + abs(t_half - 10u)) / 2
-meas tran v_from find v(vout) at=t_from
-meas tran vref_end find v(reference) at=89u
-let climb_mv_per_us = (0.95 * vref_end - v_from) / (t_near - t_from) * 1e-3
 meas tran vout_ramp_end find v(vout) at=10u
+meas tran vref_end find v(reference) at=89u
+let from_ramp_end = (t_near gt 10u) * (t_half lt 10u)
+let t_from = t_half + from_ramp_end * (10u - t_half)
+let v_from = 0.5 * vref_end + from_ramp_end * (vout_ramp_end - 0.5 * vref_end)
+let climb_mv_per_us = (0.95 * vref_end - v_from) / (t_near - t_from) * 1e-3
 echo "t_reg_us = $&t_reg_us"
 echo "climb_rate_mv_per_us = $&climb_mv_per_us"
 echo "vout_at_ramp_end_v = $&vout_ramp_end"
