@@ -19,9 +19,26 @@ iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m
 + 66u 20m 66.2u 0.1m 68.2u 0.1m 68.4u 20m
 + 80u 20m 80.2u 0.1m)
 
+* sampling marks
+* The dip lasts 20 to 40 ns, and a 20 ns time step missed up to 8 mV of it. These sources
+* only place a time point every 2 ns for 300 ns after each load rise.
+vmark1 mark1 0 pulse(0 1 15u 2n 2n 0 4n 75)
+vmark2 mark2 0 pulse(0 1 30.22u 2n 2n 0 4n 75)
+vmark3 mark3 0 pulse(0 1 42.3u 2n 2n 0 4n 75)
+vmark4 mark4 0 pulse(0 1 54.7u 2n 2n 0 4n 75)
+vmark5 mark5 0 pulse(0 1 68.2u 2n 2n 0 4n 75)
+
+* boost current and headroom
+* A copy of M3B (same size) sees vbn at its gate and x at its drain, so the boost current and
+* its saturation voltage read the same on the schematic and on the extracted core.
+ecopy_gate copy_gate 0 xdut.xopen.vbn 0 1
+ecopy_drain copy_drain 0 xdut.xopen.x 0 1
+xcopy copy_drain copy_gate 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.05 as=3.05 pd=23.1 ps=23.1
+
 .control
 set num_threads=1
-save v(vout) v(xdut.xopen.vbn)
+save v(vout) v(xdut.xopen.vbn) v(xdut.xopen.x) v(xdut.xopen.vdyn)
++ @m.xcopy.msky130_fd_pr__nfet_01v8[id] @m.xcopy.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 95u 0 20n
 
 * single step
@@ -35,6 +52,19 @@ let settle_us = (vecmax(outside) - 15u) * 1e6
 let tvbn = 1
 meas tran tvbn when v(xdut.xopen.vbn)=0.5 rise=1 from=15u to=20u
 let t_vbn_ns = (tvbn - 15u) * 1e9
+
+* x, vdyn and the boost during the step
+meas tran xlow min v(xdut.xopen.x) from=15u to=20u
+meas tran vdynhigh max v(xdut.xopen.vdyn) from=15u to=20u
+meas tran boost_peak max @m.xcopy.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
+let x_min_mv = xlow * 1000
+let vdyn_peak_mv = vdynhigh * 1000
+let boost_peak_ua = boost_peak * 1e6
+* least x - vdsat(M3B) while the boost carries more than a tenth of its peak; 1 V elsewhere
+let window = (time gt 15u) * (time lt 20u)
+let boosting = window * (@m.xcopy.msky130_fd_pr__nfet_01v8[id] gt 0.1 * boost_peak)
+let margin = v(xdut.xopen.x) - @m.xcopy.msky130_fd_pr__nfet_01v8[vdsat]
+let x_margin_mv = vecmin(boosting * margin + (1 - boosting) * 1) * 1000
 
 * bursts: the settled 20 mA level minus the least value after the load returns
 meas tran vb1 find v(vout) at=29.99u
@@ -53,6 +83,15 @@ let burst_short = (burst_20ns_mv + burst_100ns_mv + abs(burst_20ns_mv - burst_10
 let burst_long = (burst_500ns_mv + burst_2us_mv + abs(burst_500ns_mv - burst_2us_mv)) / 2
 let burst_undershoot_mv = (burst_short + burst_long + abs(burst_short - burst_long)) / 2
 
+* burst overshoot, apart: the highest VOUT from each release to 5 us after the load returns
+meas tran vp1 max v(vout) from=30u to=35.22u
+meas tran vp2 max v(vout) from=42u to=47.3u
+meas tran vp3 max v(vout) from=54u to=59.7u
+meas tran vp4 max v(vout) from=66u to=73.2u
+let over12 = (vp1 - vb1 + vp2 - vb2 + abs(vp1 - vb1 - vp2 + vb2)) / 2
+let over34 = (vp3 - vb3 + vp4 - vb4 + abs(vp3 - vb3 - vp4 + vb4)) / 2
+let burst_overshoot_mv = (over12 + over34 + abs(over12 - over34)) / 2 * 1000
+
 * release
 meas tran vhigh max v(vout) from=80u to=85u
 meas tran vloaded find v(vout) at=79.99u
@@ -62,10 +101,15 @@ echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "settle_us = $&settle_us"
 echo "t_vbn_ns = $&t_vbn_ns"
+echo "x_min_mv = $&x_min_mv"
+echo "vdyn_peak_mv = $&vdyn_peak_mv"
+echo "boost_peak_ua = $&boost_peak_ua"
+echo "x_margin_mv = $&x_margin_mv"
 echo "burst_20ns_mv = $&burst_20ns_mv"
 echo "burst_100ns_mv = $&burst_100ns_mv"
 echo "burst_500ns_mv = $&burst_500ns_mv"
 echo "burst_2us_mv = $&burst_2us_mv"
 echo "burst_undershoot_mv = $&burst_undershoot_mv"
+echo "burst_overshoot_mv = $&burst_overshoot_mv"
 .endc
 .end

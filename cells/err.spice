@@ -43,8 +43,8 @@ XMBL_11 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd
 * Sky130 nfets lose a few percent of current below 0.4 V drain voltage even at long L. These
 * replicas of M2 at the same current density put the diode and ML7 drains at the level of x,
 * so M3, ML7 and the diode match.
-XMCD ibn vdyn diode vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ quarter of M2 for the line current
-XMC7 vset vdyn sink vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ same as M2, same current
+XMCD ibn vdyn diode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of M2 for the line current
+XMC7 vset vdyn sink vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ same as M2, same current
 
 * pmos source from ibp
 XDP ibp ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit device, wide for a low VSG at 1.38 V, long L for matching
@@ -58,7 +58,10 @@ XM4_6 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.
 XM4_7 vg ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode to the pass gate
-XM2 vg vdyn x vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ x near 0.2 V at rest, over 1 mA at vdyn 1.2 V
+* M2 also passes the coupling capacitor's current (comp) during an undershoot, a few hundred uA.
+* A narrow M2 keeps vdyn light, so the kick from dynbias lifts it within the first 20 ns; at
+* 64 um the same kick arrived later and the low-range undershoot was 10 mV worse.
+XM2 vg vdyn x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ x near 0.3 V at rest, about 1 mA at vdyn 1.2 V
 
 * boost devices, off at rest
 XM3B x vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.05 as=3.05 pd=23.1 ps=23.1 $ 25x the ota_b output diode, up to 50 uA; wider is slower through its own gate load

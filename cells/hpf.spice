@@ -1,5 +1,5 @@
-* high-pass couplers from vout into the transient OTAs
-.subckt hpf vout hp_t vcm_t hp_b vcm_b vss
+* high-pass couplers and kick capacitors from vout into the transient path
+.subckt hpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn vss
 
 * top coupler, 2 pF and 520 kOhm for a 153 kHz corner
 * two 1 pF plates keep each side at or under 30 um
@@ -10,12 +10,24 @@ Xres_t2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=129 $ 130 kOhm quarter of
 Xres_t3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=129 $ 130 kOhm quarter of RT
 Xres_t4 rt3 vcm_t vss sky130_fd_pr__res_high_po w=0.35 l=129 $ 130 kOhm quarter of RT
 
-* bottom coupler, same values
-Xcap_b1 vout hp_b sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF half of CB
-Xcap_b2 vout hp_b sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF half of CB
-Xres_b1 hp_b rb1 vss sky130_fd_pr__res_high_po w=0.35 l=129 $ 130 kOhm quarter of RB
-Xres_b2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=129 $ 130 kOhm quarter of RB
-Xres_b3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=129 $ 130 kOhm quarter of RB
-Xres_b4 rb3 vcm_b vss sky130_fd_pr__res_high_po w=0.35 l=129 $ 130 kOhm quarter of RB
+* bottom coupler, 4 pF and 1.04 MOhm for a 38 kHz corner
+* ota_b must keep M3B on while VOUT recovers from an undershoot, which takes several us. With
+* the 153 kHz corner of the top coupler it let go after about 1 us, and VOUT sagged again to
+* 145 mV below its start (high range, fast_hot). The larger plate also couples more of VOUT's
+* fall past the pair's gate capacitance.
+Xcap_b1 vout hp_b sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF quarter of CB
+Xcap_b2 vout hp_b sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF quarter of CB
+Xcap_b3 vout hp_b sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF quarter of CB
+Xcap_b4 vout hp_b sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF quarter of CB
+Xres_b1 hp_b rb1 vss sky130_fd_pr__res_high_po w=0.35 l=258 $ 260 kOhm quarter of RB
+Xres_b2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=258 $ 260 kOhm quarter of RB
+Xres_b3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=258 $ 260 kOhm quarter of RB
+Xres_b4 rb3 vcm_b vss sky130_fd_pr__res_high_po w=0.35 l=258 $ 260 kOhm quarter of RB
+
+* kick capacitors
+* These drive the mirror gates of ota_b and dynbias straight from VOUT, so the boost needs no
+* OTA dead band to start. They carry no DC, so the rest currents stay as set by the mirrors.
+Xkick_ota vout kick_ota sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, about 8x the ota_b mirror gate
+Xkick_dyn vout kick_dyn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, so MD3's gate follows VOUT at 0.9
 
 .ends hpf
