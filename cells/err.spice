@@ -65,8 +65,9 @@ XM2 vg vdyn x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34
 
 * boost devices, off at rest
 XM3B x vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.05 as=3.05 pd=23.1 ps=23.1 $ 25x the ota_b output diode, up to 50 uA; wider is slower through its own gate load
-* L = 0.15 leaks 0.13 uA at fast_hot with vbp at vin - 0.1 V, so M4B uses 0.18. M4B is kept
-* weak on purpose: at 48x it wound the gate up to vin after a low-range release, and VOUT
-* then fell 0.3 V below VREF when the gate came back.
-XM4B vg vbp vin vin sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 10x the ota_t output diode, up to 20 uA
+* L = 0.15 leaks 0.13 uA at fast_hot with vbp at vin - 0.1 V, so M4B uses 0.18. At 48x it
+* wound the gate up to vin after a low-range release. With the coupling capacitor the bursts
+* have margin, and 20x shortens the low-range overshoot so that ota_b's slower high-pass no
+* longer fires on VOUT's return (10x left 42 mV after a 1 mA release at slow_cold).
+XM4B vg vbp vin vin sky130_fd_pr__pfet_01v8 w=8.4 l=0.18 nf=1 ad=2.44 as=2.44 pd=17.38 ps=17.38 $ 20x the ota_t output diode, up to 40 uA
 .ends err
