@@ -16,17 +16,16 @@ xload_err sense sense 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 p
 cload_err sense 0 10p
 xload_errp ibp_err ibp_err vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_lv ibn_lv ibn_lv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_dyn1 ibn_dyn ibn_dyn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_dyn2 ibn_dyn ibn_dyn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* the high-pass and the two OTAs as in ldo_open, with VOUT held at VREF; offset_t and
-* offset_b move each OTA's sensing input away from its high-pass node
+* the high-pass, the two OTAs and dynbias as in ldo_open, with VOUT held at VREF; offset_t
+* and offset_b move each OTA's sensing input away from its high-pass node
 vout_held vout_held 0 {vref}
-xhpf vout_held hp_t vcm_t hp_b vcm_b 0 hpf
+xhpf vout_held hp_t vcm_t hp_b vcm_b kick_ota kick_dyn 0 hpf
 voffset_t sense_t hp_t 0
 voffset_b sense_b hp_b 0
 xota_t vin vcm_t sense_t vbp ibn_ota 0 ota_t
-xota_b vin vcm_b sense_b vbn ibp_ota 0 ota_b
+xota_b vin vcm_b sense_b vbn kick_ota ibp_ota 0 ota_b
+xdynbias vin vbn vdyn kick_dyn ibn_dyn 0 dynbias
 
 .control
 set num_threads=1

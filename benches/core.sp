@@ -25,8 +25,12 @@ rhp_b vcm_b hp_b 400k
 
 xerr vin vout vg x v1 vdyn vbn vbp ibn_err ibp_err 0 err
 xota_t vin vcm_t hp_t vbp ibn_ota 0 ota_t
-xota_b vin vcm_b hp_b vbn ibp_ota 0 ota_b
-xdynbias vin vbn vdyn ibn_dyn 0 dynbias
+xota_b vin vcm_b hp_b vbn kick_ota ibp_ota 0 ota_b
+xdynbias vin vbn vdyn kick_dyn ibn_dyn 0 dynbias
+
+* kick capacitors from VOUT, as in hpf
+ckick_ota vout kick_ota 0.8p
+ckick_dyn vout kick_dyn 1.8p
 
 * pass device, all four segments on
 xpass0a vout vg vin vin sky130_fd_pr__pfet_01v8 w=562.5 l=0.18 nf=75 ad=82.65 as=82.65 pd=592 ps=592
@@ -38,8 +42,9 @@ xpass2b vout vg vin vin sky130_fd_pr__pfet_01v8 w=562.5 l=0.18 nf=75 ad=82.65 as
 xpass3a vout vg vin vin sky130_fd_pr__pfet_01v8 w=562.5 l=0.18 nf=75 ad=82.65 as=82.65 pd=592 ps=592
 xpass3b vout vg vin vin sky130_fd_pr__pfet_01v8 w=562.5 l=0.18 nf=75 ad=82.65 as=82.65 pd=592 ps=592
 
-* Miller capacitor and the on-chip load
+* Miller and coupling capacitors and the on-chip load
 cmiller vout vg 29p
+ccouple vout x 29p
 cload vout 0 100p
 iload vout 0 dc 0
 

@@ -18,8 +18,8 @@ LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/
 PLACEMENT = {
     "dynbias": [
         ("n", [["dummy", "Xref1", "Xsink", "Xref2", "dummy"], ["Xmd4"], ["Xmd1"]]),
-        ("p", [["dummy", "Xmd2a", "Xmd2b", "Xmd2c", "Xmd2d", "Xmd3",
-                "Xmd2e", "Xmd2f", "Xmd2g", "Xmd2h", "dummy"]]),
+        ("p", [["dummy"] + [f"Xmd2_{i}" for i in range(1, 9)] + ["Xmd3"]
+               + [f"Xmd2_{i}" for i in range(9, 17)] + ["dummy"]]),
     ],
     "ota_t": [
         ("n", [["dummy", "Xtail1", "Xtail2", "Xref", "Xtail3", "Xtail4", "dummy"]]),

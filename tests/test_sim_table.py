@@ -1,6 +1,6 @@
 import pytest
 
-from records.sim_table import parse_figures, parse_rows
+from records.sim_table import main, parse_figures, table
 
 LOG = """
 vout_0ma            =  1.204e+00 at=  0.0
@@ -25,9 +25,36 @@ def test_garbled_value_fails():
         parse_figures('err_max_pct = 1.3x\n')
 
 
-def test_rows_in_both_verdicts():
-    text = ('row startup, met on the schematic: 15.57 us (at most 50) at slow_cold\n'
-            'row pm_cg, missed on the schematic: 41 deg (at least 45) at xfast\n')
-    assert parse_rows(text) == [
-        ('startup', 'met', '15.57 us (at most 50) at slow_cold'),
-        ('pm_cg', 'missed', '41 deg (at least 45) at xfast')]
+def test_table_keeps_corner_columns_apart():
+    text = table(['tt', 'slow_cold'], {'tt': {'a': 1.0}, 'slow_cold': {'a': 2.0, 'b': 3.0}})
+    assert '| a | 1 | 2 |' in text
+    assert '| b | not printed | 3 |' in text
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        main(['records/records.toml', str(tmp_path / 'none'), str(tmp_path / 'out.md'),
+              '--benches', 'records', '--corners', 'tt', '--title', 'x'])
+
+
+def test_reads_run_logs(tmp_path):
+    for corner, value in (('tt', '1.5'), ('fast_hot', '-2')):
+        folder = tmp_path / 'records' / 'spec' / 'records' / corner
+        folder.mkdir(parents=True)
+        (folder / 'run.log').write_text(f'headroom_ml7_mv = {value}\n')
+    out = tmp_path / 'out.md'
+    main(['records/records.toml', str(tmp_path), str(out), '--benches', 'records',
+          '--corners', 'tt', 'fast_hot', '--schematic', '--title', 'Records'])
+    text = out.read_text()
+    assert '| headroom_ml7_mv | 1.5 | -2 |' in text
+    assert '--corner fast_hot --schematic' in text
+    assert text.index('| headroom_ml7_mv') > text.index('## records')
+
+
+def test_garbled_run_log_fails(tmp_path):
+    folder = tmp_path / 'records' / 'spec' / 'records' / 'tt'
+    folder.mkdir(parents=True)
+    (folder / 'run.log').write_text('headroom_ml7_mv = 1..5\n')
+    with pytest.raises(SystemExit):
+        main(['records/records.toml', str(tmp_path), str(tmp_path / 'out.md'), '--benches', 'records',
+              '--corners', 'tt', '--title', 'x'])

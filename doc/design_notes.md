@@ -12,6 +12,34 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Gate wind-up after a low-range release (tt).** With M4B at 48x the ota_t diode, a 1 to 0 mA release in the low range drove the gate to vin. VOUT stayed 0.28 V high while only the minimum load drained it, then fell 0.3 V below VREF when the gate came back down at I / 30 pF. At 10x, and with the minimum load raised from 2I to 3I, the settled error 18 us after the release is 8 mV. The burst rows still show the remaining wind-up in the high range (see the review table).
 
+## Transient path, revision 3
+
+**The dead band of ota_b was the whole delay.** In the first cut only the Miller capacitor moved the gate for the first 30 ns, until vbn crossed M3B's threshold, and undershoot_hi was 254.7 / 218.2 / 292.4 mV and undershoot_lo 230.2 / 200.3 / 264.4 mV (tt / slow_cold / fast_hot, schematic, CI run of 3f1ad2e). The new path starts with VOUT's edge and has no dead band:
+- a coupling capacitor of 29 pF (sixteen 30 x 30 um MIM units, comp) from VOUT into x: the charge C dVOUT that it draws out of x, M2 takes from the gate;
+- a 1.8 pF kick capacitor from VOUT into the gate of dynbias's MD3 mirror, so that vdyn rises with VOUT's fall, long before vbn moves, and M2 carries the coupling current without x collapsing;
+- a 0.8 pF kick capacitor from VOUT into ota_b's mirror gate, which lets go of ota_b's output and brings vbn's 0.5 V crossing about 12 ns earlier.
+
+Each of these was a failure of an earlier try on the way:
+- Eleven coupling units (20 pF) left the low-range undershoot 10 to 15 mV higher than sixteen (29 pF).
+- With M2 at 64 um the kick into vdyn arrived later through M2's gate, and the low-range undershoot was 10 mV worse than with M2 at 16 um. M2 is now 16 um, nf 4, with MCD and MC7 scaled with it so that the replica drains still sit at x.
+- With ota_b on the 153 kHz high-pass of ota_t, ota_b let go of M3B about 1 us into the recovery and VOUT sagged a second time, 145 mV below its start (high range, fast_hot). ota_b now has its own 4 pF, 1.04 MOhm coupler (38 kHz).
+- The slower ota_b coupler then fired on VOUT's return after a low-range release: with M4B at 10x the ota_t diode the overshoot lasted long enough to leave 42 mV of dip after a 1 mA release at slow_cold. M4B at 20x shortens the overshoot, and the bursts keep their margin (burst_hi is set by the settled VOUT before the burst, R15).
+- MD1 at W/L 0.4 held vdyn too low to give x its 0.3 V at rest with the narrow M2; it is now W/L 0.21 (0.42 / 2), 0.92 V at 3 uA at tt.
+
+With the core extracted (the layout drawn by layout/core.py, capacitance only), the step benches gave, each from `signoff sim signoff/succor.toml BENCH --corner C` on this revision:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| step_hi undershoot_mv | 89.7 | 81.1 | 97.7 |
+| step_hi t_vbn_ns | 31.4 | 37.7 | 27.7 |
+| step_hi x_margin_mv | 349.2 | 239.2 | see CI |
+| step_lo undershoot_mv | 104.7 | 92.8 | 118.7 |
+| step_lo t_vbn_ns | 47.6 | 55.0 | 45.0 |
+| step_lo x_min_mv | 132.1 | 73.7 | 208.5 |
+| loop_cg pm_min_deg | 51.3 | 50.5 | 56.3 |
+
+The schematic run of step_hi at tt gave 84.7 mV, so the extracted core costs about 5 mV there. The low range at fast_hot keeps only 1.3 mV of margin under its 120 mV row. vbn still crosses late (31 to 55 ns): the boost through M3B now only finishes the recovery, and the budget's charge by 20 ns comes from the coupling capacitor. The release overshoot is 347 mV at tt (283 mV in the low range); the specification has no overshoot row, and it is recorded apart.
+
 ## Error stage and loop
 
 **No-load phase margin.** At no load the pass device carries only M1's current, so its gm was 3.4 (high) and 2.0 (low) times that of M1, and loop_cg gave 45 and 37 degrees at tt with 20 pF. M1 cannot go further into strong inversion without taking vset below ML7's headroom at slow_cold. A minimum load of 3I from vout (repeated units of the err mirror, so it scales with the range) and 29 pF of Miller capacitance give 72 and 64 degrees at no load and 52 degrees at 20 mA (tt).
@@ -32,7 +60,17 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Soft join stalled at slow_cold.** With a regular-Vt weak PMOS the join stalled 256 mV short of vg at 0.9 V. An lvt weak PMOS (0.42/6) brings that to 96 mV, which the strong switch closes 1 us later.
 
-**Strong-switch dead band at slow_cold.** Near vg = 0.9 V both strong-switch devices lose their overdrive from a 1.5 V supply, and the switch RC reaches 10 ns against the 2 ns aim. An lvt PMOS would fix it but leaks 5 to 14 uA when off at fast_hot. This stays open.
+**Strong-switch dead band at slow_cold.** Near vg = 0.9 V both strong-switch devices lose their overdrive from a 1.5 V supply, and the switch RC reaches 10 ns against the 2 ns aim. Three attempts were run on the pass cell alone at slow_cold, in a hand-written ngspice deck that is not kept: the switch's resistance came from the voltage that a 1 uA test current made across it with the segment on, and its RC from that resistance and the 1.2 pF gate of one segment. The no-load gate sits at 0.83 V at slow_cold (iq run), so the band that matters is 0.75 to 0.95 V.
+
+| attempt | R at vg 0.75 / 0.8 / 0.85 / 0.9 / 0.95 V | RC at its worst | off leakage into vg, fast_hot |
+|---|---|---|---|
+| as built (regular Vt, L 0.18) | 331 / 1242 / 5183 / 9842 / 5083 Ohm | 12 ns | 0.013 to 0.022 uA |
+| 1. lvt NMOS side four times wider (W 400, nf 80) | worst 4969 Ohm at 0.9 V | 6 ns | not changed |
+| 2. lvt PMOS side, W 100, nf 20, L 0.35 | worst 328 Ohm | 0.4 ns | 1.6 uA |
+| 3. the same at L 0.5 | worst 680 Ohm | 0.8 ns | 0.73 uA |
+| 3b. the same at L 1 | worst 1581 Ohm | 1.9 ns | 0.20 uA |
+
+An lvt PMOS meets the 2 ns aim, but even at L 1 the three segments that are off in the low range leak 0.2 uA into the gate at fast_hot, a fifth of the 1 uA that the low range runs through M1, which moves VOUT by about 20 mV. The as-built switch is kept, and the dead band stays open with its best figure (12 ns at slow_cold). A switch driven from a boosted gate level would remove the trade, which needs a charge pump that the cell does not have.
 
 ## Bias and transient OTAs
 
