@@ -40,6 +40,41 @@ With the core extracted (the layout drawn by layout/core.py, capacitance only), 
 
 The schematic run of step_hi at tt gave 84.7 mV, so the extracted core costs about 5 mV there. The low range at fast_hot keeps only 1.3 mV of margin under its 120 mV row. vbn still crosses late (31 to 55 ns): the boost through M3B now only finishes the recovery, and the budget's charge by 20 ns comes from the coupling capacitor. The release overshoot is 347 mV at tt (283 mV in the low range); the specification has no overshoot row, and it is recorded apart.
 
+**Slow recovery after a low-range step.** After the 0.05 to 5 mA step at tt, VOUT was still 44 mV below its 5 mA level 10 us later, and 21 mV below 15 us later. We had read this as a slow second loop through the dynbias kick and the coupling capacitor. The currents say otherwise. The what-if runs below are the run folder of `signoff sim signoff/succor.toml step_lo --corner tt --schematic` (and `--corner fast_hot`) rerun by hand with ngspice, in a deck that is not kept, with the load replaced by one step at 15 us and a release to 0 at 40 us, and with device currents saved. The gate reaches its 5 mA level (0.836 V against 0.832 V) 0.2 us after the edge, while VOUT is still 60 to 75 mV low. From then on only M1's lost current, I(M3) - I(M1) - I(M4), about 0.5 uA, can bring VOUT back, and it is shared out as follows (tt, as built).
+
+| time | VOUT | x | vdyn | I(M3) - I(M1) - I(M4) | coupling capacitor, C dVOUT/dt | coupling capacitor, x falling | left for the gate, I(M2) - I(M4) |
+|---|---|---|---|---|---|---|---|
+| 16 us | 1.137 V | 0.300 V | 0.831 V | 0.49 uA | -0.37 uA | 1.25 uA | -0.39 uA |
+| 20 us | 1.127 V | 0.207 V | 0.742 V | 0.52 uA | 0.11 uA | 0.29 uA | 0.12 uA |
+| 25 us | 1.153 V | 0.184 V | 0.716 V | 0.36 uA | 0.16 uA | 0.04 uA | 0.17 uA |
+| 30 us | 1.177 V | 0.185 V | 0.716 V | 0.19 uA | 0.11 uA | -0.03 uA | 0.11 uA |
+
+For the first 5 us the coupling capacitor takes most of that current back out of x, because the kick had lifted vdyn and x by 100 mV and x must come down again. After that x has settled, and the coupling capacitor simply sits beside the Miller capacitor, so the loop integrates M1's error current into 58 pF. In the low range gm(M1) is about 8 uS, which gives a time constant near 6 us. The kick node itself stays 11 mV above its final level while VOUT climbs, which holds vdyn and x about 17 mV low, but it does not ring: VOUT is within 1.5 mV of its final level from 40 us on and stays there to 200 us. Taking the kick capacitor out altogether only brought the error 10 us after the step from 44 to 30 mV (with 143 mV of undershoot), and taking the coupling capacitor out brought it to 4 mV (with 181 mV of undershoot). So the recovery time is set by (29 pF + C) / gm(M1), and the 5 mV aim at 10 us needs either less coupling capacitance in the low range or more gm in M1, not a faster kick node.
+
+We then tried to buy back the undershoot that a smaller coupling capacitor costs. Each variant is listed with its undershoot, the error 10 us after the step (against the settled 5 mA level) and the error 18 us after the release (against the no-load level), from the same deck.
+
+| variant | tt | fast_hot |
+|---|---|---|
+| as built | 103.0 / -42.9 / +44.4 mV | 111.8 / -46.0 / +1.1 mV |
+| kick capacitor 0.9 pF (step only) | 105.3 / -37.5 / - | |
+| coupling capacitor 8 units (14.5 pF) | 111.7 / -25.6 / +50.4 | 121.8 / -24.0 / -19.3 |
+| coupling capacitor 12 units | 105.8 / -36.0 / +48.3 | |
+| ibn_dyn line at its high-range 0.375 uA in the low range | 81.7 / -30.4 / +134.1 | 90.9 / -31.4 / +10.1 |
+| the same line, coupling capacitor 8 units | 93.5 / -16.1 / +153.0 | 103.5 / -14.5 / +8.8 |
+| the same, with a clamp on x (lvt PMOS from x to vss, gate on vset) | 93.5 / -16.1 / +101.3 | |
+| line at 0.19 uA, coupling capacitor 10 units | 96.9 / -25.3 / +105.4 | |
+| kick capacitor 3.5 pF | | 110.8 / -51.1 / -3.6 |
+| kick capacitor 3.5 pF, coupling capacitor 10 units | 106.7 / -32.5 / +9.6 | |
+| MD2 at 32 units | 90.6 / -49.8 / +97.9 | |
+| MD1 at L 4 | 92.7 / -51.1 / +91.1 | |
+| MD4 at four units | 103.0 / -52.7 / +85.9 | 109.9 / -59.4 / +105.7 |
+
+The full dynbias line in the low range (MD3 at 190 instead of 47 nA, vdyn at 0.92 V and x at 0.37 V at rest) is worth 21 mV of undershoot, and with half the coupling capacitor it gives both a smaller undershoot and about a third of the error 10 us after the step. It fails on the release. With the bench's own decks on the schematic (`signoff sim signoff/succor.toml BENCH --corner C --schematic`), that pair gave at tt undershoot_mv 93.9 (99.5 as built), burst_undershoot_mv 30.7 (53.1), x_margin_mv 402 (142), step_hi undershoot_mv 101.3 (84.7, now past the 100 mV stretch) and pm_min_deg 50.8. In regulate it took e_lo_5ma from 19.7 to 3.6 mV at tt, but e_lo_release_18us went from 6.9 to 108.1 mV at tt and from 17.4 to 77.5 mV at slow_cold, and err_max_mv reached 132.3 mV at slow_cold in e_lo_0ma_last, against 18.6 mV as built and the 36 mV row. The coupling capacitor at 8 units alone kept the release (8.0 mV at tt) and the line alone did not (98.0 mV).
+
+What breaks is the release. After a low-range release VOUT overshoots by about 350 mV, M1 pushes up to 10 uA into x, and x charges toward VOUT. As built, vdyn collapses to 0.43 V for about 3 us, which pinches the cascode XMCD and lifts the ibn gate line by 50 mV. M3 and the minimum load then run at nearly three times their current (5.7 and 9 uA at tt), which drains VOUT and holds x near 0.6 V. With vdyn biased higher, the collapse is shallower and shorter, x rises to 1.3 V, and the gate cannot come down until that charge has gone through M3. VOUT then crosses VREF with the gate still wound up, and ota_b, whose 38 kHz high-pass reads the 30 to 50 mV/us drain as an undershoot, fires and starts a relaxation that lasts tens of us. Every change that raised x at rest or shortened the vdyn collapse (the line, MD2, MD1, MD4) set it off at some corner. We also tried to make that drain deliberate, with PMOS copies of the ota_t output diode (0.42 / 0.18) feeding err's ibn line, on top of the full line and 8 coupling units. One or two copies brought the error 18 us after the release to 50 and 13 mV at tt, but VOUT was still swinging by 70 to 85 mV 4 us later. Four or more lifted M3 so far that x fell, M2 pulled the gate down during the overshoot, and VOUT stayed 140 to 600 mV high.
+
+The cells stay as they were. A faster low-range recovery first needs the release to drain VOUT by design, for example a sink on VOUT alone that follows ota_t (lifting the whole ibn line also lifts M3 and pulls the gate down). Half the coupling capacitor with the full dynbias line is then the candidate, and it costs the step_hi stretch.
+
 ## Error stage and loop
 
 **No-load phase margin.** At no load the pass device carries only M1's current, so its gm was 3.4 (high) and 2.0 (low) times that of M1, and loop_cg gave 45 and 37 degrees at tt with 20 pF. M1 cannot go further into strong inversion without taking vset below ML7's headroom at slow_cold. A minimum load of 3I from vout (repeated units of the err mirror, so it scales with the range) and 29 pF of Miller capacitance give 72 and 64 degrees at no load and 52 degrees at 20 mA (tt).
