@@ -71,9 +71,9 @@ We then tried to buy back the undershoot that a smaller coupling capacitor costs
 
 The full dynbias line in the low range (MD3 at 190 instead of 47 nA, vdyn at 0.92 V and x at 0.37 V at rest) is worth 21 mV of undershoot, and with half the coupling capacitor it gives both a smaller undershoot and about a third of the error 10 us after the step. It fails on the release. With the bench's own decks on the schematic (`signoff sim signoff/succor.toml BENCH --corner C --schematic`), that pair gave at tt undershoot_mv 93.9 (99.5 as built), burst_undershoot_mv 30.7 (53.1), x_margin_mv 402 (142), step_hi undershoot_mv 101.3 (84.7, now past the 100 mV stretch) and pm_min_deg 50.8. In regulate it took e_lo_5ma from 19.7 to 3.6 mV at tt, but e_lo_release_18us went from 6.9 to 108.1 mV at tt and from 17.4 to 77.5 mV at slow_cold, and err_max_mv reached 132.3 mV at slow_cold in e_lo_0ma_last, against 18.6 mV as built and the 36 mV row. The coupling capacitor at 8 units alone kept the release (8.0 mV at tt) and the line alone did not (98.0 mV).
 
-What breaks is the release. After a low-range release VOUT overshoots by about 350 mV, M1 pushes up to 10 uA into x, and x charges toward VOUT. As built, vdyn collapses to 0.43 V for about 3 us, which pinches the cascode XMCD and lifts the ibn gate line by 50 mV. M3 and the minimum load then run at nearly three times their current (5.7 and 9 uA at tt), which drains VOUT and holds x near 0.6 V. With vdyn biased higher, the collapse is shallower and shorter, x rises to 1.3 V, and the gate cannot come down until that charge has gone through M3. VOUT then crosses VREF with the gate still wound up, and ota_b, whose 38 kHz high-pass reads the 30 to 50 mV/us drain as an undershoot, fires and starts a relaxation that lasts tens of us. Every change that raised x at rest or shortened the vdyn collapse (the line, MD2, MD1, MD4) set it off at some corner. We also tried to make that drain deliberate, with PMOS copies of the ota_t output diode (0.42 / 0.18) feeding err's ibn line, on top of the full line and 8 coupling units. One or two copies brought the error 18 us after the release to 50 and 13 mV at tt, but VOUT was still swinging by 70 to 85 mV 4 us later. Four or more lifted M3 so far that x fell, M2 pulled the gate down during the overshoot, and VOUT stayed 140 to 600 mV high.
+What breaks is the release. After a low-range release VOUT overshoots by about 350 mV, M1 pushes up to 10 uA into x, and x charges toward VOUT. As built, vdyn collapses to 0.43 V for about 3 us, which pinches the cascode XMCD and lifts the ibn gate line by 50 mV. M3 and the minimum load then run at nearly three times their current (5.7 and 9 uA at tt), which drains VOUT and holds x near 0.6 V. With vdyn biased higher, the collapse is shallower and shorter, x rises to 1.3 V, and the gate cannot come down until that charge has gone through M3. VOUT then crosses VREF with the gate still wound up, and ota_b, whose 38 kHz high-pass reads the 30 to 50 mV/us drain as an undershoot, fires and starts a relaxation that lasts tens of us. Every change that raised x at rest or shortened the vdyn collapse (the line, MD2, MD1, MD4) set it off at some corner. We also tried to make that drain deliberate, with PMOS copies of the ota_t output diode (0.42 / 0.18) feeding err's ibn line, on top of the full line and 8 coupling units. One or two copies brought the error 18 us after the release to 50 and 13 mV at tt, but VOUT was still swinging by 70 to 85 mV 4 us later. Four or more lifted M3 so far that x fell, M2 pulled the gate down during the overshoot, and VOUT stayed 140 to 600 mV high. A sink on VOUT alone that follows ota_t (one PMOS copy of its diode into an NMOS diode, mirrored 20 or 60 times from VOUT) drained the overshoot sooner, but VOUT still swung by 24 to 92 mV between 18 and 30 us after the release. A faster drain alone does not stop ota_b from firing on it.
 
-The cells stay as they were. A faster low-range recovery first needs the release to drain VOUT by design, for example a sink on VOUT alone that follows ota_t (lifting the whole ibn line also lifts M3 and pulls the gate down). Half the coupling capacitor with the full dynbias line is then the candidate, and it costs the step_hi stretch.
+The cells stay as they were. A faster low-range recovery first needs a release that ends without the relaxation, so that ota_b's high-pass does not read the drain of the overshoot as an undershoot while the gate is still wound up. Half the coupling capacitor with the full dynbias line is then the candidate, and it costs the step_hi stretch.
 
 ## Error stage and loop
 
