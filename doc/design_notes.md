@@ -40,6 +40,34 @@ With the core extracted (the layout drawn by layout/core.py, capacitance only), 
 
 The schematic run of step_hi at tt gave 84.7 mV, so the extracted core costs about 5 mV there. The low range at fast_hot keeps only 1.3 mV of margin under its 120 mV row. vbn still crosses late (31 to 55 ns): the boost through M3B now only finishes the recovery, and the budget's charge by 20 ns comes from the coupling capacitor. The release overshoot is 347 mV at tt (283 mV in the low range); the specification has no overshoot row, and it is recorded apart.
 
+**A faster ota_b for the low-range step, tried and not kept.** The low-range dip bottoms out 38 ns after the edge starts (ff, 1.5 V, 85 C), and vbn passed 0.5 V only 40 ns in, so we tried to make ota_b act sooner: the ibp_ota line at its high-range 0.5 uA in both ranges, more tail units, a larger Xkick_ota, and M3B in nf = 1 units. Every figure below is from the schematic, by `signoff sim crossings/crossings.toml step_lo --corner ff_hot_low --schematic` and the same for ff_rc_high, or `signoff sim signoff/succor.toml BENCH --corner C --schematic` for tt, slow_cold and fast_hot, each with its own `--out`. The cells as they stand gave 122.9 mV at ff_hot_low, 122.6 mV at ff_rc_high, 99.5 mV at tt, and at slow_cold an x_margin_mv of 93.4 in step_lo.
+
+| ota_b tail (line 0.5 uA in both ranges) | Xkick_ota | step_lo ff_hot_low | step_lo ff_rc_high | x_margin_mv, step_lo slow_cold |
+|---|---|---|---|---|
+| 4 units (2 uA) | 0.8 pF | 120.9 mV | | |
+| 6 units | 1.6 pF | 117.6 mV | 119.1 mV | 35.8 |
+| 8 units | 1.6 pF | 115.9 mV | 118.5 mV | 25.2 |
+| 8 units | 2.4 pF | 115.8 mV | 118.2 mV | 23.9 |
+| 10 units | 2.4 pF | 112.3 mV | 117.1 mV | 11.4 |
+| 12 units | 2.4 pF | 111.0 mV | 116.3 mV | 3.0 |
+| 16 units | 3.2 pF | 108.4 mV | | |
+
+Some observations from these runs:
+- The tail current is the lever. A larger Xkick_ota alone (2.4 pF on the present tail and line) left the dip at 122.7 mV, and on a larger tail it adds under 1 mV.
+- M3B does not set the dip. With a 12-unit tail, M3B as 5 to 16 nf = 1 units of 2.1 um gave 110.4 to 111.4 mV, and with an 8-unit tail, two such units (about a quarter of today's M3B) gave 115.9 mV, the same as the present M3B.
+- At slow_cold, ota_b is fast enough already (t_vbn_ns 26 with 12 units), but the dip there comes 34 ns after the edge and the boost lands on the trough of x. x_min_mv hardly moves (82 to 76), while the margin above the M3B copy's saturation voltage falls to 3 mV. The extracted core runs x about 8 mV lower there, so 12 units would fail x_headroom_lo at slow_cold and 10 units would keep only a few mV.
+
+The 8-unit tail with a 1.6 pF kick was the best balance and passed the step rows. step_lo gave 96.5 / 88.5 / 103.6 mV at tt / slow_cold / fast_hot and step_hi gave 82.0 / 75.5 / 95.8 mV. loop_cg gave 50.8 / 50.1 / 55.7 degrees, and iq at tt was 41.7 / 15.6 uA. It failed in regulate, though: err_max_mv was 149.6 at tt, 155.0 at slow_cold and 39.5 at fast_hot, against 19.7, 18.6 and 30.4 today.
+
+That failure is a sustained relaxation oscillation after the 5 mA release in the low range, at no load. VOUT swings between 1.22 and 1.35 V with a period of about 8 us. ota_b fires on each fall (vbn up to 0.43 V), and ota_t fires on each overshoot (vbp down to 1.30 V). It runs until the range change at 280 us. Today's cells go through the same cycle twice after that release and then settle (vbn reaches about 0.47 and 0.60 V), so the loop is only just damped. Any extra ota_b current in the low range undamps it:
+- The unswitched line alone, with the tail at 4 units, raised the error 18 us after the release from 6.9 to 32.4 mV at tt.
+- 6 units, with the 0.8 pF kick, still ran the oscillation to 280 us (21.6 mV in the last window).
+- Weakening M3B to two nf = 1 units, with the 8-unit tail, stopped the oscillation, but the recovery from the low-range 0 to 5 mA step then slowed. e_lo_5ma rose from 19.7 to 30.5 mV at tt, and err_max_mv reached 38.2 mV at fast_hot.
+
+As a what-if that is not in the cells, we also ran the deck by hand with 1 pF from VOUT into ota_b's tail gate (ibp_ota), on top of the 12-unit tail and a 2.4 pF Xkick_ota. It raises the tail only while VOUT falls fast. It gave 102.6 mV at ff_hot_low and 105.4 mV at ff_rc_high, but the x_margin_mv at slow_cold went to -48.
+
+The cells are unchanged. A sooner ota_b is limited by x's trough at slow_cold and by the damping of the boost loop after a low-range release, not by ota_b itself. Both have to be fixed before ota_b's tail can grow.
+
 ## Error stage and loop
 
 **No-load phase margin.** At no load the pass device carries only M1's current, so its gm was 3.4 (high) and 2.0 (low) times that of M1, and loop_cg gave 45 and 37 degrees at tt with 20 pF. M1 cannot go further into strong inversion without taking vset below ML7's headroom at slow_cold. A minimum load of 3I from vout (repeated units of the err mirror, so it scales with the range) and 29 pF of Miller capacitance give 72 and 64 degrees at no load and 52 degrees at 20 mA (tt).
