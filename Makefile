@@ -43,7 +43,7 @@ RECORD_BENCHES := records iq loop_cg_quiet
 records:
 	@for bench in $(RECORD_BENCHES); do for corner in $(RECORD_CORNERS); do \
 		signoff sim records/records.toml $$bench --corner $$corner --schematic \
-			--out build/records/$$bench || exit 1; \
+			--out build/records/$$bench/$$corner || exit 1; \
 	done; done
 	$(PYTHON) records/sim_table.py records/records.toml build/records doc/records.md \
 		--benches $(RECORD_BENCHES) --corners $(RECORD_CORNERS) --schematic \

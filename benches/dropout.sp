@@ -24,7 +24,7 @@ save v(vin) v(vout) v(xdut.xopen.x) v(xdut.v1)
 + @m.xm3_replica.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xopen.xlvgc.xml5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 * the supply pin follows the sweep down through 1 Ohm at 20 mA; the logic pin follows too
-dc vsupply 1.85 1.25 -0.0025
+dc vsupply 1.85 1.15 -0.0025
 meas dc vout_ref find v(vout) when v(vin)=1.8
 let target = 0.99 * vout_ref
 meas dc vin_drop find v(vin) when v(vout)=target cross=1

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Write the figures that a bench printed at each corner as a markdown table.
 
-It reads the run.log of each run folder that `signoff sim CONFIG BENCH --corner C --out OUT/BENCH`
-left (OUT/BENCH/spec/BENCH/C/run.log) and runs nothing itself. `make records` runs the benches
+It reads the run.log, and the post.log of a bench with a post step, that
+`signoff sim CONFIG BENCH --corner C --out OUT/BENCH/C` left in OUT/BENCH/C/spec/BENCH/C, and
+runs nothing itself. Each run gets a folder of its own because
+signoff empties its --out folder first. `make records` runs the benches
 first. A missing run folder, a log with no figures or a garbled figure is an error.
 """
 import argparse
@@ -42,7 +44,7 @@ def table(corners, figures):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument('config')
-    parser.add_argument('out', help='the folder that holds each bench\'s --out folder')
+    parser.add_argument('out', help='the folder that holds the --out folder of each bench and corner')
     parser.add_argument('output')
     parser.add_argument('--benches', nargs='+', required=True)
     parser.add_argument('--corners', nargs='+', required=True)
@@ -61,15 +63,19 @@ def main(argv=None):
         figures = {}
         folder = pathlib.Path(args.out) / bench
         for corner in args.corners:
-            log = folder / 'spec' / bench / corner / 'run.log'
+            log = folder / corner / 'spec' / bench / corner / 'run.log'
             if not log.exists():
                 raise SystemExit(f'sim_table.py: {log} is missing; run {bench} at {corner} first')
+            text = log.read_text()
+            post = log.with_name('post.log')
+            if post.exists():
+                text += '\n' + post.read_text()
             try:
-                figures[corner] = parse_figures(log.read_text())
+                figures[corner] = parse_figures(text)
             except ValueError as error:
                 raise SystemExit(f'sim_table.py: {log}: {error}')
         out += [f'## {bench}', '', 'Commands:', '']
-        out += [f'- `signoff sim {args.config} {bench} --corner {c}{flag} --out {folder}`'
+        out += [f'- `signoff sim {args.config} {bench} --corner {c}{flag} --out {folder / c}`'
                 for c in args.corners]
         out += ['', table(args.corners, figures), '']
     pathlib.Path(args.output).write_text('\n'.join(out))

@@ -39,7 +39,7 @@ def test_missing_run_folder_fails(tmp_path):
 
 def test_reads_run_logs(tmp_path):
     for corner, value in (('tt', '1.5'), ('fast_hot', '-2')):
-        folder = tmp_path / 'records' / 'spec' / 'records' / corner
+        folder = tmp_path / 'records' / corner / 'spec' / 'records' / corner
         folder.mkdir(parents=True)
         (folder / 'run.log').write_text(f'headroom_ml7_mv = {value}\n')
     out = tmp_path / 'out.md'
@@ -52,9 +52,20 @@ def test_reads_run_logs(tmp_path):
 
 
 def test_garbled_run_log_fails(tmp_path):
-    folder = tmp_path / 'records' / 'spec' / 'records' / 'tt'
+    folder = tmp_path / 'records' / 'tt' / 'spec' / 'records' / 'tt'
     folder.mkdir(parents=True)
     (folder / 'run.log').write_text('headroom_ml7_mv = 1..5\n')
     with pytest.raises(SystemExit):
         main(['records/records.toml', str(tmp_path), str(tmp_path / 'out.md'), '--benches', 'records',
               '--corners', 'tt', '--title', 'x'])
+
+
+def test_post_step_figures_are_read(tmp_path):
+    folder = tmp_path / 'loop' / 'tt' / 'spec' / 'loop' / 'tt'
+    folder.mkdir(parents=True)
+    (folder / 'run.log').write_text('No. of Data Rows : 181\n')
+    (folder / 'post.log').write_text('pm_min_deg = 50.8\n')
+    out = tmp_path / 'out.md'
+    main(['records/records.toml', str(tmp_path), str(out), '--benches', 'loop', '--corners', 'tt',
+          '--schematic', '--title', 'Records'])
+    assert '| pm_min_deg | 50.8 |' in out.read_text()

@@ -184,3 +184,7 @@ The fix gives the sink reference sixteen units a side (0.5 uA, 0.375 uA more sup
 `signoff sim signoff/succor.toml dropout --corner slow_cold` still gives 82.7 mV, with headroom at 1.38 V of 48 mV (ML7), 137 mV (its cascode), 47 mV (M3) and 118 mV (ML5). loop_cg at tt is unchanged at 52.5 degrees. lvgc was not changed.
 
 The +6.6 mV mean at slow_cold is systematic. At 1.5 V the XDP diode holds the ibp_err units at a drain voltage of 0.34 V against 0.58 V on the sink reference diode, and the line runs about 3.5 % low, which no whole unit count corrects at every corner (the mean is +0.6 mV at tt). Deriving M4's reference inside err from the XDN diode would remove both the line ratio and its systematic part. It changes err's ports and the XDP line, so it is left for the next revision of err.
+
+## Benches
+
+**Dropout sweep too short for fast devices.** At the crossing ff_hot_low (ff, 85 C) the dropout bench found no point where VOUT had fallen 1 %, because its sweep stopped at VIN = 1.25 V and fast devices hold 20 mA closer than that. The sweep now runs down to 1.15 V, and `signoff sim crossings/crossings.toml dropout --corner ff_hot_low --schematic` gives 43.4 mV.
