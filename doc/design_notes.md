@@ -32,7 +32,7 @@ With the core extracted (the layout drawn by layout/core.py, capacitance only), 
 |---|---|---|---|
 | step_hi undershoot_mv | 89.7 | 81.1 | 97.7 |
 | step_hi t_vbn_ns | 31.4 | 37.7 | 27.7 |
-| step_hi x_margin_mv | 349.2 | 239.2 | see CI |
+| step_hi x_margin_mv | 349.2 | 239.2 | 452.1 |
 | step_lo undershoot_mv | 104.7 | 92.8 | 118.7 |
 | step_lo t_vbn_ns | 47.6 | 55.0 | 45.0 |
 | step_lo x_min_mv | 132.1 | 73.7 | 208.5 |
