@@ -10,7 +10,8 @@ The regulator is a common-gate (flipped-follower) loop with hybrid dynamic biasi
  vref ─► lvgc ─► v1 ─ ML6 ─ vset    M4 (I) + M4B ◄── vbp ◄── ota_t ◄── hp_t ◄─┐
                                        │                                      │
            err: M1 (source vout, gate vset) ── x        vg ───────► pass ───► vout ──┬── 100 pF + load
-                                       │               comp (29 pF, vout to vg)     │
+                                       │               comp (29 pF vout to vg,      │
+                                       │                     29 pF vout to x)       │
                                   M2 (gate vdyn) ◄── dynbias ◄── vbn                hpf
                                        │                          ▲                 │
                             M3 (2I) + M3B ◄──── vbn ◄── ota_b ◄── hp_b ◄───────────┘
@@ -20,57 +21,74 @@ The regulator is a common-gate (flipped-follower) loop with hybrid dynamic biasi
 
 ## Results
 
-Every figure in the tables below, up to the drawn core, comes from the schematic (the whole-circuit benches do not use the layout yet), simulated by `signoff run signoff/succor.toml` on the cells of commit 0a9672e, with `hi` driving bias_hi and en1 to en3 from one source. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low).
+Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 2b078ea, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). `hi` drives bias_hi and en1 to en3 from one source, since the sequencer is not built yet.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| undershoot_hi (0.1 to 20 mA, 200 ns) | at most 180 mV | 254.7 mV | 218.2 mV | 292.4 mV | missed, pending |
-| undershoot_lo (0.05 to 5 mA, 200 ns) | at most 120 mV | 230.2 mV | 200.3 mV | 264.4 mV | missed, pending |
-| undershoot_hi_stretch | at most 100 mV | 254.7 mV | 218.2 mV | 292.4 mV | stretch, missed |
-| iq_hi (no load) | at most 60 uA | 38.6 uA | 29.7 uA (by hand) | 50.7 uA (by hand) | met at tt |
-| iq_lo (no load) | at most 20 uA | 12.1 uA | 9.2 uA (by hand) | 15.9 uA (by hand) | met at tt |
-| pm_cg (least over loads, both ranges) | at least 45 deg | 52.4 deg | 51.4 deg | 57.5 deg | met |
-| pm_lv (least over loads, both ranges) | at least 45 deg | 72.3 deg | 72.6 deg | 72.3 deg | met |
-| dropout at 20 mA | at most 200 mV | | 83.2 mV | | met |
-| vout_error, 40 mismatch samples, 1.5 V | at most 3 % | | 2.24 % (worst sample) | | met |
-| function_typical (regulate) | at most 36 mV | 8.3 mV | | | met |
-| function_corners (regulate) | at most 36 mV | 8.3 mV | 13.4 mV | 6.4 mV | met |
-| startup | at most 50 us | 3.7 us | 10.5 us | 0.5 us | met |
-| burst_hi (project row) | at most 180 mV | 194.3 mV | 148.4 mV | 237.8 mV | missed, pending |
-| burst_lo (project row) | at most 120 mV | 83.4 mV | 73.0 mV | 102.9 mV | met |
+| undershoot_hi (0.1 to 20 mA, 200 ns), extracted core | at most 180 mV | 89.7 mV | 81.1 mV | 97.7 mV | met |
+| undershoot_lo (0.05 to 5 mA, 200 ns), extracted core | at most 120 mV | 104.7 mV | 92.8 mV | 118.7 mV | met |
+| undershoot_hi_stretch | at most 100 mV | 89.7 mV | 81.1 mV | 97.7 mV | stretch, met |
+| iq_hi (no load), bound at tt | at most 60 uA | 39.7 uA | 30.4 uA | 52.6 uA | met |
+| iq_lo (no load), bound at tt | at most 20 uA | 12.7 uA | 9.7 uA | 16.9 uA | met |
+| pm_cg (least over loads, both ranges) | at least 45 deg | 51.3 deg | 50.5 deg | 56.3 deg | met |
+| pm_lv (least over loads, both ranges) | at least 45 deg | 72.4 deg | 72.6 deg | 72.4 deg | met |
+| dropout at 20 mA | at most 200 mV | | 84.8 mV | | met |
+| vout_error, 40 mismatch samples, 1.5 V | at most 3 % | | 1.32 % (slow_cold sample 12) | | met |
+| function_typical (regulate) | at most 36 mV | 20.7 mV | | | met |
+| function_corners (regulate) | at most 36 mV | 20.7 mV | 20.2 mV | 32.1 mV | met |
+| startup | at most 50 us | 11.9 us | 21.9 us | 6.4 us | met |
+| burst_hi (project row) | at most 180 mV | 42.5 mV | 28.9 mV | 58.9 mV | met |
+| burst_lo (project row) | at most 120 mV | 56.0 mV | 51.8 mV | 61.7 mV | met |
+| x_headroom_hi (project row) | at least 0 mV | 349.2 mV | 239.2 mV | 452.1 mV | met |
+| x_headroom_lo (project row) | at least 0 mV | 178.0 mV | 106.5 mV | 214.5 mV | met |
+| bias_start_fast, 1 us ramp (project row) | at most 10 us | 4.6 us | 6.2 us | 3.5 us | met |
+| bias_start_slow, 1 ms ramp (project row) | at most 10 us | 0.0 us | 0.0 us | 0.0 us | met |
+| bias_start_current after the 1 ms ramp (project row) | at least 0.5 uA | 1.09 uA | 0.84 uA | 1.44 uA | met |
 
-The iq rows are bound at tt only, so the slow_cold and fast_hot values were read from `signoff sim signoff/succor.toml iq --corner CORNER` by hand. The model, logic and flow rows have nothing built yet. Every row not met, and every part not yet built, is listed in signoff/pending.
+The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The model, logic and flow rows have nothing built yet. Every row not met and every part not yet built is listed in signoff/pending, and the run ends in SIGNOFF OPEN.
 
-Other figures of the same run, at tt:
+Other figures printed by the same run:
 
-| bench | figure | high range | low range |
-|---|---|---|---|
-| step_hi, step_lo | overshoot on the release | 364.8 mV | 289.3 mV |
-| step_hi, step_lo | settling to 6 mV after the step | 4.3 us | 10.6 us |
-| step_hi, step_lo | vbn past 0.5 V after the step starts | 30.4 ns | 57.0 ns |
-| loop_cg | phase margin at no load | 76.5 deg | 69.4 deg |
-| loop_cg | phase margin at full load | 52.4 deg (20 mA) | 83.7 deg (5 mA) |
-| regulate | I(M1) / I at no load | 1.00 | 0.95 |
-| regulate | VOUT move after a range change | 72.9 mV (low to high at 5 mA) | 12.3 mV (high to low at 0 mA) |
-| dropout (slow_cold, 1.38 V) | headroom of ML7, its cascode, M3, ML5 | 47, 137, 46, 118 mV | |
+| bench | figure | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| step_hi | overshoot on the 20 to 0.1 mA release | 347.3 mV | 281.6 mV | 377.4 mV |
+| step_lo | overshoot on the 5 to 0.05 mA release | 283.4 mV | 253.0 mV | 309.9 mV |
+| step_hi | settling to 6 mV after the step | 8.23 us | 8.39 us | 7.59 us |
+| step_lo | settling to 6 mV after the step | 13.11 us | 12.43 us | 13.29 us |
+| step_hi | vbn past 0.5 V after the step starts | 31.4 ns | 37.7 ns | 27.6 ns |
+| step_lo | vbn past 0.5 V after the step starts | 47.6 ns | 55.0 ns | 45.0 ns |
+| step_hi | peak boost current (a kit copy of M3B on vbn and x) | 24.4 uA | 43.9 uA | 17.4 uA |
+| step_lo | peak boost current | 15.2 uA | 28.2 uA | 13.8 uA |
+| step_hi | least x, peak vdyn | 249, 1208 mV | 171, 1154 mV | 359, 1308 mV |
+| step_lo | least x, peak vdyn | 132, 988 mV | 74, 966 mV | 209, 1037 mV |
+| step_hi | burst overshoot, apart from burst_hi | 348.0 mV | 282.4 mV | 378.0 mV |
+| step_lo | burst overshoot, apart from burst_lo | 283.7 mV | 251.1 mV | 310.6 mV |
+| regulate | worst VOUT move after a range change (range_glitch_mv) | 89.1 mV | 144.5 mV | 65.5 mV |
+| regulate | vbn, vbp at rest (vbp below vin) | 43, 51 mV | 43, 46 mV | 44, 58 mV |
+| regulate | VOUT 18 us after a 5 to 0 mA low-range release, from VREF | 13.6 mV | 19.4 mV | 41.5 mV |
+| startup | VOUT's climb rate after the 10 us ramp | 16.4 mV/us | 19.5 mV/us | 313.7 mV/us |
+| bias_start | largest input that a range change puts on ota_t, ota_b, against its dead band | 11.7 of 16.2, 6.7 of 31.4 mV | 10.5 of 12.1, 0.9 of 25.6 mV | 13.7 of 20.5, 10.5 of 38.1 mV |
+| dropout | headroom of M3 and ML5 at 1.38 V | | 120, 119 mV | |
+
+Figures that read devices inside the drawn core (M1 against its replica, the boost rest currents, the headroom of ML7 and its cascode) and the common-gate loop with both OTA tails off come from schematic runs of `make records`, listed in doc/records.md. The crossings of the specification's ranges (slow and cold, fast and hot at 1.5 V, and passives against transistors) are run by `make crossings` outside CI and listed in doc/crossings.md. In that run (on the cells of commit 092ede2, schematic) two rows miss: undershoot_lo at ff_hot_low (122.9 mV) and at ff_rc_high (122.6 mV), and function_corners at ff_rc_high (58.3 mV, 18 us after a low-range 0 to 5 mA step). Both stay on signoff/pending, with the attempts in doc/design_notes.md.
 
 ### Drawn core
 
-The four cells of the core (err, ota_t, ota_b, dynbias) are drawn by layout/core.py and signed off alone by `signoff run signoff/core.toml`. That run passes: DRC is clean in the kit's KLayout deck and in Magic's full rules, every cell matches its schematic in LVS, and the planted layout fault is caught. The row core_function runs benches/core.sp on the extracted cells (capacitance only), with VREF feeding v1 through 1 kOhm in place of lvgc, bench current sources at the bias cell's high-range levels, the OTA inputs held at vcm_t and vcm_b through resistors, and the full 4.5 mm pass device with 29 pF of Miller capacitance and 100 pF of load.
+The four cells of the core (err, ota_t, ota_b, dynbias) are drawn by layout/core.py and signed off alone by `signoff run signoff/core.toml`, which passes in the same CI run: DRC is clean in the kit's KLayout deck and in Magic's full rules, every cell matches its schematic in LVS, and the planted layout fault (tests/faults/shared_well.patch, one n-well for each row instead of one for each group) is caught by LVS of err, which finds vout and v1 shorted. The row core_function runs benches/core.sp on the extracted cells (capacitance only), with VREF feeding v1 through 1 kOhm in place of lvgc, bench current sources at the bias cell's high-range levels, the OTA inputs held at vcm_t and vcm_b through resistors, the kick capacitors from VOUT, and the full 4.5 mm pass device with the 29 pF Miller and coupling capacitors and 100 pF of load.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| core_function, worst of 0 and 20 mA, extracted | at most 36 mV | 3.41 mV | 5.07 mV | 3.42 mV |
-| the same on the schematic (recorded, not judged) | | 3.36 mV | 4.96 mV | 3.16 mV |
+| core_function, worst of 0 and 20 mA, extracted | at most 36 mV | 4.14 mV | 4.42 mV | 4.22 mV |
+| the same on the schematic (recorded, not judged) | | 4.09 mV | 4.35 mV | 4.04 mV |
 
-The schematic figures come from `signoff sim signoff/core.toml core --corner CORNER --schematic`.
+The schematic figures come from `signoff sim signoff/core.toml core --corner CORNER --schematic` on the cells and bench of the same commit.
 
-| cell | area (um2) | devices matched |
-|---|---|---|
-| err | 3963.6 | 41 |
-| ota_t | 922.0 | 19 |
-| ota_b | 741.0 | 14 |
-| dynbias | 390.9 | 14 |
+| cell | area (um2) | LVS | extracted wiring capacitance |
+|---|---|---|---|
+| err | 8036.2 | 41 devices and 11 ports match | 407 fF |
+| ota_t | 922.0 | 19 devices and 6 ports match | 90 fF |
+| ota_b | 741.0 | 14 devices and 7 ports match | 107 fF |
+| dynbias | 492.8 | 22 devices and 6 ports match | 59 fF |
 
 ![drawn core](doc/core_layout.png)
 
@@ -84,11 +102,11 @@ The error stage (cells/err.spice) is the heart of the loop. M3 sinks 2I from nod
 
 At no load the pass device would carry only M1's current, and its gm would fall to two or three times that of M1, which costs most of the phase margin. A minimum load of 3I from VOUT (repeated units of the error-stage mirror) and a 29 pF Miller capacitor with 200 Ohm in series (cells/comp.spice) keep loop_cg above 50 degrees from no load to full load.
 
-The transient path starts at the high-pass (cells/hpf.spice, 2 pF and 520 kOhm, a 150 kHz corner). Each OTA has a built-in offset (ota_b 2:1, ota_t 7:4 in its mirror), so its output rests at a rail and the boost devices are off with a dead band wider than 5 sigma of the OTA's offset. Each OTA output is a diode, and the boost devices mirror it: M3B at 25x and dynbias's MD4 at 1x for an undershoot, M4B at 10x for an overshoot. The boost current is therefore a bounded multiple of the OTA's output current, which keeps the boost loop from ringing.
+The transient path has two routes into the gate. The first has no dead band. A 29 pF coupling capacitor from VOUT into x (cells/comp.spice) draws C dVOUT/dt out of x as VOUT falls, and M2 takes that charge from the gate. Two small kick capacitors from VOUT (cells/hpf.spice) pull down the mirror gates of dynbias (1.8 pF) and ota_b (0.8 pF), so that vdyn rises with VOUT's fall and M2 can carry the coupling current without x falling into M3B's saturation voltage, and ota_b's output lets go sooner. The second route is the boost. Each transient OTA watches VOUT through its own high-pass (ota_t 2 pF and 520 kOhm, 153 kHz; ota_b 4 pF and 1.04 MOhm, 38 kHz, so that M3B stays on through a recovery of several us). Each OTA has a built-in offset (ota_b 2:1, ota_t 7:4 in its mirror), so its output rests at a rail and the boost devices are off with a dead band wider than 5 sigma of the OTA's offset. Each OTA output is a diode, and the boost devices mirror it: M3B at 25x and dynbias's MD4 at 1x for an undershoot, M4B at 20x for an overshoot. The boost current is therefore a bounded multiple of the OTA's output current, which keeps the boost loop from ringing. The kick capacitors carry no DC, so the rest currents stay as the mirrors set them.
 
 The pass device (cells/pass.spice) is 4.5 mm of pfet_01v8 at L = 0.18 um in four segments. Segment 0 is always joined. Segments 1 to 3 join through a weak switch, and a strong switch closes about 1 us later through a local RC delay. They leave by opening both switches while a weak pull-up takes the gate to vin over about 1 us. pass.spice is written by cells/make_pass.py; edit the script, not the netlist.
 
-The bias (cells/bias.spice) is a weak-inversion beta multiplier on res_high_po. A capacitor holds the start-up device on during the supply ramp, and an off NMOS leaks enough to keep the zero-current state from being a DC solution. The line mirrors are switched at their gates by bias_hi, and the bias also makes the two OTA common-mode levels.
+The bias (cells/bias.spice) is a weak-inversion beta multiplier on res_high_po. A capacitor holds the start-up device on during the supply ramp, and an off NMOS leaks enough to keep the zero-current state from being a DC solution. The high-range units of each line mirror keep their gates on the core's pg or nref and are switched in their drains by bias_hi, through slow inverters, and 5 pF on pg and on nref hold the core through a range change. The bias also makes the two OTA common-mode levels, at 0.4 uA in both ranges.
 
 ### Range changes
 
@@ -102,19 +120,23 @@ The sequencer rangectl is not built yet, so every bench drives bias_hi and en1 t
 | layout/ | core.py, which draws err, ota_t, ota_b and dynbias into build/gds |
 | benches/ | one ngspice deck a row, harness.spice (supply, reference and pin feeds) and loopgain.py (Tian's method) |
 | signoff/ | succor.toml and core.toml, their locked limits files and the pending list |
-| tests/ | pytest tests of the measurement code and of the generated netlist; cases/ and faults/ |
-| doc/ | design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), and core_layout.png with its generator layout_plot.py |
+| records/ | records.toml, the schematic-only records, and sim_table.py, which writes doc/records.md from their run folders |
+| crossings/ | crossings.toml, the rows at the crossings of the specification's ranges |
+| tests/ | pytest tests of the measurement code, the layout script and the generated netlist; cases/ and faults/ |
+| doc/ | design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), records.md and crossings.md (generated), and core_layout.png with its generator layout_plot.py |
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict is SIGNOFF OPEN.
+Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict of succor.toml is SIGNOFF OPEN, and core.toml gives SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
 | `make` | the whole circuit at typical: regulate and step_hi through `signoff sim`, printing their figures |
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in signoff/ |
-| `signoff sim signoff/succor.toml BENCH --corner tt` | one bench at one corner while working |
+| `signoff sim signoff/succor.toml BENCH --corner tt` | one bench at one corner while working (add `--schematic` for the schematic core) |
 | `make gds` | draws the core into build/gds (every target that runs signoff does this first) |
 | `signoff run signoff/core.toml` | DRC, LVS, extraction, core_function and the layout fault of the drawn core, in under a minute |
+| `make records` | the schematic records into doc/records.md (about 5 minutes) |
+| `make crossings` | every row at the four crossings into doc/crossings.md, outside CI (about 10 minutes on 8 cores) |
 | `make layout-plot` | redraws doc/core_layout.png from build/gds |
 | `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |
