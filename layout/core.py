@@ -137,6 +137,13 @@ def read_cell(cell):
     return ports, devices
 
 
+def cut_spread(start, end):
+    """As many cuts at the cut pitch as fit between start and end, centred: first, span, count."""
+    count = max(1, (end - start - CUT) // CUT_PITCH + 1)
+    span = CUT + (count - 1) * CUT_PITCH
+    return snap(start + (end - start - span) // 2), span, count
+
+
 class Drawing:
     def __init__(self, name, layers):
         self.layout = db.Layout()
@@ -154,9 +161,7 @@ class Drawing:
 
     def cut_column(self, x, y1, y2):
         """Licons and mcons centred on x between y1 and y2; returns the cut span."""
-        count = max(1, (y2 - y1 - CUT) // CUT_PITCH + 1)
-        span = CUT + (count - 1) * CUT_PITCH
-        bottom = snap(y1 + (y2 - y1 - span) // 2)
+        bottom, span, count = cut_spread(y1, y2)
         for index in range(count):
             y = bottom + index * CUT_PITCH
             self.box("licon1.drawing", x - CUT // 2, y, x + CUT // 2, y + CUT)
@@ -166,9 +171,7 @@ class Drawing:
 
     def cut_row(self, y, x1, x2):
         """Licons and mcons along a tap strip centred on y; returns the cut span in x."""
-        count = max(1, (x2 - x1 - CUT) // CUT_PITCH + 1)
-        span = CUT + (count - 1) * CUT_PITCH
-        left = snap(x1 + (x2 - x1 - span) // 2)
+        left, span, count = cut_spread(x1, x2)
         for index in range(count):
             x = left + index * CUT_PITCH
             self.box("licon1.drawing", x, y - CUT // 2, x + CUT, y + CUT // 2)
