@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (architecture revision 2) was reviewed before any design work by reviewers who had only the specification and the plan, and its transient section was reviewed again at revision 3. The tables keep each finding with its severity, the fix as built, the test or run that covers it and its result now. Results come from the CI run of commit 2b078ea (``signoff run signoff/succor.toml`` and ``signoff run signoff/core.toml``), in which the whole-circuit benches simulate err, ota_t, ota_b and dynbias from their extracted layout and the other cells from their schematics, unless the row says otherwise. Schematic records come from ``make records`` on the cells of the same commit (doc/records.md). Where a finding needs a part that is not built, the row says so and the part is on signoff/pending.
+The plan (architecture revision 2) was reviewed before any design work by reviewers who had only the specification and the plan, and its transient section was reviewed again at revision 3. The tables keep each finding with its severity, the fix as built, the test or run that covers it and its result now. Results come from the CI run of commit a302c4d (``signoff run signoff/succor.toml`` and ``signoff run signoff/core.toml``), in which the whole-circuit benches simulate err, ota_t, ota_b and dynbias from their extracted layout and the other cells from their schematics, unless the row says otherwise. Schematic records come from ``make records`` on the cells of the same commit (doc/records.md). Where a finding needs a part that is not built, the row says so and the part is on signoff/pending.
 
 .. list-table::
    :header-rows: 1

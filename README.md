@@ -21,7 +21,7 @@ The regulator is a common-gate (flipped-follower) loop with hybrid dynamic biasi
 
 ## Results
 
-Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 2b078ea, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). `hi` drives bias_hi and en1 to en3 from one source, since the sequencer is not built yet.
+Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit a302c4d (the CI run of 2b078ea gave the same figures), unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). `hi` drives bias_hi and en1 to en3 from one source, since the sequencer is not built yet.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
