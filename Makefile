@@ -4,11 +4,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test pytest signoff gds layout-plot lock clean records crossings
+.PHONY: all typical test pytest signoff gds rtl layout-plot lock clean records crossings
 
 all: typical
 
-typical: gds
+typical: gds rtl
 	signoff sim signoff/succor.toml regulate --corner tt
 	signoff sim signoff/succor.toml step_hi --corner tt
 
@@ -17,7 +17,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds rtl
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -26,6 +26,13 @@ signoff: gds
 # layouts of the drawn core, from the sizes in cells/*.spice
 gds:
 	$(PYTHON_EXE) layout/core.py
+
+# rangectl compiled for d_cosim in the whole-circuit benches
+rtl: build/rtl/rangectl_cosim.vvp
+
+build/rtl/rangectl_cosim.vvp: rtl/rangectl.sv rtl/rangectl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # doc/core_layout.png, committed with its script
 layout-plot: gds
@@ -52,7 +59,7 @@ records:
 
 # The crossings of the specification's ranges, outside CI: every row at the four crossings
 # (schematic). doc/crossings.md quotes the run's table.md and values.csv.
-crossings:
+crossings: gds rtl
 	mkdir -p build
 	-signoff run crossings/crossings.toml > build/crossings.log 2>&1
 	test -f build/signoff/crossings/spec/table.md

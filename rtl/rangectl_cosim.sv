@@ -1,4 +1,6 @@
-// rangectl for ngspice's d_cosim: one input vector and one output vector
+// rangectl for ngspice's d_cosim: one input vector and one output vector.
+// d_cosim lists a vector's bits from the top down, so an instance connects
+// [hi rst_n clk] and [ready bias_hi en3 en2 en1].
 
 `timescale 1ns / 1ps
 
