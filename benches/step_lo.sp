@@ -41,6 +41,9 @@ save v(vout) v(xdut.xopen.vbn) v(xdut.xopen.x) v(xdut.xopen.vdyn)
 + @m.xcopy.msky130_fd_pr__nfet_01v8[id] @m.xcopy.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 95u 0 20n
 
+* VOUT for the datasheet's plot
+wrdata vout.txt v(vout)
+
 * single step
 meas tran vbefore find v(vout) at=14.99u
 meas tran vlow min v(vout) from=15u to=20u
