@@ -1,4 +1,4 @@
-* startup: VIN ramped from 0 in 10 us with every node at 0 V and no load, time until VOUT stays within 3% of VREF
+* startup: VIN ramped from 0 in 10 us with every node at 0 V and no load, rangectl in reset, time until VOUT stays within 3% of VREF
 .include cells/ldo.spice
 .include benches/harness.spice
 
@@ -6,9 +6,14 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 xsupply supply vin supply_feed
 vreference reference 0 pwl(0 0 10u {vref})
 xreference reference vref reference_feed
+* always-on pins: the 32.768 kHz clock, reset held until 12 us, and hi following the supply up
+vclock clock_source 0 pulse(0 {vdd} 11u 1n 1n 15.26u 30.52u)
+xclock clock_source clk logic_feed
+vreset reset_source 0 pwl(0 0 12u 0 12.001u {vdd})
+xreset reset_source rst_n logic_feed
 vhi hi_source 0 pwl(0 0 10u {vdd})
 xhi hi_source hi logic_feed
-xdut vin vout vref hi hi hi hi 0 ldo
+xdut vin vout vref hi clk rst_n ready 0 succor
 cload vout 0 100p
 
 .control

@@ -188,3 +188,7 @@ The +6.6 mV mean at slow_cold is systematic. At 1.5 V the XDP diode holds the ib
 ## Benches
 
 **Dropout sweep too short for fast devices.** At the crossing ff_hot_low (ff, 85 C) the dropout bench found no point where VOUT had fallen 1 %, because its sweep stopped at VIN = 1.25 V and fast devices hold 20 mA closer than that. The sweep now runs down to 1.15 V, and `signoff sim crossings/crossings.toml dropout --corner ff_hot_low --schematic` gives 43.4 mV.
+
+## Range sequencer in the whole circuit
+
+**Two steps in one clock through d_cosim.** The first ready_step run at tt raised bias_hi and en1 on the same clock edge, and every synchroniser passed hi one clock early. The pin bridges had a band between in_low and in_high (0.45 and 0.55 of the supply), which passes X to the Verilog side. When a time point fell inside the 1 ns clock edge, Icarus saw 0 to X and then X to 1, which are two rising edges. The bridges now have a single threshold at half the supply, and the same run moves one step a clock (bias_hi at 65 us, en1 at 67, en2 at 69, en3 at 71, ready at 73 after hi rises at 60 us). regulate with its 4 us clock had placed no time point inside an edge, so its figures did not change.
