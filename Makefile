@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test pytest signoff gds rtl layout-plot lock clean records crossings
+.PHONY: all typical test pytest signoff gds rtl layout-plot plots lock clean records crossings
 
 all: typical
 
@@ -37,6 +37,13 @@ build/rtl/rangectl_cosim.vvp: rtl/rangectl.sv rtl/rangectl_cosim.sv
 # doc/core_layout.png, committed with its script
 layout-plot: gds
 	$(PYTHON_EXE) doc/layout_plot.py
+
+# the datasheet's plots, from the run folders of the last `make signoff`
+PLOT_SPEC ?= build/signoff/succor/spec
+plots:
+	test -d build/plotvenv || $(PYTHON) -m venv build/plotvenv
+	build/plotvenv/bin/python -m pip install --quiet --disable-pip-version-check matplotlib numpy
+	build/plotvenv/bin/python doc/plots.py $(PLOT_SPEC)
 
 lock:
 	signoff lock
