@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test pytest signoff gds layout-plot lock clean records crossings
+.PHONY: all typical test pytest signoff gds layout-plot lock clean records crossings flow
 
 all: typical
 
@@ -33,6 +33,11 @@ layout-plot: gds
 
 lock:
 	signoff lock
+
+# The range sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) flow/report.py build/flow
 
 clean:
 	rm -rf build

@@ -122,12 +122,13 @@ The sequencer rangectl is not built yet, so every bench drives bias_hi and en1 t
 | signoff/ | succor.toml and core.toml, their locked limits files and the pending list |
 | records/ | records.toml, the schematic-only records, and sim_table.py, which writes doc/records.md from their run folders |
 | crossings/ | crossings.toml, the rows at the crossings of the specification's ranges |
+| flow/ | run.sh, config.mk and constraint.sdc, which take rangectl through the stock OpenROAD flow (ORFS) on sky130hd, and report.py with corner.tcl and drc.tcl, which check the final layout |
 | tests/ | pytest tests of the measurement code, the layout script and the generated netlist; cases/ and faults/ |
 | doc/ | design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), records.md and crossings.md (generated), and core_layout.png with its generator layout_plot.py |
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict of succor.toml is SIGNOFF OPEN, and core.toml gives SIGNOFF PASS.
+Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts at FLOW_HOME for the flow bench, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict of succor.toml is SIGNOFF OPEN, and core.toml gives SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
@@ -139,4 +140,5 @@ Required tools: `signoff` (the project's sign-off command), ngspice 45 with the 
 | `make records` | the schematic records into doc/records.md (about 5 minutes) |
 | `make crossings` | every row at the four crossings into doc/crossings.md, outside CI (about 10 minutes on 8 cores) |
 | `make layout-plot` | redraws doc/core_layout.png from build/gds |
+| `make flow` | rangectl through the OpenROAD flow into build/flow, then its route violations and slack (about a minute on 2 cores) |
 | `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |
