@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test pytest signoff gds rtl layout-plot plots lock clean records crossings
+.PHONY: all typical test pytest signoff gds rtl layout-plot plots lock clean records crossings flow
 
 all: typical
 
@@ -47,6 +47,11 @@ plots:
 
 lock:
 	signoff lock
+
+# The range sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) flow/report.py build/flow
 
 clean:
 	rm -rf build
