@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test pytest signoff gds layout-plot lock clean records crossings
+.PHONY: all typical test pytest signoff gds layout-plot lock clean records crossings logic
 
 all: typical
 
@@ -30,6 +30,10 @@ gds:
 # doc/core_layout.png, committed with its script
 layout-plot: gds
 	$(PYTHON_EXE) doc/layout_plot.py
+
+# The range sequencer's testbench and reset test in Icarus, logs in build/logic
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
 
 lock:
 	signoff lock
