@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test pytest signoff gds rtl layout-plot plots lock clean records crossings flow
+.PHONY: all typical test pytest signoff gds rtl layout-plot plots lock clean records crossings flow logic
 
 all: typical
 
@@ -44,6 +44,10 @@ plots:
 	test -d build/plotvenv || $(PYTHON) -m venv build/plotvenv
 	build/plotvenv/bin/python -m pip install --quiet --disable-pip-version-check matplotlib numpy
 	build/plotvenv/bin/python doc/plots.py $(PLOT_SPEC)
+
+# The range sequencer's testbench and reset test in Icarus, logs in build/logic
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
 
 lock:
 	signoff lock
