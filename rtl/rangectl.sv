@@ -3,7 +3,8 @@
 // bias_hi, en1, en2 and en3, so a change never joins or drops more than one pass segment at
 // once and a reversal turns back from the step reached. Reset (asserted asynchronously,
 // released synchronously) selects the high range. ready is high only while the raw hi pin
-// asks for the range that is fully in place, one clock after its last step.
+// asks for the range that is fully in place, one clock after its last step, and no other
+// request is still in the synchroniser.
 
 `timescale 1ns / 1ps
 
@@ -64,7 +65,9 @@ module rangectl (
     assign bias_hi = step[0];
     assign en      = step[3:1];
 
-    // the raw pin, so ready falls with the hi edge and not two clocks later
-    assign ready = settled && (hi ? at_high : at_low);
+    // The raw pin, so ready falls with the hi edge and not two clocks later. Both synchroniser
+    // flops must agree with it too: a short hi pulse that a clock caught still moves the range
+    // one step later, and ready must not return high in between.
+    assign ready = settled && hi_sync == {2{hi}} && (hi ? at_high : at_low);
 
 endmodule

@@ -91,7 +91,7 @@ module rangectl_tb;
     end
 
     function automatic logic expected_ready();
-        if (!held)
+        if (!held || request !== {2{hi}})
             return 1'b0;
         return hi ? level == 4 : level == 0;
     endfunction
