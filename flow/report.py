@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Route violations and corner slack of the routed rangectl: flow/report.py RUN_DIR"""
+"""Route violations, corner slack and supply current of the routed rangectl: flow/report.py RUN_DIR"""
 
 import argparse
 import math
@@ -27,6 +27,10 @@ DRC_LINES = (
     re.compile(r"^\tbbox = \(\s*-?[\d.]+,\s*-?[\d.]+\s*\) - \(\s*-?[\d.]+,\s*-?[\d.]+\s*\) on Layer \S+$"),
 )
 DRC_MARKERS = re.compile(r"^drc markers (\d+)$")
+
+# The estimate's Liberty file: typical devices at 1.8 V and 25 C
+POWER_CORNER = ("tt_025C_1v80", 1.8)
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$")
 
 
 class ReportError(Exception):
@@ -101,6 +105,26 @@ def parse_drc(report, log):
     return violations
 
 
+def parse_power(text):
+    """Total power in W from the log of flow/power.tcl, checked against its three parts."""
+    for line in text.splitlines():
+        if "[ERROR" in line or line.startswith("Error"):
+            raise ReportError(f"openroad error: {line.strip()}")
+    if not any(line.rstrip().endswith("Power (Watts)") for line in text.splitlines()):
+        raise ReportError("report_power's header in Watts missing")
+    totals = [POWER_TOTAL.match(line) for line in text.splitlines() if line.startswith("Total")]
+    if len(totals) != 1 or totals[0] is None:
+        raise ReportError("report_power's Total line missing, repeated or unparsed")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0].groups())
+    except ValueError:
+        raise ReportError(f"unparsed power values: {totals[0].group(0)!r}") from None
+    parts = internal + switching + leakage
+    if not (total > 0 and math.isclose(parts, total, rel_tol=1e-3)):
+        raise ReportError(f"power total {total} is not the sum of its parts {parts}")
+    return total
+
+
 def worst_by_corner(slacks):
     """Worst of setup and hold over the Liberty files of each corner."""
     figures = {}
@@ -154,7 +178,14 @@ def measure(run_dir):
         slacks[name] = parse_slack(openroad("corner.tcl", environment, logs / f"{name}.log"))
         print(f"{name}: setup {slacks[name][0]:.4f} ns, hold {slacks[name][1]:.4f} ns", file=sys.stderr)
 
-    return violations, worst_by_corner(slacks)
+    name, volts = POWER_CORNER
+    environment = {
+        "POWER_RESULTS": str(results),
+        "POWER_LIBERTY": str(LIBERTY_DIR / f"sky130_fd_sc_hd__{name}.lib"),
+    }
+    current = parse_power(openroad("power.tcl", environment, logs / "power.log")) / volts
+
+    return violations, worst_by_corner(slacks), current
 
 
 def main():
@@ -162,7 +193,7 @@ def main():
     parser.add_argument("run_dir", type=Path)
     arguments = parser.parse_args()
     try:
-        violations, slack = measure(arguments.run_dir.resolve())
+        violations, slack, current = measure(arguments.run_dir.resolve())
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
@@ -170,6 +201,7 @@ def main():
     print(f"route_violations = {violations}")
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
+    print(f"supply_current_na = {current * 1e9:.2f}")
     return 0
 
 

@@ -117,3 +117,35 @@ def test_missing_run_prints_no_figure(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["report.py", str(tmp_path / "absent")])
     assert report.main() == 1
     assert " = " not in capsys.readouterr().out
+
+
+# Supply power estimate
+POWER_LOG = case("flow_power.log")
+
+
+def test_captured_power():
+    assert report.parse_power(POWER_LOG) == pytest.approx(1.8807e-08, rel=1e-6)
+
+
+def test_power_total_must_be_its_parts():
+    text = POWER_LOG.replace("Total                1.5027e-08", "Total                3.0054e-08")
+    with pytest.raises(report.ReportError):
+        report.parse_power(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Power (Watts)", "Power (mW)"),
+    ("Total                1.5027e-08", "Total                1.5027e-08x"),
+    ("1.8807e-08 100.0%", "1.8807e-08"),
+    ("Total ", "Sum "),
+    ("[INFO ORD-0030]", "[ERROR ORD-0030]"),
+])
+def test_garbled_power_fails(old, new):
+    assert old in POWER_LOG
+    with pytest.raises(report.ReportError):
+        report.parse_power(POWER_LOG.replace(old, new))
+
+
+def test_empty_power_log_fails():
+    with pytest.raises(report.ReportError):
+        report.parse_power("")
