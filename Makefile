@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typical test pytest signoff gds layout-plot lock clean records crossings
+.PHONY: all typical test pytest signoff gds layout-plot lock clean records crossings model model-records
 
 all: typical
 
@@ -64,3 +64,14 @@ crossings:
 	  echo "## Every figure (build/signoff/crossings/spec/values.csv)"; echo; \
 	  echo '```'; cat build/signoff/crossings/spec/values.csv; echo '```'; \
 	} > doc/crossings.md
+
+# Verilog-A model of the regulator, loaded by ngspice with pre_osdi
+model: build/model/succor.osdi
+
+build/model/succor.osdi: models/succor.va
+	mkdir -p build/model
+	openvaf models/succor.va -o $@
+
+# Model records too long for CI, at every corner, into doc/model_records.md
+model-records: model gds
+	$(PYTHON) models/records.py

@@ -21,8 +21,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_complex_columns(path, count):
-    """Read a wrdata file of `count` complex vectors: rows of (f, re, im) repeated per vector."""
+def read_rows(path, width):
+    """The rows of a wrdata file, each of `width` numbers."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: missing")
     rows = []
@@ -34,9 +34,15 @@ def read_complex_columns(path, count):
                 values = [float(field) for field in line.split()]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not numeric: {line.strip()[:60]}")
-            if len(values) != 3 * count:
-                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {3 * count}")
+            if len(values) != width:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width}")
             rows.append(values)
+    return rows
+
+
+def read_complex_columns(path, count):
+    """Read a wrdata file of `count` complex vectors: rows of (f, re, im) repeated per vector."""
+    rows = read_rows(path, 3 * count)
     if len(rows) < 10:
         raise MeasureError(f"{path}: only {len(rows)} points")
     data = np.array(rows)

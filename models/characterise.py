@@ -1,0 +1,646 @@
+#!/usr/bin/env python3
+"""Characterise the succor blocks at one corner, fit the model, and compare its load step with
+the transistors'. Run by signoff as the command bench `model`."""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from models import fitting  # noqa: E402
+from models.fitting import FitError  # noqa: E402
+
+OSDI = os.path.join(ROOT, "build", "model", "succor.osdi")
+SOURCE = os.path.join(ROOT, "models", "succor.va")
+RANGES = {"hi": 4, "lo": 1}
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class Corner:
+    def __init__(self, environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.directory = environ["SIGNOFF_DIR"]
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vref = float(environ.get("SIGNOFF_VREF", "1.2"))
+        except (KeyError, ValueError) as error:
+            raise FitError(f"signoff environment incomplete: {error}")
+        self.ut = fitting.thermal_voltage(self.temp)
+
+
+# running ngspice
+
+def compile_model():
+    if os.path.exists(OSDI) and os.path.getmtime(OSDI) >= os.path.getmtime(SOURCE):
+        return
+    result = subprocess.run(["make", "-C", ROOT, "model"], capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(OSDI):
+        raise FitError("make model failed:\n" + result.stdout + result.stderr)
+
+
+ERROR_LINE = re.compile(r"^\s*(error|.*\berror\b.*(line|analysis|simulation|singular|timestep))", re.I)
+
+
+def run_deck(corner, name, text, outputs):
+    """Write and run one deck in the corner's folder; every file in `outputs` must appear."""
+    directory = corner.directory
+    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    for output in outputs:
+        path = os.path.join(directory, output)
+        if os.path.exists(path):
+            os.remove(path)
+    deck = os.path.join(directory, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True,
+                            timeout=600)
+    log = result.stdout + result.stderr
+    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    bad = [line for line in log.splitlines() if ERROR_LINE.match(line)]
+    if result.returncode != 0 or bad:
+        raise FitError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(bad[:3])}")
+    missing = [output for output in outputs if not os.path.exists(os.path.join(directory, output))
+               or os.path.getsize(os.path.join(directory, output)) == 0]
+    if missing:
+        raise FitError(f"{name}: no output {', '.join(missing)}")
+    return [os.path.join(directory, output) for output in outputs]
+
+
+def deck(title, corner, body, control, model=False):
+    lines = [f"* {title}"]
+    if model:
+        lines += [f".include {os.path.join(corner.directory, 'succor_models.spice')}", f".temp {corner.temp}"]
+    else:
+        lines += [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += body
+    lines += [".control", "set num_threads=1"]
+    if model:
+        lines.insert(lines.index(".control") + 1, f"pre_osdi {OSDI}")
+    lines += control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# the regulator's own netlist, opened where a deck forces a net
+
+def open_regulator(drop=(), rename=None):
+    """The body of ldo_open from cells/ldo.spice with the joins of ldo, less the instances in
+    `drop`, with nets renamed by `rename`."""
+    joins = {"vg_err": "vg", "vg_pass": "vg", "fb": "v1", "vss": "0"}
+    joins.update(rename or {})
+    body, inside = [], False
+    with open(os.path.join(ROOT, "cells", "ldo.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                inside = words[1] == "ldo_open"
+                continue
+            if words[0] == ".ends":
+                inside = False
+                continue
+            if inside and words[0].lower() not in drop:
+                nets = [joins.get(net, net) for net in words[1:-1]]
+                body.append(" ".join([words[0]] + nets + [words[-1]]))
+    if not body:
+        raise FitError("cells/ldo.spice: no ldo_open body")
+    return body
+
+
+def supplies(corner, hi_level):
+    return [f"vsupply vin 0 {corner.vdd}", f"vbias_hi bias_hi 0 {hi_level}",
+            f"ven1 en1 0 {hi_level}", f"ven2 en2 0 {hi_level}", f"ven3 en3 0 {hi_level}",
+            f"vreference vref 0 {corner.vref}"]
+
+
+def cells_count(cell, prefix):
+    with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
+        return sum(1 for line in handle if line.lower().startswith(prefix.lower()))
+
+
+# block runs and fits
+
+# MD1 (W/L 0.21) runs in strong inversion over the whole sweep, where the slope factor is
+# not observable; the kit's long nfet sits near this value
+MD1_SLOPE = 1.3
+
+PASS_VSD = (0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6)
+PASS_VSG_AC = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
+
+
+def characterise_pass(corner):
+    body, control, outputs = ["vgate g 0 0.9 ac 1"], [], []
+    for name, level in (("hi", corner.vdd), ("lo", 0)):
+        body += [f"vsource_{name} s_{name} 0 {corner.vdd}", f"vdrain_{name} d_{name} 0 {corner.vref}",
+                 f"ven_{name} en_{name} 0 {level}", f"xpass_{name} s_{name} d_{name} g en_{name} en_{name} en_{name} 0 pass"]
+    for k, vsd in enumerate(PASS_VSD):
+        control += [f"alter vdrain_hi dc = {corner.vdd - vsd}", f"alter vdrain_lo dc = {corner.vdd - vsd}",
+                    f"dc vgate 0 {corner.vdd - 0.25} 0.01",
+                    f"wrdata iv_{k}.txt i(vsource_hi) i(vsource_lo)"]
+        outputs.append(f"iv_{k}.txt")
+    control += [f"alter vdrain_hi dc = {corner.vdd - 0.6}", f"alter vdrain_lo dc = {corner.vdd - 0.6}"]
+    for k, vsg in enumerate(PASS_VSG_AC):
+        control += [f"alter vgate dc = {corner.vdd - vsg}",
+                    "ac lin 3 1e5 1e6",
+                    f"wrdata cg_{k}.txt i(vsource_hi) i(vdrain_hi) i(vsource_lo) i(vdrain_lo)"]
+        outputs.append(f"cg_{k}.txt")
+    files = run_deck(corner, "pass", deck("pass device I-V and gate capacitance", corner, body, control), outputs)
+
+    vsg, vsd, current_hi, current_lo = [], [], [], []
+    for k, drain in enumerate(PASS_VSD):
+        gate, (hi, lo) = fitting.read_columns(files[k], 2)
+        vsg.append(corner.vdd - gate)
+        vsd.append(np.full(gate.size, drain))
+        current_hi.append(-hi)
+        current_lo.append(-lo)
+    vsg, vsd = np.concatenate(vsg), np.concatenate(vsd)
+    current_hi, current_lo = np.concatenate(current_hi), np.concatenate(current_lo)
+    window = (current_hi > 20e-6) & (current_hi < 60e-3) & (vsd >= 0.1)
+    params, rms = fitting.fit_pass(vsg[window], vsd[window], current_hi[window] / RANGES["hi"], corner.ut)
+    fitted = {"hi": dict(params), "lo": dict(params)}
+    law = [params[key] for key in ("pass_is", "pass_vt", "pass_n", "pass_theta", "pass_lambda", "pass_dibl")]
+    low_window = (current_lo > 20e-6) & (current_lo < 15e-3) & (vsd >= 0.1)
+    low_model = fitting.pass_current(vsg[low_window], vsd[low_window], *law, corner.ut, RANGES["lo"])
+    low_rms = float(np.sqrt(np.mean(np.log(low_model / current_lo[low_window]) ** 2)))
+    if low_rms > 0.2:
+        raise FitError(f"pass: the one-segment law misses the low range by {low_rms:.3g} in ln(I)")
+
+    # gate capacitance where the pass device carries 0.1 to 20 mA (high) or 5 mA (low)
+    for name, column, top in (("hi", 0, 20e-3), ("lo", 2, 5e-3)):
+        to_source, to_drain = [], []
+        for k, level in enumerate(PASS_VSG_AC):
+            current = fitting.pass_current(level, 0.6, *law, corner.ut, RANGES[name])
+            if not 0.1e-3 <= current <= top * 1.5:
+                continue
+            frequency, vectors = fitting.read_columns(files[len(PASS_VSD) + k], 4, complex_values=True)
+            to_source.append(fitting.capacitance(frequency, vectors[column]))
+            to_drain.append(fitting.capacitance(frequency, vectors[column + 1]))
+        if not to_source:
+            raise FitError(f"pass: no gate capacitance point in the {name} range")
+        fitted[name]["pass_cgs"] = float(np.mean(to_source))
+        fitted[name]["pass_cgd"] = float(np.mean(to_drain))
+    return fitted, {"pass_rms": rms, "pass_lo_rms": low_rms}
+
+
+def characterise_passives(corner):
+    body = ["xcomp vout vg x 0 comp", "xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn 0 hpf",
+            f"vvout vout 0 {corner.vref} ac 1", "vvg vg 0 0.9", "vvx x 0 0.3"]
+    for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn"):
+        body.append(f"v{net} {net} 0 0.6")
+    control = ["ac lin 3 8e6 10e6",
+               "wrdata passives_c.txt i(vvg) i(vvx) i(vhp_t) i(vhp_b) i(vkick_ota) i(vkick_dyn)",
+               "alter @vvout[acmag] = 0", "alter @vvcm_t[acmag] = 1", "alter @vvcm_b[acmag] = 1",
+               "ac lin 3 1e3 1.2e3", "wrdata passives_r.txt i(vhp_t) i(vhp_b)"]
+    capacitors, resistors = run_deck(corner, "passives", deck("comp and hpf", corner, body, control),
+                                     ["passives_c.txt", "passives_r.txt"])
+    frequency, (miller, couple, hp_t, hp_b, kick_ota, kick_dyn) = fitting.read_columns(capacitors, 6, True)
+    omega = 2 * math.pi * frequency[0]
+    impedance = 1 / miller[0]
+    if impedance.imag >= 0:
+        raise FitError("comp: Miller branch not capacitive")
+    _, (r_t, r_b) = fitting.read_columns(resistors, 2, True)
+    params = {"c_miller": -1 / (omega * impedance.imag), "r_null": abs(impedance.real),
+              "c_couple": fitting.capacitance(frequency, couple), "c_hp_t": fitting.capacitance(frequency, hp_t),
+              "c_hp_b": fitting.capacitance(frequency, hp_b),
+              "c_kick_ota": fitting.capacitance(frequency, kick_ota),
+              "c_kick_dyn": fitting.capacitance(frequency, kick_dyn),
+              "r_hp_t": 1 / abs(r_t[0].real), "r_hp_b": 1 / abs(r_b[0].real)}
+    return params
+
+
+def sweep(corner, schedule, name, title, body, sources, probes, control=()):
+    """Run `schedule` as one slow transient; `sources` maps each swept source to its line with
+    PWL_ in place of the waveform."""
+    body = body + [line.replace("PWL_", schedule.pwl(source)) for source, line in sources.items()]
+    control = [f"tran 1u {schedule.stop_time():.6g} 0 1u", f"wrdata {name}_sweep.txt {' '.join(probes)}"] + list(control)
+    outputs = [f"{name}_sweep.txt"] + [line.split()[1] for line in control if line.startswith("wrdata")][1:]
+    files = run_deck(corner, name, deck(title, corner, body, control), outputs)
+    time, vectors = fitting.read_columns(files[0], len(probes))
+    return time, vectors, files[1:]
+
+
+def characterise_err(corner, name, hi_level):
+    low = corner.vref - 0.4
+    rest = {"vvout": low, "vvg": 0.0, "vvdyn": 0.9, "vsupply": corner.vdd, "vvx": 0.3}
+    schedule = fitting.Schedule(rest)
+    # vg follows x, so that M2 carries nothing, until vvg lifts it 0.6 V above x
+    schedule.add("m1", "vvout", low, corner.vref + 0.15)
+    schedule.add("m2", "vvdyn", 0.6, 1.6, vvg=0.6)
+    # supply steps of the bias lines: M3 at a fixed x, then M4 with x and vg moving with vin
+    schedule.add("m3_supply", "vsupply", corner.vdd - 0.1, corner.vdd + 0.1)
+    schedule.add("m4_supply", "vsupply", corner.vdd - 0.1, corner.vdd + 0.1, together={"vvx": (0.2, 0.4)})
+    body = supplies(corner, hi_level)[1:] + open_regulator(drop=("xpass", "xcomp", "xhpf", "xlvgc"))
+    body += ["evg vg_follow 0 x 0 1", f"vv1 v1 0 {corner.vref}", "vvbn vbn 0 0",
+             f"vvbp vbp 0 {corner.vdd}", "ehp_t hp_t 0 vcm_t 0 1", "ehp_b hp_b 0 vcm_b 0 1"]
+    sources = {"vvout": f"vvout vout 0 dc {corner.vref} PWL_", "vvg": "vvg vg vg_follow dc 0.9 PWL_",
+               "vvdyn": "vvdyn vdyn 0 dc 0.9 PWL_", "vsupply": f"vsupply vin 0 dc {corner.vdd} PWL_",
+               "vvx": "vvx x 0 dc 0.3 PWL_"}
+    control = ["alter @evg[gain] = 0", "alter @vvx[acmag] = 1", "ac dec 5 1e6 1e8",
+               f"wrdata {name}_err_x.txt i(vvx)", "alter @vvx[acmag] = 0", "alter @vvg[acmag] = 1",
+               "ac dec 5 1e6 1e8", f"wrdata {name}_err_g.txt i(vvg)"]
+    time, (into_x, into_g, into_vout), (file_x, file_g) = sweep(
+        corner, schedule, f"err_{name}", f"err stage, {name} range", body, sources,
+        ["i(vvx)", "i(vvg)", "i(vvout)"], control)
+
+    vout, into_x_m1, into_g_m1, into_vout_m1 = schedule.window("m1", time, into_x, into_g, into_vout)
+    m3, m4, minimum_load = -into_x_m1[0], into_g_m1[0], abs(into_vout_m1[0])
+    m1 = into_x_m1 + m3
+    params, m1_rms = fitting.fit_m1(vout - corner.vref, vout - 0.3, m1, corner.ut, floor=0.02 * m3, bound=0.1)
+    vdyn, into_g_m2 = schedule.window("m2", time, into_g)
+    m2 = m4 - into_g_m2
+    keep = m2 > 0.05 * m4
+    m2_params, m2_rms = fitting.fit_nmos(vdyn[keep], 0.3, 0.9, m2[keep], corner.ut, bound=0.15,
+                                         names=("m2_is", "m2_vt", "m2_n"))
+    params.update(m2_params)
+    vin, into_x_supply = schedule.window("m3_supply", time, into_x)
+    m3_supply = -np.polyfit(vin, into_x_supply, 1)[0]
+    vin, into_g_supply = schedule.window("m4_supply", time, into_g)
+    m4_supply = np.polyfit(vin, into_g_supply, 1)[0]
+    frequency, (admittance_x,) = fitting.read_columns(file_x, 1, True)
+    frequency_g, (admittance_g,) = fitting.read_columns(file_g, 1, True)
+    replica = cells_count("err", "XML7_") / cells_count("err", "XM3_")
+    params.update({"m3_current": m3, "m4_current": m4, "m3_supply": m3_supply, "m4_supply": m4_supply,
+                   "ml7_current": replica * m3, "ml7_supply": replica * m3_supply,
+                   "load_supply": m3_supply * minimum_load / m3,
+                   "load_current": minimum_load,
+                   "cx": fitting.capacitance(frequency, admittance_x),
+                   "cg_err": fitting.capacitance(frequency_g, admittance_g)})
+    return params, {f"m1_rms_{name}": m1_rms, f"m2_rms_{name}": m2_rms}
+
+
+def characterise_path(corner, name, hi_level):
+    rest = {"vdb": 0.0, "vdt": 0.0, "ikd": 0.0, "vvx": 0.3}
+    schedule = fitting.Schedule(rest)
+    schedule.add("ota_b", "vdb", -0.05, 0.25)
+    schedule.add("ota_t", "vdt", -0.05, 0.25)
+    schedule.add("dynbias", "ikd", 0.0, 10e-6)
+    schedule.add("sink", "vvx", 0.01, 0.5)
+    schedule.add("boost", "vvx", 0.01, 0.5, vdb=0.25)
+    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
+    body += [f"vvout vout 0 {corner.vref - 0.4}", "evg vg 0 x 0 1", "et ht_ref 0 vcm_t 0 1", "eb hb_ref 0 vcm_b 0 1"]
+    sources = {"vdb": "vdb hb_ref hp_b dc 0 PWL_", "vdt": "vdt hp_t ht_ref dc 0 PWL_",
+               "ikd": "ikd kick_dyn 0 dc 0 PWL_", "vvx": "vvx x 0 dc 0.3 PWL_"}
+    time, (into_x, into_g, kick, vdyn, vin), _ = sweep(
+        corner, schedule, f"path_{name}", f"boost paths and dynbias, {name} range", body, sources,
+        ["i(vvx)", "i(evg)", "v(kick_dyn)", "v(vdyn)", "v(vin)"])
+    params, report = {}, {}
+
+    # M3B saturation against x, so that the limit is that of a saturated M3B
+    x, sink_only = schedule.window("sink", time, into_x)
+    _, with_boost = schedule.window("boost", time, into_x)
+    _, knee, _ = fitting.fit_saturation(x, -sink_only)
+    params["sink_vdsat"] = knee
+    _, boost_knee, _ = fitting.fit_saturation(x, sink_only - with_boost)
+    params["m3b_vdsat"] = boost_knee
+    at_x = 1 - math.exp(-0.3 / boost_knee)
+
+    vd, into_x_b, vdyn_b = schedule.window("ota_b", time, into_x, vdyn)
+    boost_b = -(into_x_b - into_x_b[np.argmin(np.abs(vd))])
+    fit_b, report[f"ota_b_rms_{name}"] = fitting.fit_boost(vd, np.maximum(boost_b, 0))
+    params.update({"ota_b_limit": fit_b["limit"] / at_x, "ota_b_ratio": fit_b["ratio"],
+                   "ota_b_slope": fit_b["slope"], "ota_b_offset": 0.0})
+    report[f"dead_band_b_mv_{name}"] = 1e3 * fitting.dead_band(fit_b["limit"], fit_b["ratio"], fit_b["slope"])
+
+    vd_t, into_g_t = schedule.window("ota_t", time, into_g)
+    boost_t = into_g_t - into_g_t[np.argmin(np.abs(vd_t))]
+    fit_t, report[f"ota_t_rms_{name}"] = fitting.fit_boost(vd_t, np.maximum(boost_t, 0))
+    params.update({"ota_t_limit": fit_t["limit"], "ota_t_ratio": fit_t["ratio"],
+                   "ota_t_slope": fit_t["slope"], "ota_t_offset": 0.0})
+    report[f"dead_band_t_mv_{name}"] = 1e3 * fitting.dead_band(fit_t["limit"], fit_t["ratio"], fit_t["slope"])
+
+    # dynbias: the kick node's diode and the vdyn diode, from a current drawn out of the kick node
+    drawn, kick_d, vdyn_d, vin_d = schedule.window("dynbias", time, kick, vdyn, vin)
+    sink, md3_is, md3_vt, md3_n, report[f"md3_rms_{name}"] = fitting.fit_diode_with_sink(
+        vin_d - kick_d, drawn, corner.ut)
+    ratio = cells_count("dynbias", "Xmd2_") / cells_count("dynbias", "Xmd3")
+    mirrored = ratio * (sink + drawn)
+    saturated = vin_d - vdyn_d > 0.35
+    md1, report[f"md1_rms_{name}"] = fitting.fit_nmos(vdyn_d[saturated], 0.0, vdyn_d[saturated],
+                                                      mirrored[saturated], corner.ut, bound=0.1,
+                                                      names=("md1_is", "md1_vt", "md1_n"), slope=MD1_SLOPE)
+    params.update(md1)
+    params.update({"md_sink": sink, "md3_is": md3_is, "md3_vt": md3_vt, "md3_n": md3_n, "md_ratio": ratio})
+    # MD2 leaves saturation as vdyn nears vin
+    ideal = md1["md1_is"] * fitting.ekv((vdyn_d - md1["md1_vt"]) / md1["md1_n"] / corner.ut)
+    share = ideal / mirrored
+    leaving = (share > 0.5) & (share < 0.98)
+    params["md2_vdsat"], _ = fitting.fit_knee((vin_d - vdyn_d)[leaving], share[leaving], bound=0.08)
+
+    # MD4's share of the M3B current, from vdyn along the ota_b transfer
+    on = (boost_b > 0.2 * boost_b.max()) & (vin[0] - vdyn_b > 0.35)
+    params["md4_share"] = md4_share(params, corner.ut, boost_b[on] / at_x, vdyn_b[on], sink)
+
+    # boost delays from 80 mV input steps
+    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
+    body += [f"vvout vout 0 {corner.vref - 0.4}", "vvx x 0 0.3", "evg vg 0 x 0 1",
+             "et ht_ref 0 vcm_t 0 1", "vdt hp_t ht_ref dc 0 pwl(0 0 100n 0 101n 0.08)",
+             "eb hb_ref 0 vcm_b 0 1", "vdb hb_ref hp_b dc 0 pwl(0 0 100n 0 101n 0.08)"]
+    (path,) = run_deck(corner, f"delay_{name}", deck(f"boost delays, {name} range", corner, body,
+                                                     ["tran 0.2n 1u 0 0.5n", f"wrdata {name}_delay.txt i(vvx) i(evg)"]),
+                       [f"{name}_delay.txt"])
+    time, (step_x, step_g) = fitting.read_columns(path, 2)
+    params["ota_b_tau"] = fitting.lag_time_constant(time, -step_x, 100e-9)
+    params["ota_t_tau"] = fitting.lag_time_constant(time, step_g, 100e-9)
+    return params, report
+
+
+def md4_share(params, ut, boost, vdyn, sink):
+    """Share of the M3B current that MD4 draws from the kick node, from the vdyn it produces."""
+    needed = fitting.ekv((vdyn - params["md1_vt"]) / params["md1_n"] / ut) * params["md1_is"] / params["md_ratio"]
+    extra = needed - sink
+    share = np.median(extra / boost)
+    if not share > 0:
+        raise FitError("dynbias: vdyn does not follow the ota_b boost")
+    return float(share)
+
+
+def characterise_kick(corner, name, hi_level, params):
+    """The hpf nodes and kick nodes against a VOUT fall, with M1 held at its rest current."""
+    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xlvgc"))
+    fall = corner.vref - 0.1
+    body += [f"vvout vout 0 dc {corner.vref} ac 0 pwl(0 {corner.vref} 100n {corner.vref} 150n {fall})",
+             "ev1 v1 0 vout 0 1", "vvx x 0 0.3", "evg vg 0 x 0 1", "ivdyn 0 vdyn dc 0 ac 0"]
+    control = ["tran 0.2n 1.5u 0 0.5n", f"wrdata {name}_kick_step.txt v(vout) i(vvx)",
+               "alter @vvout[acmag] = 1", "ac dec 10 1e3 1e9",
+               f"wrdata {name}_kick_ac.txt v(hp_t) v(vcm_t) v(hp_b) v(vcm_b) v(kick_ota) v(kick_dyn)",
+               "alter @vvout[acmag] = 0", "alter @ivdyn[acmag] = 1", "ac dec 5 1e7 1e9",
+               f"wrdata {name}_kick_vdyn.txt v(vdyn)", "op", f"print v(vcm_t) v(vcm_b) > {name}_kick_op.txt"]
+    outputs = [f"{name}_kick_{tag}.txt" for tag in ("step", "ac", "vdyn", "op")]
+    files = run_deck(corner, f"kick_{name}", deck(f"high-passes and kick nodes, {name} range", corner, body, control),
+                     outputs)
+    result, report = {}, {}
+
+    # Each coupler's resistor returns to a common-mode level of the bias cell, which follows
+    # VOUT through it, so the OTA sees hp less vcm
+    frequency, (hp_t, cm_t, hp_b, cm_b, kick_ota, kick_dyn) = fitting.read_columns(files[1], 6, True)
+    band = frequency <= 1e8
+    for tag, hp, cm in (("t", hp_t, cm_t), ("b", hp_b, cm_b)):
+        coupler, report[f"coupler_{tag}_fit_{name}"] = fitting.fit_coupler(
+            frequency[band], hp[band], cm[band], params[f"c_hp_{tag}"], params[f"r_hp_{tag}"])
+        result.update({f"{key}_{tag}": value for key, value in coupler.items()})
+    # ota_b's mirror gate also follows VOUT partly below 2 MHz through the pair, which the
+    # load step never reaches
+    fast = band & (frequency >= 2e6)
+    a, b, report[f"kick_ota_fit_{name}"] = fitting.fit_high_pass(frequency[fast], kick_ota[fast])
+    result["kick_ota_g"] = params["c_kick_ota"] / a
+    result["kick_ota_c"] = max(b * result["kick_ota_g"] - params["c_kick_ota"], 0.0)
+    a, b, report[f"kick_dyn_fit_{name}"] = fitting.fit_high_pass(frequency[band], kick_dyn[band])
+    result["c_kick_node"] = max(b * params["c_kick_dyn"] / a - params["c_kick_dyn"], 0.0)
+    frequency, (vdyn,) = fitting.read_columns(files[2], 1, True)
+    result["c_vdyn"] = fitting.capacitance(frequency, 1 / vdyn)
+
+    with open(files[3]) as handle:
+        levels = dict(re.findall(r"v\((vcm_[tb])\)\s*=\s*([-+0-9.eE]+)", handle.read()))
+    if len(levels) != 2:
+        raise FitError(f"kick_{name}: no common-mode levels")
+    result.update({"vcm_t": float(levels["vcm_t"]), "vcm_b": float(levels["vcm_b"])})
+
+    # kick gain into ota_b and its output lag, fitted to the M3B current that the fall draws
+    time, (vout, into_x) = fitting.read_columns(files[0], 2)
+    grid = np.arange(0, time[-1], 0.5e-9)
+    vout = np.interp(grid, time, vout)
+    at_x = 1 - math.exp(-0.3 / params["m3b_vdsat"])
+    measured = -(np.interp(grid, time, into_x) - into_x[0]) / (params["ota_b_limit"] * at_x)
+    merged = dict(params, **result)
+
+    def mismatch(p):
+        return fitting.simulate_ota_b(grid, vout, merged, p[0], math.exp(p[1])) - measured
+
+    # the lag of the input step is the start point
+    (gain, log_tau), rms = fitting.levenberg_marquardt(mismatch, [10.0, math.log(params["ota_b_tau"])],
+                                                       iterations=40)
+    result["kick_ota_gain"] = gain
+    result["ota_b_tau"] = math.exp(log_tau)
+    report[f"kick_ota_rms_{name}"] = rms / max(measured.max(), 1e-9)
+    if report[f"kick_ota_rms_{name}"] > 0.15 or gain < 0:
+        raise FitError(f"kick_{name}: ota_b response missed by {report[f'kick_ota_rms_{name}']:.2f} of its peak")
+    return result, report
+
+
+def characterise_lvgc(corner, name, hi_level):
+    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"), rename={"fb": "fb"})
+    body += [f"vvout vout 0 {corner.vref}", "vvg vg 0 0.9", "ehp_t hp_t 0 vcm_t 0 1", "ehp_b hp_b 0 vcm_b 0 1",
+             "lbreak v1 fb 1g", "cbreak fb fb_ac 1", "vfb_ac fb_ac 0 dc 0 ac 1"]
+    control = ["ac dec 10 10 1e8", f"wrdata {name}_lvgc_gain.txt v(v1) v(fb)",
+               "alter @vfb_ac[acmag] = 0", "alter @vsupply[acmag] = 1", "ac dec 10 10 1e8",
+               f"wrdata {name}_lvgc_supply.txt v(v1) v(vin)"]
+    outputs = [f"{name}_lvgc_gain.txt", f"{name}_lvgc_supply.txt"]
+    files = run_deck(corner, f"lvgc_{name}", deck(f"lvgc open loop, {name} range", corner, body, control), outputs)
+    frequency, (v1, fb) = fitting.read_columns(files[0], 2, True)
+    gain = -v1 / fb
+    band = np.abs(gain) > 3
+    dc_gain, tau, gain_error = fitting.fit_single_pole(frequency[band], gain[band], bound=0.35)
+    frequency_s, (v1_s, vin) = fitting.read_columns(files[1], 2, True)
+    supply = v1_s / vin
+    # above 1 MHz the loop gain is under one and the regulator's own paths take over
+    band = frequency_s < 1e6
+    h0, h_inf, supply_tau, supply_error = fitting.fit_step_response(frequency_s[band], supply[band], bound=0.1)
+    params = {"lvgc_gain": dc_gain, "lvgc_tau": tau, "lvgc_supply_dc": h0, "lvgc_supply_hf": h_inf,
+              "lvgc_supply_tau": supply_tau, "vin_nominal": corner.vdd}
+    return params, {f"lvgc_gain_fit_{name}": gain_error, f"lvgc_supply_fit_{name}": supply_error}
+
+
+# the fitted model
+
+def model_cards(params):
+    lines = []
+    for name, values in params.items():
+        fields = " ".join(f"{key}={value:.6g}" for key, value in sorted(values.items()))
+        lines.append(f".model succor_{name} succor {fields}")
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(corner, params):
+    with open(os.path.join(corner.directory, "succor_models.spice"), "w") as handle:
+        handle.write(f"* succor model cards fitted at {corner.name}\n" + model_cards(params))
+    with open(os.path.join(corner.directory, "params.txt"), "w") as handle:
+        for name, values in params.items():
+            for key, value in sorted(values.items()):
+                handle.write(f"{name} {key} {value:.6g}\n")
+
+
+def characterise(corner):
+    params = {name: {"segments": segments, "ota_b_round": 0.02, "ota_t_round": 0.02}
+              for name, segments in RANGES.items()}
+    report = {}
+    pass_params, pass_report = characterise_pass(corner)
+    report.update(pass_report)
+    passives = characterise_passives(corner)
+    for name, level in (("hi", corner.vdd), ("lo", 0)):
+        values = params[name]
+        values.update(pass_params[name])
+        values.update(passives)
+        for step in (characterise_err, characterise_path, characterise_lvgc):
+            fitted, notes = step(corner, name, level)
+            values.update(fitted)
+            report.update(notes)
+        fitted, notes = characterise_kick(corner, name, level, values)
+        values.update(fitted)
+        report.update(notes)
+    return params, report
+
+
+# the load step, on the model and on the transistors
+
+def step_lines():
+    """The sources, load and first sampling mark of benches/step_hi.sp, up to its first burst."""
+    keep, lines = False, []
+    with open(os.path.join(ROOT, "benches", "step_hi.sp")) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*") or words[0].startswith("."):
+                if words and words[0] == ".control":
+                    break
+                continue
+            name = words[0].lower()
+            if name == "iload":
+                keep = True
+                lines.append("iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m)")
+                continue
+            if name == "+" and keep:
+                continue
+            if name.startswith("vmark") and name != "vmark1":
+                continue
+            if name in ("ecopy_gate", "ecopy_drain", "xcopy"):
+                continue
+            lines.append(line.rstrip())
+    if not any(line.startswith("xdut") for line in lines):
+        raise FitError("benches/step_hi.sp: no xdut line")
+    return lines
+
+
+STEP_CONTROL = ["tran 2n 20u 0 20n", "wrdata {name}.txt v(vout)"]
+
+
+def run_step(corner, model):
+    lines = step_lines()
+    if model:
+        lines = [line for line in lines if not line.startswith(("vhi", "xhi"))]
+        lines = ["nreg vin vout vref 0 succor_hi" if line.startswith("xdut") else line for line in lines]
+        body = [f".include {os.path.join(ROOT, 'benches', 'harness.spice')}", f".param vdd={corner.vdd}",
+                f".param vref={corner.vref}"] + lines
+        name = "step_model"
+    else:
+        body = [f".include {os.path.join(ROOT, 'cells', 'ldo.spice')}",
+                f".include {os.path.join(ROOT, 'benches', 'harness.spice')}"] + lines
+        name = "step_transistors"
+    control = [line.format(name=name) for line in STEP_CONTROL]
+    (path,) = run_deck(corner, name, deck(f"0.1 to 20 mA load step, high range, {name[5:]}", corner, body, control,
+                                          model=model), [f"{name}.txt"])
+    time, (vout,) = fitting.read_columns(path, 1)
+    with open(os.path.join(corner.directory, f"{name}.csv"), "w") as handle:
+        handle.write("time_s,vout_v\n")
+        for t, v in zip(time, vout):
+            handle.write(f"{t:.6e},{v:.6f}\n")
+    return fitting.undershoot(time, vout, 14.99e-6, 15e-6, 20e-6)
+
+
+# records from the model: line steps and supply rejection
+
+LINE_LOADS = {"hi": (0, 20), "lo": (0, 5)}
+PSRR_LOADS = {"hi": (0, 1, 20), "lo": (0, 1, 5)}
+PSRR_POINTS = {"100hz": 1e2, "1khz": 1e3, "10khz": 1e4, "100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
+LINE_LOW, LINE_HIGH = 1.5, 1.95
+
+
+def model_body(corner, name, supply):
+    return [f".include {os.path.join(ROOT, 'benches', 'harness.spice')}", supply,
+            "xsupply supply vin supply_feed", f"vreference reference 0 {corner.vref}",
+            "xreference reference vref reference_feed", f"nreg vin vout vref 0 succor_{name}",
+            "cload vout 0 100p", "iload vout 0 dc 0"]
+
+
+def model_cases(corner, name, tag, supply, loads, analysis, probes):
+    """Run the model once a load with the same supply, and return each run's output file."""
+    control, outputs = [], []
+    for load in loads:
+        output = f"{tag}_{name}_{load:g}ma".replace(".", "p") + ".txt"
+        control += [f"alter iload dc = {load * 1e-3}", analysis, f"wrdata {output} {probes}"]
+        outputs.append(output)
+    return run_deck(corner, f"{tag}_{name}".replace(".", "p"), deck(f"model {tag}, {name} range", corner,
+                                                  model_body(corner, name, supply), control, model=True), outputs)
+
+
+def line_steps(corner, name, loads=None, low=LINE_LOW, high=LINE_HIGH):
+    """VOUT's peak move (V) after VIN steps from `low` to `high` and back, 1 us edges."""
+    loads = loads or LINE_LOADS[name]
+    supply = f"vsupply supply 0 pwl(0 {low} 20u {low} 21u {high} 60u {high} 61u {low})"
+    files = model_cases(corner, name, f"line_{low:g}_{high:g}v", supply, loads, "tran 5n 100u 0 50n", "v(vout)")
+    moves = {}
+    for load, path in zip(loads, files):
+        time, (vout,) = fitting.read_columns(path, 1)
+        moves[(load, "up")] = fitting.peak_move(time, vout, 19.99e-6, 20e-6, 55e-6)
+        moves[(load, "down")] = fitting.peak_move(time, vout, 59.99e-6, 60e-6, 100e-6)
+    return moves
+
+
+def supply_rejection(corner, name, loads=None, vdd=None):
+    """Rejection (dB) from VIN to VOUT, 100 Hz to 10 MHz, one curve a load."""
+    loads = loads or PSRR_LOADS[name]
+    vdd = vdd or corner.vdd
+    files = model_cases(corner, name, f"psrr_{vdd:g}v", f"vsupply supply 0 dc {vdd} ac 1", loads,
+                        "ac dec 20 100 1e7", "v(vout) v(vin)")
+    curves = {}
+    for load, path in zip(loads, files):
+        frequency, (vout, vin) = fitting.read_columns(path, 2, True)
+        rejection = fitting.rejection_db(frequency, vout, vin)
+        curves[load] = (frequency, rejection)
+        with open(path[:-4] + ".csv", "w") as handle:
+            handle.write("frequency_hz,rejection_db\n")
+            for f, r in zip(frequency, rejection):
+                handle.write(f"{f:.6e},{r:.3f}\n")
+    return curves
+
+
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main():
+    try:
+        corner = Corner(os.environ)
+        compile_model()
+        params, report = characterise(corner)
+        write_parameters(corner, params)
+        with open(os.path.join(corner.directory, "fit_report.txt"), "w") as handle:
+            for key, value in sorted(report.items()):
+                handle.write(f"{key} {value:.4g}\n")
+        for name in RANGES:
+            say(f"dead_band_b_{name}_mv", report[f"dead_band_b_mv_{name}"])
+            say(f"dead_band_t_{name}_mv", report[f"dead_band_t_mv_{name}"])
+            say(f"ota_b_tau_{name}_ns", params[name]["ota_b_tau"] * 1e9)
+            say(f"ota_t_tau_{name}_ns", params[name]["ota_t_tau"] * 1e9)
+
+        model_mv = 1e3 * run_step(corner, model=True)
+        transistors_mv = 1e3 * run_step(corner, model=False)
+        say("undershoot_model_mv", model_mv)
+        say("undershoot_transistors_mv", transistors_mv)
+        say("undershoot_err_pct", fitting.error_pct(model_mv, transistors_mv))
+
+        for name in RANGES:
+            moves = line_steps(corner, name)
+            for (load, direction), move in moves.items():
+                say(f"line_{direction}_{name}_{load}ma_mv", 1e3 * move)
+        for name in RANGES:
+            curves = supply_rejection(corner, name)
+            for load, (frequency, rejection) in curves.items():
+                for label, point in PSRR_POINTS.items():
+                    say(f"psrr_{name}_{load}ma_{label}_db", fitting.at_frequency(frequency, rejection, point))
+    except (FitError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

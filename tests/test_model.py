@@ -1,0 +1,299 @@
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from models import characterise, fitting
+from models.fitting import FitError
+
+HERE = os.path.dirname(__file__)
+CASES = os.path.join(HERE, "cases")
+UT = fitting.thermal_voltage(27)
+
+
+# reading ngspice output
+
+def test_read_real_and_complex_columns(tmp_path):
+    path = tmp_path / "real.txt"
+    path.write_text(" 0 1 0 2\n 1 3 1 4\n 2 5 2 6\n")
+    scale, (first, second) = fitting.read_columns(str(path), 2)
+    assert list(scale) == [0, 1, 2] and list(first) == [1, 3, 5] and list(second) == [2, 4, 6]
+    path = tmp_path / "complex.txt"
+    path.write_text(" 10 1 -1\n 100 2 -2\n")
+    frequency, (value,) = fitting.read_columns(str(path), 1, complex_values=True)
+    assert value[1] == 2 - 2j and frequency[0] == 10
+
+
+def test_garbled_output_fails():
+    with pytest.raises(FitError, match="not numeric"):
+        fitting.read_columns(os.path.join(CASES, "ngspice_garbled.txt"), 2)
+
+
+def test_empty_or_missing_output_fails(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(FitError):
+        fitting.read_columns(str(empty), 1)
+    with pytest.raises(FitError, match="missing"):
+        fitting.read_columns(str(tmp_path / "absent.txt"), 1)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text(" 0 1 0 2\n 1 3\n")
+    with pytest.raises(FitError, match="columns"):
+        fitting.read_columns(str(path), 2)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_ngspice_error_fails(tmp_path):
+    corner = characterise.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path),
+                                  "SIGNOFF_HEADER": "unused", "SIGNOFF_NETLIST": "unused",
+                                  "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    with open(os.path.join(CASES, "ngspice_error.sp")) as handle:
+        text = handle.read()
+    with pytest.raises(FitError):
+        characterise.run_deck(corner, "broken", text, ["broken.txt"])
+
+
+def test_incomplete_environment_fails():
+    with pytest.raises(FitError, match="environment"):
+        characterise.Corner({"SIGNOFF_CORNER": "tt"})
+
+
+# device laws
+
+def test_pass_law_recovered():
+    truth = {"pass_is": 2e-3, "pass_vt": 0.8, "pass_n": 1.8, "pass_theta": 1.0, "pass_lambda": 0.5,
+             "pass_dibl": 0.05}
+    law = [truth[key] for key in ("pass_is", "pass_vt", "pass_n", "pass_theta", "pass_lambda", "pass_dibl")]
+    vsg, vsd = np.meshgrid(np.linspace(0.4, 1.4, 41), [0.1, 0.3, 0.6])
+    current = fitting.pass_current(vsg.ravel(), vsd.ravel(), *law, UT)
+    params, rms = fitting.fit_pass(vsg.ravel(), vsd.ravel(), current, UT)
+    assert rms < 0.01
+    assert abs(params["pass_vt"] - 0.8) < 0.02
+    assert abs(params["pass_n"] / 1.8 - 1) < 0.03
+    # the fitted law must predict the current, also where it was not doubled
+    check = fitting.pass_current(1.0, 0.6, *[params[key] for key in truth], UT)
+    assert abs(check / fitting.pass_current(1.0, 0.6, *law, UT) - 1) < 0.02
+
+
+def test_pass_current_direction():
+    law = (2e-3, 0.8, 1.8, 1.0, 0.5, 0.05)
+    forward = fitting.pass_current(1.0, 0.3, *law, UT)
+    assert forward > 0
+    assert fitting.pass_current(1.0, -0.3, *law, UT) < 0
+    assert fitting.pass_current(1.1, 0.3, *law, UT) > 1.5 * forward
+
+
+def test_m1_law_recovered():
+    overdrive = np.linspace(-0.3, 0.15, 60)
+    vsd = 0.9 + overdrive
+    current = fitting.mos_current((overdrive + 0.3) / 1.5, 0.0, vsd, 2e-7, UT)
+    params, rms = fitting.fit_m1(overdrive, vsd, current, UT, floor=1e-9)
+    assert rms < 0.01
+    assert abs(params["m1_shift"] - 0.3) < 0.01
+    assert abs(params["m1_n"] - 1.5) < 0.05
+    assert abs(params["m1_is"] / 2e-7 - 1) < 0.1
+
+
+def test_nmos_law_recovered_and_fixed_slope():
+    gate = np.linspace(0.6, 1.6, 50)
+    current = fitting.mos_current((gate - 0.55) / 1.4, 0.3, 0.9, 5e-5, UT)
+    params, _ = fitting.fit_nmos(gate, 0.3, 0.9, current, UT, names=("is", "vt", "n"))
+    assert abs(params["vt"] - 0.55) < 0.01 and abs(params["n"] - 1.4) < 0.05
+    fixed, _ = fitting.fit_nmos(gate, 0.3, 0.9, current, UT, names=("is", "vt", "n"), slope=1.4)
+    assert fixed["n"] == 1.4 and abs(fixed["vt"] - 0.55) < 0.01
+
+
+def test_diode_with_sink_recovered():
+    vsg_of = lambda total: 0.9 + 1.2 * UT * 2 * np.log(np.exp(np.sqrt(total / 1e-7)) - 1)
+    extra = np.linspace(0, 10e-6, 50)
+    vsg = vsg_of(2e-7 + extra)
+    sink, specific, threshold, slope, rms = fitting.fit_diode_with_sink(vsg, extra, UT)
+    assert abs(sink / 2e-7 - 1) < 0.05
+    assert abs(threshold - 0.9) < 0.01 and abs(slope - 1.2) < 0.03
+
+
+def test_saturation_and_knee_recovered():
+    voltage = np.linspace(0.01, 0.5, 50)
+    amplitude, knee, rms = fitting.fit_saturation(voltage, 40e-6 * (1 - np.exp(-voltage / 0.08)))
+    assert abs(amplitude / 40e-6 - 1) < 0.01 and abs(knee - 0.08) < 0.002
+    knee, _ = fitting.fit_knee(voltage, 1 - np.exp(-voltage / 0.1))
+    assert abs(knee - 0.1) < 0.002
+
+
+# boost paths
+
+def test_boost_transfer_recovered():
+    vd = np.linspace(-0.05, 0.25, 121)
+    current = fitting.boost_transfer(vd, 50e-6, 2.0, 0.03)
+    params, rms = fitting.fit_boost(vd, current)
+    assert rms < 1e-3
+    assert abs(params["limit"] / 50e-6 - 1) < 0.02
+    assert abs(params["ratio"] - 2.0) < 0.1
+    assert abs(params["slope"] - 0.03) < 0.002
+
+
+def test_boost_is_off_at_rest_and_rises_with_input():
+    rest = fitting.boost_transfer(0.0, 50e-6, 2.0, 0.03)
+    assert rest < 1e-3 * 50e-6
+    assert fitting.boost_transfer(0.1, 50e-6, 2.0, 0.03) > 0.5 * 50e-6
+    assert fitting.boost_transfer(-0.1, 50e-6, 2.0, 0.03) < rest
+
+
+def test_dead_band_widens_with_mirror_ratio():
+    narrow = fitting.dead_band(1.0, 1.0, 0.03)
+    wide = fitting.dead_band(1.0, 2.0, 0.03)
+    assert wide > narrow > 0
+    assert abs(fitting.boost_transfer(wide, 1.0, 2.0, 0.03) - 0.1) < 1e-6
+
+
+def test_lag_time_constant_rising_and_falling():
+    time = np.linspace(0, 1e-6, 2001)
+    rising = np.where(time > 100e-9, 1 - np.exp(-(time - 100e-9) / 20e-9), 0)
+    assert abs(fitting.lag_time_constant(time, rising, 100e-9) / 20e-9 - 1) < 0.02
+    falling = 3 - 2 * rising
+    assert abs(fitting.lag_time_constant(time, falling, 100e-9) / 20e-9 - 1) < 0.02
+    slower = np.where(time > 100e-9, 1 - np.exp(-(time - 100e-9) / 40e-9), 0)
+    assert fitting.lag_time_constant(time, slower, 100e-9) > 1.9 * 20e-9
+
+
+def test_lag_without_response_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(FitError):
+        fitting.lag_time_constant(time, np.zeros(100), 100e-9)
+
+
+def test_kick_speeds_ota_b_and_a_rise_does_not_fire_it():
+    params = {"c_hp_b": 4e-12, "c_node_b": 0.1e-12, "r_hp_b": 1e6, "g_cm_b": 2e-6, "c_cm_b": 0.1e-12,
+              "c_kick_ota": 0.8e-12, "kick_ota_c": 0.1e-12, "kick_ota_g": 1e-5, "ota_b_ratio": 2.0,
+              "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
+    time = np.arange(0, 1e-6, 0.5e-9)
+    fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
+    plain = fitting.simulate_ota_b(time, fall, params, 0.0, 20e-9)
+    kicked = fitting.simulate_ota_b(time, fall, params, 10.0, 20e-9)
+    assert plain.max() > 0.1
+    assert kicked[time < 200e-9].max() > plain[time < 200e-9].max()
+    rise = 2.4 - fall
+    assert fitting.simulate_ota_b(time, rise, params, 10.0, 20e-9).max() < 0.01
+
+
+# small-signal fits
+
+def test_single_pole_recovered():
+    frequency = np.logspace(1, 6, 51)
+    gain = 4000 / (1 + 2j * np.pi * frequency * 4e-4)
+    dc_gain, tau, error = fitting.fit_single_pole(frequency, gain)
+    assert abs(dc_gain / 4000 - 1) < 1e-3 and abs(tau / 4e-4 - 1) < 1e-3
+
+
+def test_step_response_recovered_either_way():
+    frequency = np.logspace(1, 6, 51)
+    s = 2j * np.pi * frequency
+    for h0, h_inf in ((0.86, 1.0), (1.0, 0.2)):
+        response = (h0 + h_inf * s * 4e-4) / (1 + s * 4e-4)
+        fit_h0, fit_inf, tau, _ = fitting.fit_step_response(frequency, response)
+        assert abs(fit_h0 - h0) < 1e-3 and abs(fit_inf - h_inf) < 1e-3 and abs(tau / 4e-4 - 1) < 1e-2
+
+
+def test_high_pass_recovered():
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    a, b, _ = fitting.fit_high_pass(frequency, s * 2e-7 / (1 + s * 2.2e-7))
+    assert abs(a / 2e-7 - 1) < 1e-3 and abs(b / 2.2e-7 - 1) < 1e-3
+
+
+def test_coupler_recovered():
+    frequency = np.logspace(3, 8, 51)
+    hp, cm = fitting.coupler_response(frequency, 4e-12, 1e6, 0.1e-12, 2e-6, 0.05e-12)
+    params, error = fitting.fit_coupler(frequency, hp, cm, 4e-12, 1e6)
+    assert error < 1e-3
+    assert abs(params["g_cm"] / 2e-6 - 1) < 0.02
+    assert abs(params["c_node"] / 0.1e-12 - 1) < 0.1
+
+
+def test_capacitance_from_admittance():
+    frequency = np.array([1e6, 1e7])
+    assert abs(fitting.capacitance(frequency, 1e-5 + 2j * np.pi * frequency * 3e-12) / 3e-12 - 1) < 1e-9
+
+
+# figures from waveforms
+
+def dip_waveform(first, second):
+    time = np.linspace(0, 20e-6, 4001)
+    vout = 1.2 - first * np.exp(-((time - 15.1e-6) / 20e-9) ** 2) - second * np.exp(-((time - 16e-6) / 20e-9) ** 2)
+    return time, vout
+
+
+def test_undershoot_takes_the_deeper_dip_in_either_order():
+    for first, second in ((0.03, 0.05), (0.05, 0.03)):
+        time, vout = dip_waveform(first, second)
+        assert abs(fitting.undershoot(time, vout, 14.99e-6, 15e-6, 20e-6) - 0.05) < 1e-3
+
+
+def test_undershoot_needs_its_window():
+    time, vout = dip_waveform(0.03, 0.05)
+    with pytest.raises(FitError):
+        fitting.undershoot(time[:100], vout[:100], 14.99e-6, 15e-6, 20e-6)
+
+
+def test_peak_move_keeps_the_larger_side_and_its_sign():
+    time = np.linspace(0, 100e-6, 10001)
+    for up, down in ((0.02, 0.05), (0.05, 0.02)):
+        vout = (1.2 + up * np.exp(-((time - 30e-6) / 1e-6) ** 2)
+                - down * np.exp(-((time - 40e-6) / 1e-6) ** 2))
+        move = fitting.peak_move(time, vout, 19.99e-6, 20e-6, 55e-6)
+        assert abs(abs(move) - max(up, down)) < 1e-4
+        assert (move > 0) == (up > down)
+
+
+def test_rejection_and_interpolation():
+    frequency = np.logspace(2, 7, 101)
+    vout = 10 ** (-40 / 20) * (1 + 1j * frequency / 1e5)
+    rejection = fitting.rejection_db(frequency, vout, np.ones_like(vout))
+    assert abs(fitting.at_frequency(frequency, rejection, 100) - 40) < 0.01
+    assert abs(fitting.at_frequency(frequency, rejection, 1e7) - 0) < 0.1
+    with pytest.raises(FitError):
+        fitting.at_frequency(frequency, rejection, 1e8)
+
+
+def test_error_pct_and_bad_reference():
+    assert fitting.error_pct(80.0, 100.0) == pytest.approx(20.0)
+    assert fitting.error_pct(120.0, 100.0) == pytest.approx(20.0)
+    with pytest.raises(FitError):
+        fitting.error_pct(80.0, 0.0)
+
+
+# decks
+
+def test_schedule_round_trip():
+    schedule = fitting.Schedule({"va": 0.0, "vb": 1.0})
+    schedule.add("first", "va", 0.0, 1.0)
+    schedule.add("second", "vb", 2.0, 3.0, together={"va": (5.0, 6.0)})
+    time = np.linspace(0, schedule.stop_time(), 20001)
+    pwl_a = [float(word) for word in schedule.pwl("va")[4:-1].split()]
+    wave_a = np.interp(time, pwl_a[0::2], pwl_a[1::2])
+    swept, seen = schedule.window("first", time, wave_a)
+    assert np.allclose(swept, seen, atol=1e-3)
+    swept, seen = schedule.window("second", time, wave_a)
+    assert np.allclose(seen, swept + 3.0, atol=1e-3)
+    with pytest.raises(FitError):
+        schedule.window("third", time, wave_a)
+
+
+def test_open_regulator_drops_and_joins():
+    body = characterise.open_regulator(drop=("xpass", "xcomp"))
+    assert not any(line.startswith(("xpass", "xcomp")) for line in body)
+    assert any(line.startswith("xerr") for line in body)
+    assert all(" vss" not in f" {line} " for line in body)
+    assert any(" vg " in f" {line} " for line in body)
+
+
+def test_step_lines_follow_the_step_bench():
+    lines = characterise.step_lines()
+    assert any(line.startswith("xdut") for line in lines)
+    assert "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m)" in lines
+    assert not any(line.startswith(("vmark2", "xcopy", "+")) for line in lines)

@@ -45,7 +45,7 @@ Every figure below comes from `signoff run signoff/succor.toml` and `signoff run
 | bias_start_slow, 1 ms ramp (project row) | at most 10 us | 0.0 us | 0.0 us | 0.0 us | met |
 | bias_start_current after the 1 ms ramp (project row) | at least 0.5 uA | 1.09 uA | 0.84 uA | 1.44 uA | met |
 
-The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The model, logic and flow rows have nothing built yet. Every row not met and every part not yet built is listed in signoff/pending, and the run ends in SIGNOFF OPEN.
+The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows have nothing built yet, and the model row is described under Model below, from runs outside CI. Every row not met and every part not yet built is listed in signoff/pending, and the run ends in SIGNOFF OPEN.
 
 Other figures printed by the same run:
 
@@ -71,6 +71,16 @@ Other figures printed by the same run:
 | dropout | headroom of M3 and ML5 at 1.38 V | | 120, 119 mV | |
 
 Figures that read devices inside the drawn core (M1 against its replica, the boost rest currents, the headroom of ML7 and its cascode) and the common-gate loop with both OTA tails off come from schematic runs of `make records`, listed in doc/records.md. The crossings of the specification's ranges (slow and cold, fast and hot at 1.5 V, and passives against transistors) are run by `make crossings` outside CI and listed in doc/crossings.md. In that run (on the cells of commit 092ede2, schematic) two rows miss: undershoot_lo at ff_hot_low (122.9 mV) and at ff_rc_high (122.6 mV), and function_corners at ff_rc_high (58.3 mV, 18 us after a low-range 0 to 5 mA step). Both stay on signoff/pending, with the attempts in doc/design_notes.md.
+
+### Model
+
+models/succor.va is a Verilog-A model of the whole regulator, compiled by OpenVAF and run in ngspice. The bench `model` characterises the blocks at its corner on the same netlist as the other benches (core extracted), fits the model's parameters, and runs the 0.1 to 20 mA step of step_hi on the model and on the transistors. The specification binds the agreement at tt. These figures come from `signoff sim signoff/succor.toml model --corner CORNER` on this revision, not from a CI run.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| model_agreement, model against transistors on the step | at most 25 % | 3.4 % (86.6 against 89.7 mV) | 3.9 % (78.0 against 81.1 mV) | 1.8 % (96.0 against 97.7 mV) |
+
+The same bench records line steps and supply rejection from the model, reported and not bound. At tt in the high range, a VIN step from 1.5 to 1.95 V with 1 us edges moves VOUT by +251 mV at 20 mA and +262 mV at no load, and the step back by -123 and -181 mV. The supply rejection at 20 mA is 34.5 dB at 100 Hz, 19.6 dB at 10 kHz and 2.6 dB at 100 kHz. `make model-records` runs longer sweeps at every corner into doc/model_records.md. The equations, the run that fits each parameter and a check of the records against the transistors are in doc/design_notes.md (Model).
 
 ### Drawn core
 
@@ -122,12 +132,13 @@ The sequencer rangectl is not built yet, so every bench drives bias_hi and en1 t
 | signoff/ | succor.toml and core.toml, their locked limits files and the pending list |
 | records/ | records.toml, the schematic-only records, and sim_table.py, which writes doc/records.md from their run folders |
 | crossings/ | crossings.toml, the rows at the crossings of the specification's ranges |
-| tests/ | pytest tests of the measurement code, the layout script and the generated netlist; cases/ and faults/ |
-| doc/ | design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), records.md and crossings.md (generated), and core_layout.png with its generator layout_plot.py |
+| models/ | succor.va (the Verilog-A model), characterise.py (the bench `model`), fitting.py (its fits and measurements) and records.py (`make model-records`) |
+| tests/ | pytest tests of the measurement code, the model's fits, the layout script and the generated netlist; cases/ and faults/ |
+| doc/ | design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), records.md, crossings.md and model_records.md (generated), and core_layout.png with its generator layout_plot.py |
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict of succor.toml is SIGNOFF OPEN, and core.toml gives SIGNOFF PASS.
+Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, OpenVAF for the model, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict of succor.toml is SIGNOFF OPEN, and core.toml gives SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
@@ -137,6 +148,8 @@ Required tools: `signoff` (the project's sign-off command), ngspice 45 with the 
 | `make gds` | draws the core into build/gds (every target that runs signoff does this first) |
 | `signoff run signoff/core.toml` | DRC, LVS, extraction, core_function and the layout fault of the drawn core, in under a minute |
 | `make records` | the schematic records into doc/records.md (about 5 minutes) |
+| `make model` | compiles models/succor.va into build/model/succor.osdi (the bench `model` does this when the file is older than its source) |
+| `make model-records` | the model's supply rejection and line steps over loads, supplies and corners into doc/model_records.md (about 4 minutes) |
 | `make crossings` | every row at the four crossings into doc/crossings.md, outside CI (about 10 minutes on 8 cores) |
 | `make layout-plot` | redraws doc/core_layout.png from build/gds |
 | `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |
