@@ -130,9 +130,11 @@ def cells_count(cell, prefix):
 
 # block runs and fits
 
-# MD1 (W/L 0.21) runs in strong inversion over the whole sweep, where the slope factor is
-# not observable; the kit's long nfet sits near this value
+# MD1 (W/L 0.21) runs in strong inversion over the whole sweep, where its slope factor can't
+# be told from its specific current, so the slope factor is fixed
 MD1_SLOPE = 1.3
+
+SUPPLY_LOW, SUPPLY_HIGH = 1.5, 1.95
 
 PASS_VSD = (0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6)
 PASS_VSG_AC = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
@@ -236,9 +238,11 @@ def characterise_err(corner, name, hi_level):
     # vg follows x, so that M2 carries nothing, until vvg lifts it 0.6 V above x
     schedule.add("m1", "vvout", low, corner.vref + 0.15)
     schedule.add("m2", "vvdyn", 0.6, 1.6, vvg=0.6)
-    # supply steps of the bias lines: M3 at a fixed x, then M4 with x and vg moving with vin
-    schedule.add("m3_supply", "vsupply", corner.vdd - 0.1, corner.vdd + 0.1)
-    schedule.add("m4_supply", "vsupply", corner.vdd - 0.1, corner.vdd + 0.1, together={"vvx": (0.2, 0.4)})
+    # the bias lines over the supply range: M3 at a fixed x, then M4 at a fixed VSD with M2 off
+    schedule.add("m3_supply", "vsupply", SUPPLY_LOW, SUPPLY_HIGH)
+    schedule.add("m4_out", "vvg", 0.3, 1.0, vvdyn=0.0)
+    schedule.add("m4_supply", "vsupply", SUPPLY_LOW, SUPPLY_HIGH, vvdyn=0.0,
+                 together={"vvg": (0.6 + SUPPLY_LOW - corner.vdd, 0.6 + SUPPLY_HIGH - corner.vdd)})
     body = supplies(corner, hi_level)[1:] + open_regulator(drop=("xpass", "xcomp", "xhpf", "xlvgc"))
     body += ["evg vg_follow 0 x 0 1", f"vv1 v1 0 {corner.vref}", "vvbn vbn 0 0",
              f"vvbp vbp 0 {corner.vdd}", "ehp_t hp_t 0 vcm_t 0 1", "ehp_b hp_b 0 vcm_b 0 1"]
@@ -264,12 +268,15 @@ def characterise_err(corner, name, hi_level):
     params.update(m2_params)
     vin, into_x_supply = schedule.window("m3_supply", time, into_x)
     m3_supply = -np.polyfit(vin, into_x_supply, 1)[0]
+    vg, into_g_out = schedule.window("m4_out", time, into_g)
+    m4_gds = -np.polyfit(vg, into_g_out, 1)[0]
     vin, into_g_supply = schedule.window("m4_supply", time, into_g)
     m4_supply = np.polyfit(vin, into_g_supply, 1)[0]
     frequency, (admittance_x,) = fitting.read_columns(file_x, 1, True)
     frequency_g, (admittance_g,) = fitting.read_columns(file_g, 1, True)
     replica = cells_count("err", "XML7_") / cells_count("err", "XM3_")
     params.update({"m3_current": m3, "m4_current": m4, "m3_supply": m3_supply, "m4_supply": m4_supply,
+                   "m4_gds": max(m4_gds, 0.0), "m4_vsd0": corner.vdd - 0.3,
                    "ml7_current": replica * m3, "ml7_supply": replica * m3_supply,
                    "load_supply": m3_supply * minimum_load / m3,
                    "load_current": minimum_load,
@@ -550,7 +557,7 @@ def run_step(corner, model):
 LINE_LOADS = {"hi": (0, 20), "lo": (0, 5)}
 PSRR_LOADS = {"hi": (0, 1, 20), "lo": (0, 1, 5)}
 PSRR_POINTS = {"100hz": 1e2, "1khz": 1e3, "10khz": 1e4, "100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
-LINE_LOW, LINE_HIGH = 1.5, 1.95
+LINE_LOW, LINE_HIGH = SUPPLY_LOW, SUPPLY_HIGH
 
 
 def model_body(corner, name, supply):

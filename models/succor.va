@@ -40,6 +40,8 @@ module succor(vin, vout, vref, vss);
     parameter real m4_current = 4.5e-6 from [0:inf);
     parameter real m3_supply = 0;
     parameter real m4_supply = 0;
+    parameter real m4_gds = 0 from [0:inf);
+    parameter real m4_vsd0 = 1.5;
     parameter real ml7_supply = 0;
     parameter real load_supply = 0;
     parameter real load_current = 13.5e-6 from [0:inf);
@@ -201,7 +203,8 @@ module succor(vin, vout, vref, vss);
 
         // M3 sinks 2I from x, M4 sources I into the gate, minimum load 3I on vout
         i_m3 = (m3_current + m3_supply * supply_step) * (1 - exp(-V(x, vss) / sink_vdsat));
-        i_m4 = (m4_current + m4_supply * supply_step) * (1 - exp(-V(vin, g) / sink_vdsat));
+        i_m4 = (m4_current + m4_supply * supply_step + m4_gds * (V(vin, g) - m4_vsd0))
+            * (1 - exp(-V(vin, g) / sink_vdsat));
         i_load = (load_current + load_supply * supply_step) * (1 - exp(-V(vout, vss) / sink_vdsat));
         I(x, vss) <+ i_m3;
         I(vin, g) <+ i_m4;
