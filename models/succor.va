@@ -114,7 +114,7 @@ module succor(vin, vout, vref, vss);
 
     real ut;
     real vsg, vsd, vp, forward, reverse, i_pass;
-    real i_m1, i_m2, i_m3, i_m4, i_load, i_m3b, i_m4b, i_md4, supply_step, shift;
+    real i_m1, i_m2, i_m3, i_m4, i_load, i_m3b, i_m4b, i_md4, supply_step, shift, line_ml7;
     real drive_b, drive_t, target_b, target_t;
     real i_md3, i_md1;
 
@@ -156,6 +156,19 @@ module succor(vin, vout, vref, vss);
         end
     endfunction
 
+    // share of a sink's current against its drain voltage, 1 - e^(-v/knee), continued as a
+    // straight line below zero so that Newton steps with a reversed device stay bounded
+    analog function real saturation;
+        input v, knee;
+        real v, knee;
+        begin
+            if (v > 0)
+                saturation = 1 - exp(-v / knee);
+            else
+                saturation = v / knee;
+        end
+    endfunction
+
     analog function real logistic;
         input u;
         real u;
@@ -185,13 +198,14 @@ module succor(vin, vout, vref, vss);
 
         // the lines of M3, ML7, M4 and the minimum load move with the supply
         // Each line has its own slope in A/V. Written as I (1 + k dV / I), OpenVAF lost the
-        // supply term from the AC matrix while DC and transient kept it.
+        // supply term from the AC matrix while DC and transient kept it. Each line is kept
+        // positive, because source stepping starts the supply from zero.
         supply_step = V(vin, vss) - vin_nominal;
 
         // M1 (err), source on vout, gate on vset = v1 - VSG(ML6); ML7 sinks its current from
         // the same line as M3, so vset moves with that line
-        shift = m1_shift + m1_n * ut * (ekv_inverse((ml7_current + ml7_supply * supply_step) / m1_is)
-            - ekv_inverse(ml7_current / m1_is));
+        line_ml7 = positive(ml7_current + ml7_supply * supply_step, 0.01 * ml7_current);
+        shift = m1_shift + m1_n * ut * (ekv_inverse(line_ml7 / m1_is) - ekv_inverse(ml7_current / m1_is));
         vp = (V(vout, v1) + shift) / m1_n;
         i_m1 = m1_is * (ekv(vp / ut) - ekv((vp - V(vout, x)) / ut));
         I(vout, x) <+ i_m1;
@@ -202,10 +216,11 @@ module succor(vin, vout, vref, vss);
         I(g, x) <+ i_m2;
 
         // M3 sinks 2I from x, M4 sources I into the gate, minimum load 3I on vout
-        i_m3 = (m3_current + m3_supply * supply_step) * (1 - exp(-V(x, vss) / sink_vdsat));
-        i_m4 = (m4_current + m4_supply * supply_step + m4_gds * (V(vin, g) - m4_vsd0))
-            * (1 - exp(-V(vin, g) / sink_vdsat));
-        i_load = (load_current + load_supply * supply_step) * (1 - exp(-V(vout, vss) / sink_vdsat));
+        i_m3 = positive(m3_current + m3_supply * supply_step, 0.01 * m3_current) * saturation(V(x, vss), sink_vdsat);
+        i_m4 = positive(m4_current + m4_supply * supply_step + m4_gds * (V(vin, g) - m4_vsd0), 0.01 * m4_current)
+            * saturation(V(vin, g), sink_vdsat);
+        i_load = positive(load_current + load_supply * supply_step, 0.01 * load_current)
+            * saturation(V(vout, vss), sink_vdsat);
         I(x, vss) <+ i_m3;
         I(vin, g) <+ i_m4;
         I(vout, vss) <+ i_load;
@@ -238,7 +253,7 @@ module succor(vin, vout, vref, vss);
         I(boost_b, vss) <+ ddt(ota_b_tau * V(boost_b, vss));
 
         // M3B beside M3, MD4 in dynbias
-        i_m3b = ota_b_limit * V(boost_b, vss) * (1 - exp(-V(x, vss) / m3b_vdsat));
+        i_m3b = ota_b_limit * V(boost_b, vss) * saturation(V(x, vss), m3b_vdsat);
         I(x, vss) <+ i_m3b;
         i_md4 = md4_share * ota_b_limit * V(boost_b, vss);
 
@@ -248,7 +263,7 @@ module succor(vin, vout, vref, vss);
         target_t = positive(drive_t, ota_t_round);
         I(boost_t, vss) <+ V(boost_t, vss) - target_t;
         I(boost_t, vss) <+ ddt(ota_t_tau * V(boost_t, vss));
-        i_m4b = ota_t_limit * V(boost_t, vss) * (1 - exp(-V(vin, g) / sink_vdsat));
+        i_m4b = ota_t_limit * V(boost_t, vss) * saturation(V(vin, g), sink_vdsat);
         I(vin, g) <+ i_m4b;
 
         // dynbias: MD3 diode on the kick node, sink and MD4 below it
@@ -260,7 +275,7 @@ module succor(vin, vout, vref, vss);
 
         // MD2 mirrors MD3 into the MD1 diode, which sets vdyn
         i_md1 = md1_is * ekv((V(vdyn, vss) - md1_vt) / md1_n / ut);
-        I(vin, vdyn) <+ md_ratio * i_md3 * (1 - exp(-V(vin, vdyn) / md2_vdsat));
+        I(vin, vdyn) <+ md_ratio * i_md3 * saturation(V(vin, vdyn), md2_vdsat);
         I(vdyn, vss) <+ i_md1;
         I(vdyn, vss) <+ ddt(c_vdyn * V(vdyn, vss));
 
