@@ -78,9 +78,9 @@ models/succor.va is a Verilog-A model of the whole regulator, compiled by OpenVA
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| model_agreement, model against transistors on the step | at most 25 % | 3.4 % (86.6 against 89.7 mV) | 3.9 % (78.0 against 81.1 mV) | 1.8 % (96.0 against 97.7 mV) |
+| model_agreement, model against transistors on the step | at most 25 % | 3.4 % (86.7 against 89.7 mV) | 3.8 % (78.0 against 81.1 mV) | 1.7 % (96.0 against 97.7 mV) |
 
-The same bench records line steps and supply rejection from the model, reported and not bound. At tt in the high range, a VIN step from 1.5 to 1.95 V with 1 us edges moves VOUT by +251 mV at 20 mA and +262 mV at no load, and the step back by -123 and -181 mV. The supply rejection at 20 mA is 34.5 dB at 100 Hz, 19.6 dB at 10 kHz and 2.6 dB at 100 kHz. `make model-records` runs longer sweeps at every corner into doc/model_records.md. The equations, the run that fits each parameter and a check of the records against the transistors are in doc/design_notes.md (Model).
+The same bench records line steps and supply rejection from the model, reported and not bound. At tt in the high range, a VIN step from 1.5 to 1.95 V with 1 us edges moves VOUT by +251 mV at 20 mA and +262 mV at no load, and the step back by -123 and -181 mV. The supply rejection at 20 mA is 34.6 dB at 100 Hz, 19.6 dB at 10 kHz and 2.6 dB at 100 kHz. `make model-records` runs longer sweeps at every corner into doc/model_records.md. The planted fault tests/faults/comp_coupling.patch (comp's coupling units wired as Miller units) is caught by undershoot_hi and moves the model's undershoot from 86.7 to 224.2 mV at tt. The equations, the run that fits each parameter and a check of the records against the transistors are in doc/design_notes.md (Model).
 
 ### Drawn core
 
@@ -149,7 +149,7 @@ Required tools: `signoff` (the project's sign-off command), ngspice 45 with the 
 | `signoff run signoff/core.toml` | DRC, LVS, extraction, core_function and the layout fault of the drawn core, in under a minute |
 | `make records` | the schematic records into doc/records.md (about 5 minutes) |
 | `make model` | compiles models/succor.va into build/model/succor.osdi (the bench `model` does this when the file is older than its source) |
-| `make model-records` | the model's supply rejection and line steps over loads, supplies and corners into doc/model_records.md (about 4 minutes) |
+| `make model-records` | the model's supply rejection and line steps over loads, supplies and corners into doc/model_records.md (about 3 minutes) |
 | `make crossings` | every row at the four crossings into doc/crossings.md, outside CI (about 10 minutes on 8 cores) |
 | `make layout-plot` | redraws doc/core_layout.png from build/gds |
 | `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |

@@ -197,7 +197,7 @@ The model keeps the nodes of the schematic where they carry the transient: the p
 
 - the pass device is an EKV law in VSG and VSD with DIBL, mobility reduction and length modulation, times the number of joined segments, with its gate capacitance split between vin and vout;
 - M1 is an EKV law in VOUT - v1, measured against its replica, and ML7's supply step moves vset through the inverse of the same law;
-- M2 is an EKV law between the gate and x with vdyn on its gate, and M3, M4 and the minimum load are current sinks and sources with a saturation knee and a supply slope of their bias lines;
+- M2 is an EKV law between the gate and x with vdyn on its gate, and M3, M4 and the minimum load are current sinks and sources with a saturation knee and a supply slope of their bias lines (M4 also with its output conductance);
 - each OTA is a pair into a mirror with a ratio (ota_b 2:1, ota_t 7:4), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into ota_b's mirror gate adds to its drive;
 - dynbias is MD3 as a diode on the kick node, which the sink and MD4 load, and MD2 mirrors it into the MD1 diode that sets vdyn;
 - lvgc is a single-pole gain around v1, with the supply's gain into v1 as a step between a low and a high frequency value.
@@ -208,7 +208,7 @@ The bench `model` (models/characterise.py) runs these decks at its corner, on th
 |---|---|---|
 | pass | the pass cell with its gate and drain forced, both ranges | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC, where the device carries 0.1 to 20 mA) |
 | passives | comp and hpf with every port forced | c_miller, r_null, c_couple, c_hp_t, c_hp_b, c_kick_ota, c_kick_dyn, r_hp_t, r_hp_b |
-| err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_current, load_current, m3_supply, m4_supply, cx, cg_err |
+| err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_current, m4_gds, load_current, m3_supply, m4_supply, cx, cg_err |
 | path_hi, path_lo | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, a current drawn from dynbias's kick node | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, md1, md2_vdsat), md4_share |
 | delay_hi, delay_lo | the same with 80 mV steps on the OTA inputs | ota_t_tau, and the start point of ota_b_tau |
 | kick_hi, kick_lo | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), kick node conductances and capacitances, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
@@ -220,16 +220,22 @@ The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp (its sources, ha
 
 | corner | model | transistors (extracted core) | error |
 |---|---|---|---|
-| tt | 86.6 mV | 89.7 mV | 3.4 % |
-| slow_cold | 78.0 mV | 81.1 mV | 3.9 % |
-| fast_hot | 96.0 mV | 97.7 mV | 1.8 % |
+| tt | 86.7 mV | 89.7 mV | 3.4 % |
+| slow_cold | 78.0 mV | 81.1 mV | 3.8 % |
+| fast_hot | 96.0 mV | 97.7 mV | 1.7 % |
 
-The bench takes about 60 s at each corner. Its step waveforms are in step_model.csv and step_transistors.csv, and the supply-rejection curves in psrr_VDDv_RANGE_LOADma.csv (for example psrr_1p8v_hi_20ma.csv), each with a header line.
+The bench takes 55 to 70 s at each corner. Its step waveforms are in step_model.csv and step_transistors.csv, and the supply-rejection curves in psrr_VDDv_RANGE_LOADma.csv (for example psrr_1p8v_hi_20ma.csv), each with a header line.
 
-We checked the model's records once against the transistors by hand, with decks that are not kept (tt, high range, on the extracted core). A VIN step from 1.5 to 1.95 V and back with 1 us edges moved VOUT by +271 and -138 mV at 20 mA (model +251 and -123 mV) and by +293 and -190 mV at no load (model +262 and -181 mV). The supply rejection at 20 mA was 35.8, 34.5, 20.3, 2.1, 1.3 and 0.0 dB at 100 Hz, 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 34.5, 33.4, 19.6, 2.6, 1.6 and 0.2 dB from the model. The rejection is poor from 100 kHz to 1 MHz because the Miller capacitor holds the gate to VOUT, not to VIN, so a VIN move is a VSG move of the pass device until the loop answers.
+We checked the model's records once against the transistors by hand, with decks that are not kept (tt, high range, on the extracted core). A VIN step from 1.5 to 1.95 V and back with 1 us edges moved VOUT by +271 and -138 mV at 20 mA (model +251 and -123 mV) and by +293 and -190 mV at no load (model +262 and -181 mV). The supply rejection at 20 mA was 35.8, 34.5, 20.3, 2.1, 1.3 and 0.0 dB at 100 Hz, 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 34.6, 33.5, 19.6, 2.6, 1.6 and 0.2 dB from the model. The rejection is poor from 100 kHz to 1 MHz because the Miller capacitor holds the gate to VOUT, not to VIN, so a VIN move is a VSG move of the pass device until the loop answers.
 
 **DC sweeps of the whole regulator were slow.** A DC sweep of an OTA input with the bias cell, lvgc and the extracted core took about 150 Newton iterations a point (18 s for 121 points). The characterisation sweeps are now ramps of one slow transient, a window a sweep, 300 us each after 20 us of settling (models/fitting.py, Schedule), which take a few iterations a time point. Each deck runs in one to five seconds.
 
 **The high-pass returns to a moving level.** The first model tied each coupler's resistor to a fixed vcm, and the fitted kick gain and lag went to nonsense values. In the kick deck vcm_b follows VOUT by 0.35 and vcm_t by 0.64 between 100 kHz and 10 MHz, because the common-mode generators of bias have a source impedance near that of the couplers' resistors. The OTA sees hp less vcm, so ota_b gets about 0.62 of VOUT's fall. The model now has a common-mode node behind each resistor, with the conductance and capacitance that the kick deck's AC run gives.
 
 **OpenVAF lost a supply term in AC.** With M3's current written as I (1 + k dVIN / I), the model's AC supply rejection at 1 Hz was 26.2 dB, while a DC sweep and a transient of the same card gave 34.5 dB. Written as I + k dVIN, both give 34.5 dB. Each bias line's supply slope is now its own parameter in A/V, with no parameter divided back out.
+
+**The operating point failed at some supplies.** `make model-records` stopped at slow_cold with VIN at 1.95 V, and the bench stopped under the planted fault below, both with a singular matrix at the gate node while ngspice searched for the no-load operating point. Source stepping starts VIN from zero, where the linear supply slopes drove the bias lines negative, and the sinks' saturation term 1 - e^(-V/knee) grew without bound for a reversed drain voltage. The lines are now kept positive by a smooth limit at 1 % of their current, the sink term is continued as a straight line below zero, and M4 has its measured output conductance, so the gate always has a DC path. Both runs then converge.
+
+The planted fault for the model (tests/faults/comp_coupling.patch) wires comp's sixteen coupling units to mid and vg, as if copied from the Miller units, so the Miller capacitor doubles and none is left into x. It is caught by undershoot_hi at every corner: `signoff sim signoff/succor.toml step_hi --corner C` on a copy with the patch gives 222.0, 192.1 and 253.6 mV at tt, slow_cold and fast_hot, against 180 mV. The bench `model` at tt on that copy gives a model undershoot of 224.2 mV (86.7 mV without the fault) against 222.0 mV on the transistors, so the model follows the fault within 1.0 %. The model's line steps and supply rejection move with it, for example the high-range line step down at no load from -181 to -281 mV, and the rejection at 10 kHz and 20 mA from 19.6 to 14.9 dB.
+
+We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm_lv 27.0, 30.5 and 24.6 degrees), but it moved no printed model figure by more than 7 mV or 0.5 dB, because lvgc's gain is not what limits the supply rejection. A ten times larger nulling resistor in comp, which loop_cg caught (27.9 degrees at tt), took the transistors' undershoot to 142 mV while the model stayed at 87 mV. So the model does not reproduce a common-gate loop that has lost its margin. We have not found which of the transistors' poles near the new crossover (about 47 MHz) it lacks. Its undershoot holds only while the loop keeps its margin, which loop_cg and loop_lv check on the transistors.
