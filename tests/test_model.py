@@ -297,3 +297,11 @@ def test_step_lines_follow_the_step_bench():
     assert any(line.startswith("xdut") for line in lines)
     assert "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m)" in lines
     assert not any(line.startswith(("vmark2", "xcopy", "+")) for line in lines)
+
+
+def test_records_table_keeps_rows_in_order():
+    from models import records
+    text = records.table(["corner", "figure"], [["tt", "1.0"], ["slow_cold", "2.0"]])
+    lines = text.splitlines()
+    assert lines[0] == "| corner | figure |" and lines[1] == "|---|---|"
+    assert lines[2] == "| tt | 1.0 |" and lines[3] == "| slow_cold | 2.0 |"
