@@ -105,14 +105,15 @@ def plot_loops(spec):
 def plot_model(spec):
     folder = os.path.join(spec, "model", "tt")
     psrr_files = sorted(glob.glob(os.path.join(folder, "psrr_*.csv")))
-    line_files = sorted(glob.glob(os.path.join(folder, "line_*.csv")))
+    line_files = sorted(glob.glob(os.path.join(folder, "line_*ma.txt")))
     if not psrr_files or not line_files:
-        raise PlotError(f"{folder}: no psrr_*.csv or line_*.csv from the model bench")
+        raise PlotError(f"{folder}: no psrr_*.csv or line_*ma.txt from the model bench")
 
     figure, axis = plt.subplots(figsize=SIZE)
     for path in psrr_files:
         table = read_columns(path, 2)
-        axis.semilogx(table[:, 0], table[:, 1], linewidth=1, label=case_name(path, "psrr_"))
+        axis.semilogx(table[:, 0], table[:, 1], linewidth=1, label=case_name(path, "psrr_", ".csv"))
+    axis.set_title("model, VIN 1.8 V, tt", fontsize=9)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
     axis.grid(alpha=0.3)
@@ -122,7 +123,8 @@ def plot_model(spec):
     figure, axis = plt.subplots(figsize=SIZE)
     for path in line_files:
         table = read_columns(path, 2)
-        axis.plot(table[:, 0] * 1e6, table[:, 1], linewidth=1, label=case_name(path, "line_"))
+        axis.plot(table[:, 0] * 1e6, table[:, 1], linewidth=1, label=case_name(path, "line_", ".txt"))
+    axis.set_title("model, tt: VIN steps between 1.5 and 1.95 V with 1 us edges", fontsize=9)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
     axis.grid(alpha=0.3)
@@ -130,8 +132,12 @@ def plot_model(spec):
     save(figure, "line_transient.png")
 
 
-def case_name(path, prefix):
-    return os.path.basename(path)[len(prefix):-len(".csv")].replace("_", " ")
+def case_name(path, prefix, suffix):
+    """psrr_1p8v_hi_20ma.csv reads as "high, 20 mA"."""
+    parts = os.path.basename(path)[len(prefix):-len(suffix)].split("_")
+    if len(parts) < 2 or parts[-2] not in ("hi", "lo") or not parts[-1].endswith("ma"):
+        raise PlotError(f"{path}: not a model case name")
+    return f"{'high' if parts[-2] == 'hi' else 'low'}, {parts[-1][:-2]} mA"
 
 
 def main(spec):
