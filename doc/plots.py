@@ -109,27 +109,25 @@ def plot_model(spec):
     if not psrr_files or not line_files:
         raise PlotError(f"{folder}: no psrr_*.csv or line_*ma.txt from the model bench")
 
-    figure, axis = plt.subplots(figsize=SIZE)
-    for path in psrr_files:
-        table = read_columns(path, 2)
-        axis.semilogx(table[:, 0], table[:, 1], linewidth=1, label=case_name(path, "psrr_", ".csv"))
-    axis.set_title("model, VIN 1.8 V, tt", fontsize=9)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    save(figure, "psrr.png")
+    plot_cases(psrr_files, "psrr_", ".csv", 1, True, "model, VIN 1.8 V, tt",
+               "frequency (Hz)", "PSRR (dB)", "psrr.png")
+    plot_cases(line_files, "line_", ".txt", 1e6, False,
+               "model, tt: VIN steps between 1.5 and 1.95 V with 1 us edges",
+               "time (us)", "VOUT (V)", "line_transient.png")
 
+
+def plot_cases(paths, prefix, suffix, x_scale, logarithmic, title, x_label, y_label, name):
     figure, axis = plt.subplots(figsize=SIZE)
-    for path in line_files:
+    draw = axis.semilogx if logarithmic else axis.plot
+    for path in paths:
         table = read_columns(path, 2)
-        axis.plot(table[:, 0] * 1e6, table[:, 1], linewidth=1, label=case_name(path, "line_", ".txt"))
-    axis.set_title("model, tt: VIN steps between 1.5 and 1.95 V with 1 us edges", fontsize=9)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VOUT (V)")
+        draw(table[:, 0] * x_scale, table[:, 1], linewidth=1, label=case_name(path, prefix, suffix))
+    axis.set_title(title, fontsize=9)
+    axis.set_xlabel(x_label)
+    axis.set_ylabel(y_label)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    save(figure, "line_transient.png")
+    save(figure, name)
 
 
 def case_name(path, prefix, suffix):
