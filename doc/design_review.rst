@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (architecture revision 2) was reviewed before any design work by reviewers who had only the specification and the plan, and its transient section was reviewed again at revision 3. The tables keep each finding with its severity, the fix as built, the test or run that covers it and its result now. Results come from the CI run of commit a302c4d (``signoff run signoff/succor.toml`` and ``signoff run signoff/core.toml``), in which the whole-circuit benches simulate err, ota_t, ota_b and dynbias from their extracted layout and the other cells from their schematics, unless the row says otherwise. Schematic records come from ``make records`` on the cells of the same commit (doc/records.md). Where a finding needs a part that is not built, the row says so and the part is on signoff/pending.
+The plan (architecture revision 2) was reviewed before any design work by reviewers who had only the specification and the plan, and its transient section was reviewed again at revision 3. The tables keep each finding with its severity, the fix as built, the test or run that covers it and its result now. Results come from the CI run of commit 06b6198 (``signoff run signoff/succor.toml`` and ``signoff run signoff/core.toml``), in which the whole-circuit benches simulate err, ota_t, ota_b and dynbias from their extracted layout and the other cells from their schematics, unless the row says otherwise. Schematic records come from ``make records`` on the cells of commit a302c4d, which have not changed since (doc/records.md). Where a finding needs a part that is not built, the row says so and the part is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +45,13 @@ The plan (architecture revision 2) was reviewed before any design work by review
    * - R7
      - serious
      - Every branch is in the quiescent count. The minimum load of R3 adds 3I (13.5 / 3 uA), so the total is over the 30 / 10 uA budget but inside the 60 / 20 uA limits.
-     - iq in both ranges at every corner (the rows bind tt). With rangectl clocked: not built.
-     - 39.7 uA (high) and 12.7 uA (low) at tt; 52.6 and 16.9 uA at fast_hot.
+     - iq in both ranges at every corner (the rows bind tt). rangectl runs in Icarus through d_cosim, which draws no supply current, so the iq bench drives the range pins from static sources, and the sequencer's share is estimated from the routed layout by OpenSTA's report_power (tt Liberty at 1.8 V, a 32.768 kHz clock, hi and rst_n at rest).
+     - 39.7 uA (high) and 12.7 uA (low) at tt; 52.6 and 16.9 uA at fast_hot. Sequencer: 10.4 nA (Liberty estimate).
    * - R8
      - serious
      - Segments join through a weak switch, the strong switch closes about 1 us later, and a weak pull-up releases a leaving segment over about 1 us.
-     - regulate at every corner changes range both ways at 0 and at 5 mA, printing range_glitch_mv. The reset pulse needs rangectl and is pending.
-     - 89.1 mV at tt, 144.5 mV at slow_cold, 65.5 mV at fast_hot, worst on the change to the low range at 5 mA, with all three segments switched at once from one source. The 120 mV project row comes with rangectl, which moves one segment a clock.
+     - regulate at every corner runs rangectl through d_cosim (4 us clock), changes range both ways at 0 and at 5 mA, and pulses rst_n for 2 us in the low range at 5 mA, which joins all three segments at once. The project row range_glitch holds the worst move to 120 mV.
+     - range_glitch 52.0 mV at tt, 72.0 mV at slow_cold, 60.2 mV at fast_hot. The reset pulse alone: 52.0 / 51.0 / 60.2 mV. Met.
    * - R9
      - minor
      - The pass device is regular Vt at L = 0.18 um.
@@ -87,9 +87,9 @@ Second review of the plan
      - burst_hi 42.5 / 28.9 / 58.9 mV and burst_lo 56.0 / 51.8 / 61.7 mV at tt / slow_cold / fast_hot. Met.
    * - C2
      - serious
-     - rangectl is not built. Its description requires ``ready`` to be high only while the raw ``hi`` pin matches the fully reached range, so that it falls with the ``hi`` edge.
-     - The whole-circuit bench that applies 20 mA as soon as ``ready`` permits comes with rangectl.
-     - Not built yet, on the pending list.
+     - ``ready`` in rtl/rangectl.sv is high only while the raw ``hi`` pin matches the range in place, one clock after its last step, and while no other request is in the synchroniser. It falls combinationally with the ``hi`` edge.
+     - ready_step (project rows ready_step and ready_fall): hi rises in the low range at 0.1 mA with the fastest allowed clock (2 us), and the load ramps to 20 mA in 200 ns as soon as ready is high. The logic bench checks ready against its reference model on every clock and hi edge.
+     - Undershoot 88.9 / 126.1 / 97.0 mV (limit 180); ready falls 2.1 / 2.2 / 2.0 ns after the hi pin. Met.
 
 Revision 3: the transient path and the drawn core
 -------------------------------------------------
@@ -111,8 +111,8 @@ Revision 3: the transient path and the drawn core
    * - R13
      - serious
      - The common-mode generators run at 0.4 uA in both ranges, and the switched line units keep their gates on pg and nref, which hold 5 pF each, so a range change moves vcm_t and vcm_b only by coupling.
-     - regulate changes range both ways at 0 and 5 mA at every corner, printing vbn, vbp and range_glitch_mv. bias_start prints the largest input that a range change puts on each OTA against its dead band.
-     - ota_t sees 11.7 mV against a 16.2 mV dead band, ota_b 6.7 against 31.4 mV (tt). In regulate, vbn's peak on the change to the low range at 5 mA is 732 mV at slow_cold: ota_b fires during that change, in which all three segments leave at once from one source, while the inputs that the vcm move puts on the OTAs stay inside their dead bands. range_glitch_mv as in R8.
+     - regulate changes range both ways at 0 and 5 mA at every corner, printing vbn, vbp and range_glitch_mv (through rangectl). bias_start prints the largest input that a range change puts on each OTA against its dead band.
+     - ota_t sees 11.7 mV against a 16.2 mV dead band, ota_b 6.7 against 31.4 mV (tt). In regulate, vbn's peak on the change to the low range at 5 mA is 80 mV at slow_cold, far below the 0.5 V at which M3B starts to conduct, now that rangectl drops one segment a clock. range_glitch as in R8.
    * - R14
      - serious
      - Neither fix of the review is built. M4B is 20x the ota_t diode (for the low-range overshoot, see the design notes) and the ota_t high-pass is at 153 kHz.
@@ -122,7 +122,7 @@ Revision 3: the transient path and the drawn core
      - serious
      - No clamp. The coupling capacitor makes the next undershoot independent of where the gate stopped after a release (C1), and M4B is a bounded 20x mirror.
      - burst_hi and burst_lo at gaps from 20 ns to 2 us at every corner, measured from the VOUT that settled before each burst, with the burst overshoot printed apart. regulate at no load at fast_hot (no clamp in place).
-     - As C1. Burst overshoot 378.0 mV (high) and 310.6 mV (low) at fast_hot. regulate at fast_hot: function_corners 32.1 mV.
+     - As C1. Burst overshoot 378.0 mV (high) and 310.6 mV (low) at fast_hot. regulate at fast_hot: function_corners 32.0 mV.
    * - R16
      - minor
      - M1 and ML6 are each split in two and drawn as a common centroid in three separate n-wells (M1, ML6 twice, M1) at the well spacing, with dummies on the outer edges.

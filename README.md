@@ -4,6 +4,8 @@ succor-rail is a capacitor-less low-dropout regulator for a wearable biosignal c
 
 The regulator is a common-gate (flipped-follower) loop with hybrid dynamic biasing, after Chen, Tsai and Hung, "Fast Transient Low-Dropout Voltage Regulator With Hybrid Dynamic Biasing Technique for SoC Application" (IEEE Transactions on VLSI Systems, September 2013, Section II). VOUT sits on the source of the common-gate PMOS M1, and a linking-voltage op-amp (lvgc) holds a matched replica ML6 at VREF, so that VOUT equals VREF. A high-pass from VOUT feeds two small transient OTAs and a dynamic bias stage, which add gate drive to the pass device only while VOUT moves.
 
+The datasheet for a designer who integrates the IP is doc/datasheet.md.
+
 ```
   vin ──┬──────────────┬───────────────────────┬─────────────────────────────┐
         │              │                       │                             │
@@ -16,12 +18,12 @@ The regulator is a common-gate (flipped-follower) loop with hybrid dynamic biasi
                                        │                          ▲                 │
                             M3 (2I) + M3B ◄──── vbn ◄── ota_b ◄── hp_b ◄───────────┘
                             minimum load 3I from vout
- hi ─► bias_hi (bias), en1..en3 (pass segments)             bias ─► reference currents, vcm_t, vcm_b
+ hi, clk, rst_n ─► rangectl ─► bias_hi (bias), en1..en3 (pass), ready     bias ─► reference currents, vcm_t, vcm_b
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit a302c4d (the CI run of 2b078ea gave the same figures), unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). `hi` drives bias_hi and en1 to en3 from one source, since the sequencer is not built yet.
+Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 06b6198, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). regulate, startup and ready_step run the sequencer rangectl in Icarus through ngspice's d_cosim. The other benches hold one range and drive bias_hi and en1 to en3 from one static source.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -35,8 +37,8 @@ Every figure below comes from `signoff run signoff/succor.toml` and `signoff run
 | dropout at 20 mA | at most 200 mV | | 84.8 mV | | met |
 | vout_error, 40 mismatch samples, 1.5 V | at most 3 % | | 1.32 % (slow_cold sample 12) | | met |
 | function_typical (regulate) | at most 36 mV | 20.7 mV | | | met |
-| function_corners (regulate) | at most 36 mV | 20.7 mV | 20.2 mV | 32.1 mV | met |
-| startup | at most 50 us | 11.9 us | 21.9 us | 6.4 us | met |
+| function_corners (regulate) | at most 36 mV | 20.7 mV | 24.0 mV | 32.0 mV | met |
+| startup | at most 50 us | 12.1 us | 21.9 us | 6.4 us | met |
 | burst_hi (project row) | at most 180 mV | 42.5 mV | 28.9 mV | 58.9 mV | met |
 | burst_lo (project row) | at most 120 mV | 56.0 mV | 51.8 mV | 61.7 mV | met |
 | x_headroom_hi (project row) | at least 0 mV | 349.2 mV | 239.2 mV | 452.1 mV | met |
@@ -44,8 +46,17 @@ Every figure below comes from `signoff run signoff/succor.toml` and `signoff run
 | bias_start_fast, 1 us ramp (project row) | at most 10 us | 4.6 us | 6.2 us | 3.5 us | met |
 | bias_start_slow, 1 ms ramp (project row) | at most 10 us | 0.0 us | 0.0 us | 0.0 us | met |
 | bias_start_current after the 1 ms ramp (project row) | at least 0.5 uA | 1.09 uA | 0.84 uA | 1.44 uA | met |
+| range_glitch, through rangectl, with a reset pulse (project row) | at most 120 mV | 52.0 mV | 72.0 mV | 60.2 mV | met |
+| ready_step, 20 mA as soon as ready allows (project row) | at most 180 mV | 88.9 mV | 126.1 mV | 97.0 mV | met |
+| ready_fall, after the hi pin falls (project row) | at most 1000 ns | 2.06 ns | 2.22 ns | 2.01 ns | met |
+| model_agreement, undershoot_hi's step, model against transistors | at most 25 % | 3.4 % | | | met |
+| logic_bench, mismatches against the reference model | at most 0 | 0 of 9328 checks | | | met |
+| logic_reset, unknown outputs after reset | at most 0 | 0 of 7105 bit-cycles | | | met |
+| flow_violations, detailed route | at most 0 | 0 | | | met |
+| flow_slack_slow, setup and hold, 5 % derate | at least 0 ns | 0.813 ns | | | met |
+| flow_slack_fast, setup and hold, 5 % derate | at least 0 ns | 0.195 ns | | | met |
 
-The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The model, logic and flow rows have nothing built yet. Every row not met and every part not yet built is listed in signoff/pending, and the run ends in SIGNOFF OPEN.
+The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows are judged once, at tt, because they have no circuit corner: the logic bench runs Icarus, and the flow times its own slow and fast Liberty files (ss at 1.40 V and ff at 1.95 V, each at -40 and 100 C). Every row is met, so succor.toml ends in SIGNOFF PASS. signoff/pending holds only the project's own open items: the two crossings below, which miss, and the strong switch of the pass segments, whose RC at slow_cold reaches 12 ns against a 2 ns aim of the plan (doc/design_notes.md, Pass device). No row binds that aim; ready_step and range_glitch show the segments' joins as built.
 
 Other figures printed by the same run:
 
@@ -63,14 +74,22 @@ Other figures printed by the same run:
 | step_lo | least x, peak vdyn | 132, 988 mV | 74, 966 mV | 209, 1037 mV |
 | step_hi | burst overshoot, apart from burst_hi | 348.0 mV | 282.4 mV | 378.0 mV |
 | step_lo | burst overshoot, apart from burst_lo | 283.7 mV | 251.1 mV | 310.6 mV |
-| regulate | worst VOUT move after a range change (range_glitch_mv) | 89.1 mV | 144.5 mV | 65.5 mV |
+| regulate | VOUT's move after the 2 us reset pulse in the low range at 5 mA | 52.0 mV | 51.0 mV | 60.2 mV |
+| regulate | worst VOUT move on a change to the low range at 5 mA | 29.1 mV | 53.1 mV | 27.4 mV |
+| ready_step | ready's rise after hi rises (2 us clock) | 13.0 us | 13.0 us | 13.0 us |
 | regulate | vbn, vbp at rest (vbp below vin) | 43, 51 mV | 43, 46 mV | 44, 58 mV |
-| regulate | VOUT 18 us after a 5 to 0 mA low-range release, from VREF | 13.6 mV | 19.4 mV | 41.5 mV |
-| startup | VOUT's climb rate after the 10 us ramp | 16.4 mV/us | 19.5 mV/us | 313.7 mV/us |
+| regulate | VOUT 18 us after a 5 to 0 mA low-range release, from VREF | 7.6 mV | 6.9 mV | 41.3 mV |
+| startup | VOUT's climb rate after the 10 us ramp | 16.4 mV/us | 19.5 mV/us | 315.0 mV/us |
 | bias_start | largest input that a range change puts on ota_t, ota_b, against its dead band | 11.7 of 16.2, 6.7 of 31.4 mV | 10.5 of 12.1, 0.9 of 25.6 mV | 13.7 of 20.5, 10.5 of 38.1 mV |
 | dropout | headroom of M3 and ML5 at 1.38 V | | 120, 119 mV | |
 
-Figures that read devices inside the drawn core (M1 against its replica, the boost rest currents, the headroom of ML7 and its cascode) and the common-gate loop with both OTA tails off come from schematic runs of `make records`, listed in doc/records.md. The crossings of the specification's ranges (slow and cold, fast and hot at 1.5 V, and passives against transistors) are run by `make crossings` outside CI and listed in doc/crossings.md. In that run (on the cells of commit 092ede2, schematic) two rows miss: undershoot_lo at ff_hot_low (122.9 mV) and at ff_rc_high (122.6 mV), and function_corners at ff_rc_high (58.3 mV, 18 us after a low-range 0 to 5 mA step). Both stay on signoff/pending, with the attempts in doc/design_notes.md.
+Figures that read devices inside the drawn core (M1 against its replica, the boost rest currents, the headroom of ML7 and its cascode) and the common-gate loop with both OTA tails off come from schematic runs of `make records`, listed in doc/records.md. The crossings of the specification's ranges (slow and cold, fast and hot at 1.5 V, and passives against transistors) are run by `make crossings` outside CI and listed in doc/crossings.md. In that run (on the cells and benches of commit 57cfaa9, schematic) two rows miss: undershoot_lo at ff_hot_low (122.9 mV) and at ff_rc_high (122.6 mV), and function_corners at ff_rc_high (58.7 mV, 18 us after a low-range 0 to 5 mA step). Both stay on signoff/pending, with the attempts in doc/design_notes.md. range_glitch, ready_step and ready_fall are met at all four crossings (at worst 79.4 mV, 105.3 mV and 2.26 ns).
+
+### Model
+
+models/succor.va is a Verilog-A model of the whole regulator, compiled by OpenVAF (`make model`) and loaded by ngspice with `pre_osdi`. Its equations keep the nodes of the schematic that carry the transient (pass gate, Miller midpoint, x, v1, vdyn, both high-pass outputs and their common-mode levels, and the kicked mirror gates), and the model card `succor_hi` or `succor_lo` chooses the range. The bench `model` (models/characterise.py) characterises every block at its corner on the same netlist as the other benches (core extracted), fits the model's parameters, and runs the 0.1 to 20 mA step of step_hi on the model and on the transistors. In the CI run the model gives 86.7 mV against 89.7 mV on the transistors at tt, an error of 3.40 % against the 25 % row.
+
+The same bench records, from the model and unbound, line steps (VIN 1.5 to 1.95 V and back with 1 us edges) and supply rejection from 100 Hz to 10 MHz. At tt in the high range the step up moves VOUT by 251 mV at 20 mA and 262 mV at no load, and the step back by -123 and -181 mV. The rejection at 20 mA is 34.6 dB at 100 Hz, 19.6 dB at 10 kHz and 2.6 dB at 100 kHz. `make model-records` runs longer sweeps at every corner into doc/model_records.md. The planted fault tests/faults/comp_coupling.patch (comp's coupling units wired as Miller units) is caught by undershoot_hi (192.1 to 253.6 mV in the CI run) and moves the model's undershoot from 86.7 to 224.2 mV at tt (`signoff sim` on a patched copy). The equations, the run that fits each parameter and a check of the records against the transistors are in doc/design_notes.md (Model).
 
 ### Drawn core
 
@@ -81,7 +100,7 @@ The four cells of the core (err, ota_t, ota_b, dynbias) are drawn by layout/core
 | core_function, worst of 0 and 20 mA, extracted | at most 36 mV | 4.14 mV | 4.42 mV | 4.22 mV |
 | the same on the schematic (recorded, not judged) | | 4.09 mV | 4.35 mV | 4.04 mV |
 
-The schematic figures come from `signoff sim signoff/core.toml core --corner CORNER --schematic` on the cells and bench of the same commit.
+The schematic figures come from `signoff sim signoff/core.toml core --corner CORNER --schematic` on the cells and bench of commit a302c4d, which have not changed since.
 
 | cell | area (um2) | LVS | extracted wiring capacitance |
 |---|---|---|---|
@@ -110,25 +129,31 @@ The bias (cells/bias.spice) is a weak-inversion beta multiplier on res_high_po. 
 
 ### Range changes
 
-The sequencer rangectl is not built yet, so every bench drives bias_hi and en1 to en3 from one `hi` source through 1 kOhm with 1 ns edges. The pass segments still join and leave softly, as above. When rangectl is built, `ready` must be high only while the raw `hi` pin matches the fully reached range. Then `ready` falls combinationally with the `hi` edge, and a user who waits for `ready` never loads 20 mA while the low range is still in place.
+The range sequencer rtl/rangectl.sv runs in the vin domain from the always-on 32.768 kHz clock. `hi` passes two flops, and the range then moves one step a clock along a thermometer code. When `hi` falls, en3, en2 and en1 drop one clock apart and bias_hi drops last, and when it rises, bias_hi rises first and en1, en2 and en3 follow. So no clock joins or drops more than one pass segment, and a reversal part way turns back from the step reached. rst_n is asserted asynchronously and released through two flops, and reset selects the high range, which serves any load. A reset joins all three segments at once, but each still joins through its weak switch, so even a reset is a soft step.
+
+`ready` is high only while the raw `hi` pin asks for the range that is in place, one clock after its last step, and while no other request is in the synchroniser. It falls within a few ns of the `hi` edge, and a user who waits for `ready` never loads 20 mA while the low range is still in place. A full change takes six to seven clocks, about 200 us at 32.768 kHz. The benches run the clock faster (4 us in regulate, 2 us in ready_step, the least that the sequencer allows, because a clock must outlast the loop's recovery from one segment step and the 1 us join of a segment).
+
+In the whole-circuit benches the cell `succor` (cells/ldo.spice) runs rangectl in Icarus through ngspice's d_cosim (build/rtl/rangectl_cosim.vvp, built by `make rtl`). Its pins come in through bridges with a single threshold at half the supply, and its outputs leave through two kit inverters from vin, so they reach the segments with real edges at vin level. The logic bench (benches/logic.py) runs a self-checking testbench against a reference model written apart from the RTL, through both directions, a reversal at every step, reset in every state and short `hi` pulses, and an Icarus reset test that counts every unknown output bit after reset. flow/run.sh takes rangectl through the stock OpenROAD flow on sky130hd with a 50 ns clock and a 5 % derate, and flow/report.py times the routed layout at each Liberty file in a session of its own.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| cells/ | one leaf cell a file, and ldo.spice with `ldo_open` (loop break points brought out) and `ldo` |
+| cells/ | one leaf cell a file, and ldo.spice with `ldo_open` (loop break points brought out), `ldo` and `succor` (with the sequencer) |
 | layout/ | core.py, which draws err, ota_t, ota_b and dynbias into build/gds |
-| benches/ | one ngspice deck a row, harness.spice (supply, reference and pin feeds) and loopgain.py (Tian's method) |
+| benches/ | one ngspice deck a row, harness.spice (supply, reference and pin feeds), loopgain.py (Tian's method), logic.py (the logic bench) |
 | signoff/ | succor.toml and core.toml, their locked limits files and the pending list |
 | records/ | records.toml, the schematic-only records, and sim_table.py, which writes doc/records.md from their run folders |
+| rtl/ | rangectl.sv, its d_cosim wrapper, and its testbench and reset test |
+| models/ | succor.va (the Verilog-A model), characterise.py (the bench `model`), fitting.py (its fits and measurements) and records.py (`make model-records`) |
+| flow/ | run.sh, config.mk and constraint.sdc, which take rangectl through the stock OpenROAD flow (ORFS) on sky130hd, and report.py with corner.tcl, drc.tcl and power.tcl, which check the final layout and estimate its supply current |
 | crossings/ | crossings.toml, the rows at the crossings of the specification's ranges |
-| flow/ | run.sh, config.mk and constraint.sdc, which take rangectl through the stock OpenROAD flow (ORFS) on sky130hd, and report.py with corner.tcl and drc.tcl, which check the final layout |
 | tests/ | pytest tests of the measurement code, the layout script and the generated netlist; cases/ and faults/ |
-| doc/ | design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), records.md and crossings.md (generated), and core_layout.png with its generator layout_plot.py |
+| doc/ | datasheet.md, design_review.rst (review findings and their coverage), design_notes.md (failures met and their fixes), records.md and crossings.md (generated), model_records.md (generated), core_layout.png with its generator layout_plot.py, and the datasheet's plots with their generator plots.py |
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts at FLOW_HOME for the flow bench, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. The present verdict of succor.toml is SIGNOFF OPEN, and core.toml gives SIGNOFF PASS.
+Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng for d_cosim), OpenVAF for the model, OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts at FLOW_HOME for the flow bench, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. In the CI run of 06b6198 both succor.toml and core.toml end in SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
@@ -140,5 +165,10 @@ Required tools: `signoff` (the project's sign-off command), ngspice 45 with the 
 | `make records` | the schematic records into doc/records.md (about 5 minutes) |
 | `make crossings` | every row at the four crossings into doc/crossings.md, outside CI (about 10 minutes on 8 cores) |
 | `make layout-plot` | redraws doc/core_layout.png from build/gds |
-| `make flow` | rangectl through the OpenROAD flow into build/flow, then its route violations and slack (about a minute on 2 cores) |
+| `make rtl` | compiles rangectl for d_cosim into build/rtl (every target that runs signoff does this first) |
+| `make logic` | the logic bench into build/logic |
+| `make flow` | rangectl through the OpenROAD flow into build/flow, then its route violations, slack and supply current (about a minute on 2 cores) |
+| `make model` | compiles models/succor.va into build/model/succor.osdi (the bench `model` does this when the file is older than its source) |
+| `make model-records` | the model's supply rejection and line steps over loads, supplies and corners into doc/model_records.md (about 3 minutes) |
+| `make plots` | the datasheet's plots in doc/ from build/signoff/succor/spec, in a virtual environment with matplotlib |
 | `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |
