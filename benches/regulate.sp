@@ -88,10 +88,6 @@ meas tran ready_mid_change find v(ready) at=115u
 meas tran ready_after_change find v(ready) at=147u
 meas tran ready_mid_reset find v(ready) at=330u
 meas tran ready_after_reset find v(ready) at=357u
-let ready_mid_change_v = ready_mid_change
-let ready_after_change_v = ready_after_change
-let ready_mid_reset_v = ready_mid_reset
-let ready_after_reset_v = ready_after_reset
 
 * boost drive during each change: peak vbn above vss and peak vbp below vin
 let vbn_up = v(xdut.xldo.xopen.vbn)
@@ -143,9 +139,5 @@ echo "vbp_peak_to_high_0ma_mv = $&vbp_peak_high_0ma_mv"
 echo "err_hi_20ma_mv = $&e_hi_20ma"
 echo "err_lo_5ma_mv = $&e_lo_5ma"
 echo "err_lo_release_18us_mv = $&e_lo_release_18us"
-echo "ready_mid_change_v = $&ready_mid_change_v"
-echo "ready_after_change_v = $&ready_after_change_v"
-echo "ready_mid_reset_v = $&ready_mid_reset_v"
-echo "ready_after_reset_v = $&ready_after_reset_v"
 .endc
 .end
