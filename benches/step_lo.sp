@@ -39,7 +39,7 @@ xcopy copy_drain copy_gate 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.0
 set num_threads=1
 save v(vout) v(xdut.xopen.vbn) v(xdut.xopen.x) v(xdut.xopen.vdyn)
 + @m.xcopy.msky130_fd_pr__nfet_01v8[id] @m.xcopy.msky130_fd_pr__nfet_01v8[vdsat]
-tran 2n 95u 0 20n
+tran 2n 100u 0 20n
 
 * VOUT for the datasheet's plot
 wrdata vout.txt v(vout)
@@ -48,9 +48,6 @@ wrdata vout.txt v(vout)
 meas tran vbefore find v(vout) at=14.99u
 meas tran vlow min v(vout) from=15u to=20u
 let undershoot_mv = (vbefore - vlow) * 1000
-meas tran vfinal avg v(vout) from=29u to=29.9u
-let outside = time * (abs(v(vout) - vfinal) gt 6m) * (time gt 15u) * (time lt 29.9u)
-let settle_us = (vecmax(outside) - 15u) * 1e6
 * vbn past the boost dead band; a run where it never crosses keeps the 1 s start value
 let tvbn = 1
 meas tran tvbn when v(xdut.xopen.vbn)=0.5 rise=1 from=15u to=20u
@@ -100,9 +97,23 @@ meas tran vhigh max v(vout) from=80u to=85u
 meas tran vloaded find v(vout) at=79.99u
 let overshoot_mv = (vhigh - vloaded) * 1000
 
+* settling: the last time VOUT is more than 12 mV from its final level, from the end of the
+* step's edge and of the release's edge; 0 where it never leaves the band
+meas tran vfinal_step avg v(vout) from=29u to=29.9u
+meas tran vfinal_release avg v(vout) from=98u to=100u
+let outside_step = time * (abs(v(vout) - vfinal_step) gt 12m) * (time gt 15.2u) * (time lt 29.9u)
+let outside_release = time * (abs(v(vout) - vfinal_release) gt 12m) * (time gt 80.2u) * (time lt 98u)
+let late_step = (vecmax(outside_step) - 15.2u) * 1e6
+let late_release = (vecmax(outside_release) - 80.2u) * 1e6
+let settle_step_us = (late_step + abs(late_step)) / 2
+let settle_release_us = (late_release + abs(late_release)) / 2
+let settle_us = (settle_step_us + settle_release_us + abs(settle_step_us - settle_release_us)) / 2
+
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "settle_us = $&settle_us"
+echo "settle_step_us = $&settle_step_us"
+echo "settle_release_us = $&settle_release_us"
 echo "t_vbn_ns = $&t_vbn_ns"
 echo "x_min_mv = $&x_min_mv"
 echo "vdyn_peak_mv = $&vdyn_peak_mv"
