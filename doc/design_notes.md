@@ -245,3 +245,5 @@ We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm
 **Two steps in one clock through d_cosim.** The first ready_step run at tt raised bias_hi and en1 on the same clock edge, and every synchroniser passed hi one clock early. The pin bridges had a band between in_low and in_high (0.45 and 0.55 of the supply), which passes X to the Verilog side. When a time point fell inside the 1 ns clock edge, Icarus saw 0 to X and then X to 1, which are two rising edges. The bridges now have a single threshold at half the supply, and the same run moves one step a clock (bias_hi at 65 us, en1 at 67, en2 at 69, en3 at 71, ready at 73 after hi rises at 60 us). regulate with its 4 us clock had placed no time point inside an edge, so its figures did not change.
 
 **ready came back during a caught hi pulse.** The logic bench drives hi pulses shorter than the synchroniser. When a clock caught one, ready fell and rose again with the pin while the pulse was still in the two flops, and a clock or two later a segment left with ready high. A user who had waited for ready could then load 20 mA while en3 dropped. ready now also needs both synchroniser flops to agree with the pin, and the reference model in rtl/rangectl_tb.sv has the same rule. The logic bench gives 0 failures in 9328 checks, and the planted fault ready_early.patch still gives 472.
+
+**ready_step's dip at slow_cold was the deck's own start-up.** ready_step gave 126 mV at slow_cold, against 81 mV for the same step in step_hi. The deck drew its 0.1 mA preload as a fixed current, which held VOUT below ground while the supply started from 0 V, and at slow_cold VOUT then climbs at about 20 mV/us. It was still at 0.98 V when hi rose at 60 us and reached VREF only near 75 us. The climb had pulled hp_b about 70 mV above vcm_b when the load arrived at 73 us, so ota_b's dead band was that much wider. The last segment's strong switch was not the cause: it closed at 72.3 us, 1.3 us after en3 joined and 0.7 us before ready rose. The preload is now a 12 kOhm resistor (0.1 mA at 1.2 V), so the deck starts like the startup bench. With the same ready timing the first ramp then gave 80.0 mV, within 0.5 % of the same ramp repeated 55 us later, which ready_step now also runs for the row ready_step_match.
