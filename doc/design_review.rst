@@ -87,7 +87,7 @@ Second review of the plan
      - burst_hi 42.5 / 28.9 / 58.9 mV and burst_lo 56.0 / 51.8 / 61.7 mV at tt / slow_cold / fast_hot. Met.
    * - C2
      - serious
-     - ``ready`` in rtl/rangectl.sv is high only while the raw ``hi`` pin matches the range in place, one clock after its last step, and while no other request is in the synchroniser. It falls combinationally with the ``hi`` edge.
+     - ``ready`` in rtl/rangectl.sv is high only while the raw ``hi`` pin matches the range in place, two clocks after its last step, and while no other request is in the synchroniser. It falls combinationally with the ``hi`` edge.
      - ready_step (project rows ready_step and ready_fall): hi rises in the low range at 0.1 mA with the fastest allowed clock (2 us), and the load ramps to 20 mA in 200 ns as soon as ready is high. The logic bench checks ready against its reference model on every clock and hi edge.
      - Undershoot 88.9 / 126.1 / 97.0 mV (limit 180); ready falls 2.1 / 2.2 / 2.0 ns after the hi pin. Met.
 

@@ -3,7 +3,7 @@
 // bias_hi, en1, en2 and en3, so a change never joins or drops more than one pass segment at
 // once and a reversal turns back from the step reached. Reset (asserted asynchronously,
 // released synchronously) selects the high range. ready is high only while the raw hi pin
-// asks for the range that is fully in place, one clock after its last step, and no other
+// asks for the range that is fully in place, two clocks after its last step, and no other
 // request is still in the synchroniser.
 
 `timescale 1ns / 1ps
@@ -43,7 +43,7 @@ module rangectl (
 
     // steps: {en3, en2, en1, bias_hi}, filled from bias_hi upward and emptied from en3 downward
     logic [3:0] step;
-    logic       settled;
+    logic [1:0] held;
     logic       at_high;
     logic       at_low;
 
@@ -52,22 +52,25 @@ module rangectl (
 
     always_ff @(posedge clk or negedge reset_done)
         if (!reset_done) begin
-            step    <= 4'b1111;
-            settled <= 1'b0;
+            step <= 4'b1111;
+            held <= 2'b00;
         end else begin
             if (want_hi && !at_high)
                 step <= {step[2:0], 1'b1};
             else if (!want_hi && !at_low)
                 step <= {1'b0, step[3:1]};
-            settled <= want_hi ? at_high : at_low;
+            held <= {held[0], want_hi ? at_high : at_low};
         end
 
     assign bias_hi = step[0];
     assign en      = step[3:1];
 
-    // The raw pin, so ready falls with the hi edge and not two clocks later. Both synchroniser
-    // flops must agree with it too: a short hi pulse that a clock caught still moves the range
-    // one step later, and ready must not return high in between.
-    assign ready = settled && hi_sync == {2{hi}} && (hi ? at_high : at_low);
+    // ready waits until the range has held for two clocks, so that the last segment's strong
+    // switch (about 1 us behind its weak one) and the loop's recovery from that join get a whole
+    // clock even at the fastest clock allowed.
+    // ready takes the raw pin, so it falls with the hi edge and not two clocks later. Both
+    // synchroniser flops must agree with it too: a short hi pulse that a clock caught still moves
+    // the range one step later, and ready must not return high in between.
+    assign ready = &held && hi_sync == {2{hi}} && (hi ? at_high : at_low);
 
 endmodule

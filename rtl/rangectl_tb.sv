@@ -24,11 +24,11 @@ module rangectl_tb;
     // reference model
     // level counts the outputs that are on, from bias_hi (1) up to en3 (4). request holds hi
     // as sampled at the last two clocks (request[1] is the older), release counts the clocks
-    // since rst_n rose and held is true when the level stayed put at the last clock.
+    // since rst_n rose and held counts the last clocks, up to two, at which the level stayed put.
     int       level;
     logic [1:0] request;
     int       release_clocks;
-    logic     held;
+    int       held;
     int       last_move;   // +1 up, -1 down, 0 none since reset
     bit       powered;
 
@@ -57,7 +57,7 @@ module rangectl_tb;
         level          = 4;
         request        = 2'b11;
         release_clocks = 0;
-        held           = 1'b0;
+        held           = 0;
         last_move      = 0;
     end
 
@@ -82,7 +82,7 @@ module rangectl_tb;
                 if (move != 0)
                     last_move = move;
                 level   = level + move;
-                held    = move == 0;
+                held    = move != 0 ? 0 : held < 2 ? held + 1 : 2;
                 request = {request[0], hi};
             end
             if (release_clocks < 2)
@@ -91,7 +91,7 @@ module rangectl_tb;
     end
 
     function automatic logic expected_ready();
-        if (!held || request !== {2{hi}})
+        if (held < 2 || request !== {2{hi}})
             return 1'b0;
         return hi ? level == 4 : level == 0;
     endfunction

@@ -19,7 +19,7 @@ def test_passing_testbench_output():
 
 
 def test_failing_testbench_output():
-    assert logic.read_results(case("logic_tb_ready_early.log"), SEQUENCER) == (594, 9328)
+    assert logic.read_results(case("logic_tb_ready_early.log"), SEQUENCER) == (449, 9328)
 
 
 def test_passing_reset_output():
@@ -39,12 +39,12 @@ FAILING = case("logic_tb_ready_early.log")
 
 
 @pytest.mark.parametrize("old, new", [
-    ("failures = 594\n", ""),
-    ("failures = 594", "failures = 594x"),
-    ("failures = 594", "failures = -594"),
-    ("failures = 594", "failures ="),
+    ("failures = 449\n", ""),
+    ("failures = 449", "failures = 449x"),
+    ("failures = 449", "failures = -449"),
+    ("failures = 449", "failures ="),
     ("checks = 9328", "checks = 9.3e3"),
-    ("failures = 594\n", "failures = 594\nfailures = 0\n"),
+    ("failures = 449\n", "failures = 449\nfailures = 0\n"),
     ("uncovered = 0\n", ""),
 ], ids=["missing", "suffix", "negative", "empty", "float", "twice", "no_coverage"])
 def test_garbled_or_missing_lines_fail(old, new):

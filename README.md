@@ -131,7 +131,7 @@ The bias (cells/bias.spice) is a weak-inversion beta multiplier on res_high_po. 
 
 The range sequencer rtl/rangectl.sv runs in the vin domain from the always-on 32.768 kHz clock. `hi` passes two flops, and the range then moves one step a clock along a thermometer code. When `hi` falls, en3, en2 and en1 drop one clock apart and bias_hi drops last, and when it rises, bias_hi rises first and en1, en2 and en3 follow. So no clock joins or drops more than one pass segment, and a reversal part way turns back from the step reached. rst_n is asserted asynchronously and released through two flops, and reset selects the high range, which serves any load. A reset joins all three segments at once, but each still joins through its weak switch, so even a reset is a soft step.
 
-`ready` is high only while the raw `hi` pin asks for the range that is in place, one clock after its last step, and while no other request is in the synchroniser. It falls within a few ns of the `hi` edge, and a user who waits for `ready` never loads 20 mA while the low range is still in place. A full change takes six to seven clocks, about 200 us at 32.768 kHz. The benches run the clock faster (4 us in regulate, 2 us in ready_step, the least that the sequencer allows, because a clock must outlast the loop's recovery from one segment step and the 1 us join of a segment).
+`ready` is high only while the raw `hi` pin asks for the range that is in place, two clocks after its last step, and while no other request is in the synchroniser. It falls within a few ns of the `hi` edge, and a user who waits for `ready` never loads 20 mA while the low range is still in place. The last step comes five to six clocks after the `hi` edge and `ready` rises two clocks later, so a full change takes seven to eight clocks, at most about 245 us at 32.768 kHz. The benches run the clock faster (4 us in regulate, 2 us in ready_step, the least that the sequencer allows, because a clock must outlast the loop's recovery from one segment step and the 1 us join of a segment).
 
 In the whole-circuit benches the cell `succor` (cells/ldo.spice) runs rangectl in Icarus through ngspice's d_cosim (build/rtl/rangectl_cosim.vvp, built by `make rtl`). Its pins come in through bridges with a single threshold at half the supply, and its outputs leave through two kit inverters from vin, so they reach the segments with real edges at vin level. The logic bench (benches/logic.py) runs a self-checking testbench against a reference model written apart from the RTL, through both directions, a reversal at every step, reset in every state and short `hi` pulses, and an Icarus reset test that counts every unknown output bit after reset. flow/run.sh takes rangectl through the stock OpenROAD flow on sky130hd with a 50 ns clock and a 5 % derate, and flow/report.py times the routed layout at each Liberty file in a session of its own.
 

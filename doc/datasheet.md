@@ -117,9 +117,9 @@ A change of range is asked for on `hi` and carried out by rangectl one step a cl
 | `hi` through the synchroniser | 1 to 2 | 31 to 61 us |
 | first step (en3 off, or bias_hi on) | 2 to 3 | 61 to 92 us |
 | last step | 5 to 6 | 153 to 183 us |
-| `ready` rises | 6 to 7 | 183 to 214 us |
+| `ready` rises | 7 to 8 | 214 to 244 us |
 
-`ready` is high only while `hi` asks for the range in place, one clock after its last step, and while no other request is in the synchroniser. Wait for it before loading more than 5 mA after raising `hi`. With the fastest clock that the sequencer allows (2 us), ready rose 13.0 us after `hi` at tt, and a 0.1 to 20 mA step at that moment dipped VOUT by 88.9 mV (126.1 mV at worst over the corners). The clock period must exceed the loop's recovery from one segment step, about 2 us.
+`ready` is high only while `hi` asks for the range in place, two clocks after its last step, and while no other request is in the synchroniser. Wait for it before loading more than 5 mA after raising `hi`. With the fastest clock that the sequencer allows (2 us), ready rises 15 us after `hi`, and the table above gives the dip of a 0.1 to 20 mA step at that moment. The clock period must exceed the loop's recovery from one segment step, about 2 us.
 
 rst_n is asserted asynchronously and released through two flops. Reset selects the high range, which serves any load, so all three segments join at once, each still through its weak switch. A 2 us reset pulse in the low range at 5 mA moved VOUT by 52.0 mV at tt (60.2 mV at worst). After the release the sequencer walks back to the range that `hi` asks for.
 

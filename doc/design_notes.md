@@ -247,3 +247,5 @@ We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm
 **ready came back during a caught hi pulse.** The logic bench drives hi pulses shorter than the synchroniser. When a clock caught one, ready fell and rose again with the pin while the pulse was still in the two flops, and a clock or two later a segment left with ready high. A user who had waited for ready could then load 20 mA while en3 dropped. ready now also needs both synchroniser flops to agree with the pin, and the reference model in rtl/rangectl_tb.sv has the same rule. The logic bench gives 0 failures in 9328 checks, and the planted fault ready_early.patch still gives 472.
 
 **ready_step's dip at slow_cold was the deck's own start-up.** ready_step gave 126 mV at slow_cold, against 81 mV for the same step in step_hi. The deck drew its 0.1 mA preload as a fixed current, which held VOUT below ground while the supply started from 0 V, and at slow_cold VOUT then climbs at about 20 mV/us. It was still at 0.98 V when hi rose at 60 us and reached VREF only near 75 us. The climb had pulled hp_b about 70 mV above vcm_b when the load arrived at 73 us, so ota_b's dead band was that much wider. The last segment's strong switch was not the cause: it closed at 72.3 us, 1.3 us after en3 joined and 0.7 us before ready rose. The preload is now a 12 kOhm resistor (0.1 mA at 1.2 V), so the deck starts like the startup bench. With the same ready timing the first ramp then gave 80.0 mV, within 0.5 % of the same ramp repeated 55 us later, which ready_step now also runs for the row ready_step_match.
+
+**ready waits a second clock.** Review finding R30 asked that ready rise one clock later, so that the last segment's strong switch has long closed when the load may arrive. rangectl now needs the range to hold for two clocks, so ready rises two clocks after the last step and a full change takes up to about 245 us at 32.768 kHz. In ready_step (2 us clock) ready rises 15 us after hi, and the ramp gave 89.4, 79.4 and 97.2 mV at tt, slow_cold and fast_hot, within 1 % of the settled repeat. With one clock (13 us) the same deck gave 89.2, 80.0 and 98.2 mV, so the second clock is margin at the fastest clock and not the cure for the old 126 mV, which came from the deck (above).
