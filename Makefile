@@ -63,7 +63,7 @@ clean:
 # Schematic-only records of device currents and headroom inside the drawn core
 RECORD_CORNERS := tt slow_cold fast_hot
 RECORD_BENCHES := records iq loop_cg_quiet
-records:
+records: rtl
 	@for bench in $(RECORD_BENCHES); do for corner in $(RECORD_CORNERS); do \
 		signoff sim records/records.toml $$bench --corner $$corner --schematic \
 			--out build/records/$$bench/$$corner || exit 1; \

@@ -45,7 +45,7 @@ The plan (architecture revision 2) was reviewed before any design work by review
    * - R7
      - serious
      - Every branch is in the quiescent count. The minimum load of R3 adds 3I (13.5 / 3 uA), so the total is over the 30 / 10 uA budget but inside the 60 / 20 uA limits.
-     - iq in both ranges at every corner (the rows bind tt). rangectl runs in Icarus through d_cosim, which draws no supply current, so the iq bench drives the range pins from static sources, and the sequencer's share is estimated from the routed layout by OpenSTA's report_power (tt Liberty at 1.8 V, a 32.768 kHz clock, hi and rst_n at rest).
+     - iq in both ranges at every corner (the rows bind tt). The iq bench runs the whole IP with rangectl in Icarus through d_cosim, so the output buffers and segment drivers are in the figure. Icarus draws no supply current, so the sequencer's own share is estimated from the routed layout by OpenSTA's report_power (tt Liberty at 1.8 V, a 32.768 kHz clock, hi and rst_n at rest).
      - 39.7 uA (high) and 12.7 uA (low) at tt; 52.6 and 16.9 uA at fast_hot. Sequencer: 10.4 nA (Liberty estimate).
    * - R8
      - serious

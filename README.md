@@ -23,7 +23,7 @@ The datasheet for a designer who integrates the IP is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 06b6198, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). regulate, startup and ready_step run the sequencer rangectl in Icarus through ngspice's d_cosim. The other benches hold one range and drive bias_hi and en1 to en3 from one static source.
+Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 06b6198, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). regulate, startup, ready_step and iq run the sequencer rangectl in Icarus through ngspice's d_cosim. The other benches hold one range and drive bias_hi and en1 to en3 from one static source.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below comes from `signoff run signoff/succor.toml` and `signoff run
 | flow_slack_slow, setup and hold, 5 % derate | at least 0 ns | 0.813 ns | | | met |
 | flow_slack_fast, setup and hold, 5 % derate | at least 0 ns | 0.195 ns | | | met |
 
-The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows are judged once, at tt, because they have no circuit corner: the logic bench runs Icarus, and the flow times its own slow and fast Liberty files (ss at 1.40 V and ff at 1.95 V, each at -40 and 100 C). Every row is met, so succor.toml ends in SIGNOFF PASS. signoff/pending holds only the project's own open items: the two crossings below, which miss, and the strong switch of the pass segments, whose RC at slow_cold reaches 12 ns against a 2 ns aim of the plan (doc/design_notes.md, Pass device). No row binds that aim; ready_step and range_glitch show the segments' joins as built.
+iq runs the whole IP and averages each range once the sequencer has finished its steps and the range has settled, so rangectl's output buffers and the segment drivers are in the figure. Icarus draws no supply current, so the sequencer's own share is not, and the flow's report_power estimate stands for it (11.2 nA at tt, tests/cases/flow_power.log). The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows are judged once, at tt, because they have no circuit corner: the logic bench runs Icarus, and the flow times its own slow and fast Liberty files (ss at 1.40 V and ff at 1.95 V, each at -40 and 100 C). Every row is met, so succor.toml ends in SIGNOFF PASS. signoff/pending holds only the project's own open items: the two crossings below, which miss, and the strong switch of the pass segments, whose RC at slow_cold reaches 12 ns against a 2 ns aim of the plan (doc/design_notes.md, Pass device). No row binds that aim; ready_step and range_glitch show the segments' joins as built.
 
 Other figures printed by the same run:
 

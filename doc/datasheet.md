@@ -87,7 +87,7 @@ VIN at each corner's supply, 100 pF on VOUT, VREF 1.2 V, unless the conditions s
 | PSRR, high range, 20 mA | 100 Hz / 10 kHz / 100 kHz / 1 MHz, VIN 1.8 V, tt | | 34.6 / 19.6 / 2.6 / 1.6 | | dB | M |
 | PSRR, low range, 5 mA | the same | | 39.9 / 12.7 / 2.3 / 0.5 | | dB | M |
 
-The quiescent current is bound at tt by the specification (60 uA high, 20 uA low). The sequencer runs in Icarus in these benches and draws no current there, so its share is the estimate from the routed layout.
+The quiescent current is bound at tt by the specification (60 uA high, 20 uA low). It is measured on the whole IP with the sequencer running, once its steps are done and the range has settled, so rangectl's output buffers and the pass segments' drivers are in it. The sequencer runs in Icarus there and draws no current, so its own share is not in the simulated figure. The flow's estimate from the routed layout (the sequencer supply current row) stands for it.
 
 ## Plots
 
