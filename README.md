@@ -23,7 +23,7 @@ The datasheet for a designer who integrates the IP is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 06b6198, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). regulate, startup and ready_step run the sequencer rangectl in Icarus through ngspice's d_cosim. The other benches hold one range and drive bias_hi and en1 to en3 from one static source.
+Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 06b6198, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). regulate, startup, ready_step and iq run the sequencer rangectl in Icarus through ngspice's d_cosim. The other benches hold one range and drive bias_hi and en1 to en3 from one static source.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below comes from `signoff run signoff/succor.toml` and `signoff run
 | flow_slack_slow, setup and hold, 5 % derate | at least 0 ns | 0.813 ns | | | met |
 | flow_slack_fast, setup and hold, 5 % derate | at least 0 ns | 0.195 ns | | | met |
 
-The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows are judged once, at tt, because they have no circuit corner: the logic bench runs Icarus, and the flow times its own slow and fast Liberty files (ss at 1.40 V and ff at 1.95 V, each at -40 and 100 C). Every row is met, so succor.toml ends in SIGNOFF PASS. signoff/pending holds only the project's own open items: the two crossings below, which miss, and the strong switch of the pass segments, whose RC at slow_cold reaches 12 ns against a 2 ns aim of the plan (doc/design_notes.md, Pass device). No row binds that aim; ready_step and range_glitch show the segments' joins as built.
+iq runs the whole IP and averages each range once the sequencer has finished its steps and the range has settled, so rangectl's output buffers and the segment drivers are in the figure. Icarus draws no supply current, so the sequencer's own share is not, and the flow's report_power estimate stands for it (11.2 nA at tt, tests/cases/flow_power.log). The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The same bench on the schematic gives 39.7 uA and 12.7 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows are judged once, at tt, because they have no circuit corner: the logic bench runs Icarus, and the flow times its own slow and fast Liberty files (ss at 1.40 V and ff at 1.95 V, each at -40 and 100 C). Every row is met, so succor.toml ends in SIGNOFF PASS. signoff/pending holds only the project's own open items: the two crossings below, which miss, and the strong switch of the pass segments, whose RC at slow_cold reaches 12 ns against a 2 ns aim of the plan (doc/design_notes.md, Pass device). No row binds that aim; ready_step and range_glitch show the segments' joins as built.
 
 Other figures printed by the same run:
 
@@ -131,7 +131,7 @@ The bias (cells/bias.spice) is a weak-inversion beta multiplier on res_high_po. 
 
 The range sequencer rtl/rangectl.sv runs in the vin domain from the always-on 32.768 kHz clock. `hi` passes two flops, and the range then moves one step a clock along a thermometer code. When `hi` falls, en3, en2 and en1 drop one clock apart and bias_hi drops last, and when it rises, bias_hi rises first and en1, en2 and en3 follow. So no clock joins or drops more than one pass segment, and a reversal part way turns back from the step reached. rst_n is asserted asynchronously and released through two flops, and reset selects the high range, which serves any load. A reset joins all three segments at once, but each still joins through its weak switch, so even a reset is a soft step.
 
-`ready` is high only while the raw `hi` pin asks for the range that is in place, one clock after its last step, and while no other request is in the synchroniser. It falls within a few ns of the `hi` edge, and a user who waits for `ready` never loads 20 mA while the low range is still in place. A full change takes six to seven clocks, about 200 us at 32.768 kHz. The benches run the clock faster (4 us in regulate, 2 us in ready_step, the least that the sequencer allows, because a clock must outlast the loop's recovery from one segment step and the 1 us join of a segment).
+`ready` is high only while the raw `hi` pin asks for the range that is in place, two clocks after its last step, and while no other request is in the synchroniser. It falls within a few ns of the `hi` edge, and a user who waits for `ready` never loads 20 mA while the low range is still in place. The last step comes five to six clocks after the `hi` edge and `ready` rises two clocks later, so a full change takes seven to eight clocks, at most about 245 us at 32.768 kHz. The benches run the clock faster (4 us in regulate, 2 us in ready_step, the least that the sequencer allows, because a clock must outlast the loop's recovery from one segment step and the 1 us join of a segment).
 
 In the whole-circuit benches the cell `succor` (cells/ldo.spice) runs rangectl in Icarus through ngspice's d_cosim (build/rtl/rangectl_cosim.vvp, built by `make rtl`). Its pins come in through bridges with a single threshold at half the supply, and its outputs leave through two kit inverters from vin, so they reach the segments with real edges at vin level. The logic bench (benches/logic.py) runs a self-checking testbench against a reference model written apart from the RTL, through both directions, a reversal at every step, reset in every state and short `hi` pulses, and an Icarus reset test that counts every unknown output bit after reset. flow/run.sh takes rangectl through the stock OpenROAD flow on sky130hd with a 50 ns clock and a 5 % derate, and flow/report.py times the routed layout at each Liberty file in a session of its own.
 
