@@ -95,6 +95,10 @@ build/model/succor.osdi: models/succor.va
 	mkdir -p build/model
 	openvaf models/succor.va -o $@
 
-# Model records too long for CI, at every corner, into doc/model_records.md
+# Model records too long for CI, at every corner, into doc/model_records.md. The model's fits
+# need scipy, so the records and the model bench they start run in their own virtual environment.
+MODEL_VENV := build/modelvenv
 model-records: model gds
-	$(PYTHON) models/records.py
+	test -d $(MODEL_VENV) || $(PYTHON) -m venv $(MODEL_VENV)
+	$(MODEL_VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy scipy
+	PATH="$(CURDIR)/$(MODEL_VENV)/bin:$$PATH" python3 models/records.py

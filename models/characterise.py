@@ -7,7 +7,11 @@ import re
 import subprocess
 import sys
 
-import numpy as np
+try:
+    import numpy as np
+    import scipy  # noqa: F401
+except ImportError as missing:
+    sys.exit(f"model: Python module {missing.name} is missing; the fits need numpy and scipy")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -54,14 +58,14 @@ def run_deck(corner, name, text, outputs):
     directory = corner.directory
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    for output in outputs:
-        path = os.path.join(directory, output)
+    paths = [os.path.join(directory, output) for output in outputs]
+    for path in paths:
         if os.path.exists(path):
             os.remove(path)
-    deck = os.path.join(directory, f"{name}.sp")
-    with open(deck, "w") as handle:
+    deck_path = os.path.join(directory, f"{name}.sp")
+    with open(deck_path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", deck_path], cwd=directory, capture_output=True, text=True,
                             timeout=600)
     log = result.stdout + result.stderr
     with open(os.path.join(directory, f"{name}.log"), "w") as handle:
@@ -69,25 +73,25 @@ def run_deck(corner, name, text, outputs):
     bad = [line for line in log.splitlines() if ERROR_LINE.match(line)]
     if result.returncode != 0 or bad:
         raise FitError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(bad[:3])}")
-    missing = [output for output in outputs if not os.path.exists(os.path.join(directory, output))
-               or os.path.getsize(os.path.join(directory, output)) == 0]
+    missing = [output for output, path in zip(outputs, paths)
+               if not os.path.exists(path) or os.path.getsize(path) == 0]
     if missing:
         raise FitError(f"{name}: no output {', '.join(missing)}")
-    return [os.path.join(directory, output) for output in outputs]
+    return paths
 
 
-def deck(title, corner, body, control, model=False):
-    lines = [f"* {title}"]
+def simulate(corner, name, title, body, control, model=False):
+    """Run a deck of the corner's netlist, or of the fitted model, and return the files that its
+    wrdata and print lines write, in order."""
     if model:
-        lines += [f".include {os.path.join(corner.directory, 'succor_models.spice')}", f".temp {corner.temp}"]
+        lines = [f"* {title}", f".include {os.path.join(corner.directory, 'succor_models.spice')}",
+                 f".temp {corner.temp}"] + body + [".control", f"pre_osdi {OSDI}"]
     else:
-        lines += [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += body
-    lines += [".control", "set num_threads=1"]
-    if model:
-        lines.insert(lines.index(".control") + 1, f"pre_osdi {OSDI}")
-    lines += control + [".endc", ".end", ""]
-    return "\n".join(lines)
+        lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"] + body + [".control"]
+    text = "\n".join(lines + ["set num_threads=1"] + list(control) + [".endc", ".end", ""])
+    outputs = [line.split()[1] if line.startswith("wrdata") else line.split(">")[-1].strip()
+               for line in control if line.startswith("wrdata") or ">" in line]
+    return run_deck(corner, name, text, outputs)
 
 
 # the regulator's own netlist, opened where a deck forces a net
@@ -103,15 +107,10 @@ def open_regulator(drop=(), rename=None):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
-            if words[0] == ".subckt":
-                inside = words[1] == "ldo_open"
-                continue
-            if words[0] == ".ends":
-                inside = False
-                continue
-            if inside and words[0].lower() not in drop:
-                nets = [joins.get(net, net) for net in words[1:-1]]
-                body.append(" ".join([words[0]] + nets + [words[-1]]))
+            if words[0] in (".subckt", ".ends"):
+                inside = words[0] == ".subckt" and words[1] == "ldo_open"
+            elif inside and words[0].lower() not in drop:
+                body.append(" ".join([words[0]] + [joins.get(net, net) for net in words[1:-1]] + [words[-1]]))
     if not body:
         raise FitError("cells/ldo.spice: no ldo_open body")
     return body
@@ -128,6 +127,16 @@ def cells_count(cell, prefix):
         return sum(1 for line in handle if line.lower().startswith(prefix.lower()))
 
 
+def sweep(corner, schedule, name, title, body, sources, probes, control=()):
+    """Run `schedule` as one slow transient; `sources` maps each swept source to its line with
+    PWL_ in place of the waveform."""
+    body = body + [line.replace("PWL_", schedule.pwl(source)) for source, line in sources.items()]
+    control = [f"tran 1u {schedule.stop_time():.6g} 0 1u", f"wrdata {name}_sweep.txt {' '.join(probes)}"] + list(control)
+    files = simulate(corner, name, title, body, control)
+    time, vectors = fitting.read_columns(files[0], len(probes))
+    return time, vectors, files[1:]
+
+
 # block runs and fits
 
 # MD1 (W/L 0.21) runs in strong inversion over the whole sweep, where its slope factor can't
@@ -141,100 +150,73 @@ PASS_VSG_AC = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 
 
 def characterise_pass(corner):
-    body, control, outputs = ["vgate g 0 0.9 ac 1"], [], []
+    body, control = ["vgate g 0 0.9 ac 1"], []
     for name, level in (("hi", corner.vdd), ("lo", 0)):
         body += [f"vsource_{name} s_{name} 0 {corner.vdd}", f"vdrain_{name} d_{name} 0 {corner.vref}",
                  f"ven_{name} en_{name} 0 {level}", f"xpass_{name} s_{name} d_{name} g en_{name} en_{name} en_{name} 0 pass"]
     for k, vsd in enumerate(PASS_VSD):
-        control += [f"alter vdrain_hi dc = {corner.vdd - vsd}", f"alter vdrain_lo dc = {corner.vdd - vsd}",
-                    f"dc vgate 0 {corner.vdd - 0.25} 0.01",
-                    f"wrdata iv_{k}.txt i(vsource_hi) i(vsource_lo)"]
-        outputs.append(f"iv_{k}.txt")
-    control += [f"alter vdrain_hi dc = {corner.vdd - 0.6}", f"alter vdrain_lo dc = {corner.vdd - 0.6}"]
+        control += [f"alter vdrain_{name} dc = {corner.vdd - vsd}" for name in RANGES]
+        control += [f"dc vgate 0 {corner.vdd - 0.25} 0.01", f"wrdata iv_{k}.txt i(vsource_hi) i(vsource_lo)"]
+    control += [f"alter vdrain_{name} dc = {corner.vdd - 0.6}" for name in RANGES]
     for k, vsg in enumerate(PASS_VSG_AC):
-        control += [f"alter vgate dc = {corner.vdd - vsg}",
-                    "ac lin 3 1e5 1e6",
+        control += [f"alter vgate dc = {corner.vdd - vsg}", "ac lin 3 1e5 1e6",
                     f"wrdata cg_{k}.txt i(vsource_hi) i(vdrain_hi) i(vsource_lo) i(vdrain_lo)"]
-        outputs.append(f"cg_{k}.txt")
-    files = run_deck(corner, "pass", deck("pass device I-V and gate capacitance", corner, body, control), outputs)
+    files = simulate(corner, "pass", "pass device I-V and gate capacitance", body, control)
 
-    vsg, vsd, current_hi, current_lo = [], [], [], []
-    for k, drain in enumerate(PASS_VSD):
-        gate, (hi, lo) = fitting.read_columns(files[k], 2)
-        vsg.append(corner.vdd - gate)
-        vsd.append(np.full(gate.size, drain))
-        current_hi.append(-hi)
-        current_lo.append(-lo)
-    vsg, vsd = np.concatenate(vsg), np.concatenate(vsd)
-    current_hi, current_lo = np.concatenate(current_hi), np.concatenate(current_lo)
-    window = (current_hi > 20e-6) & (current_hi < 60e-3) & (vsd >= 0.1)
-    params, rms = fitting.fit_pass(vsg[window], vsd[window], current_hi[window] / RANGES["hi"], corner.ut)
-    fitted = {"hi": dict(params), "lo": dict(params)}
-    law = [params[key] for key in ("pass_is", "pass_vt", "pass_n", "pass_theta", "pass_lambda", "pass_dibl")]
-    low_window = (current_lo > 20e-6) & (current_lo < 15e-3) & (vsd >= 0.1)
-    low_model = fitting.pass_current(vsg[low_window], vsd[low_window], *law, corner.ut, RANGES["lo"])
-    low_rms = float(np.sqrt(np.mean(np.log(low_model / current_lo[low_window]) ** 2)))
+    curves = [fitting.read_columns(path, 2) for path in files[:len(PASS_VSD)]]
+    vsg = corner.vdd - np.concatenate([gate for gate, _ in curves])
+    vsd = np.concatenate([np.full(gate.size, drain) for (gate, _), drain in zip(curves, PASS_VSD)])
+    current = {name: -np.concatenate([columns[k] for _, columns in curves]) for k, name in enumerate(RANGES)}
+
+    # the law of one segment, fitted in the high range and checked in the low range
+    window = (current["hi"] > 20e-6) & (current["hi"] < 60e-3) & (vsd >= 0.1)
+    params, rms = fitting.fit_pass(vsg[window], vsd[window], current["hi"][window] / RANGES["hi"], corner.ut)
+    law = [params[key] for key in fitting.PASS_LAW]
+    window = (current["lo"] > 20e-6) & (current["lo"] < 15e-3) & (vsd >= 0.1)
+    model = fitting.pass_current(vsg[window], vsd[window], *law, corner.ut, RANGES["lo"])
+    low_rms = float(np.sqrt(np.mean(np.log(model / current["lo"][window]) ** 2)))
     if low_rms > 0.2:
         raise FitError(f"pass: the one-segment law misses the low range by {low_rms:.3g} in ln(I)")
 
     # gate capacitance where the pass device carries 0.1 to 20 mA (high) or 5 mA (low)
-    for name, column, top in (("hi", 0, 20e-3), ("lo", 2, 5e-3)):
+    fitted = {}
+    for column, (name, top) in enumerate((("hi", 20e-3), ("lo", 5e-3))):
         to_source, to_drain = [], []
-        for k, level in enumerate(PASS_VSG_AC):
-            current = fitting.pass_current(level, 0.6, *law, corner.ut, RANGES[name])
-            if not 0.1e-3 <= current <= top * 1.5:
-                continue
-            frequency, vectors = fitting.read_columns(files[len(PASS_VSD) + k], 4, complex_values=True)
-            to_source.append(fitting.capacitance(frequency, vectors[column]))
-            to_drain.append(fitting.capacitance(frequency, vectors[column + 1]))
+        for level, path in zip(PASS_VSG_AC, files[len(PASS_VSD):]):
+            if 0.1e-3 <= fitting.pass_current(level, 0.6, *law, corner.ut, RANGES[name]) <= 1.5 * top:
+                frequency, vectors = fitting.read_columns(path, 4, complex_values=True)
+                to_source.append(fitting.capacitance(frequency, vectors[2 * column]))
+                to_drain.append(fitting.capacitance(frequency, vectors[2 * column + 1]))
         if not to_source:
             raise FitError(f"pass: no gate capacitance point in the {name} range")
-        fitted[name]["pass_cgs"] = float(np.mean(to_source))
-        fitted[name]["pass_cgd"] = float(np.mean(to_drain))
+        fitted[name] = dict(params, pass_cgs=float(np.mean(to_source)), pass_cgd=float(np.mean(to_drain)))
     return fitted, {"pass_rms": rms, "pass_lo_rms": low_rms}
 
 
 def characterise_passives(corner):
     body = ["xcomp vout vg x 0 comp", "xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn 0 hpf",
             f"vvout vout 0 {corner.vref} ac 1", "vvg vg 0 0.9", "vvx x 0 0.3"]
-    for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn"):
-        body.append(f"v{net} {net} 0 0.6")
+    body += [f"v{net} {net} 0 0.6" for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn")]
     control = ["ac lin 3 8e6 10e6",
                "wrdata passives_c.txt i(vvg) i(vvx) i(vhp_t) i(vhp_b) i(vkick_ota) i(vkick_dyn)",
                "alter @vvout[acmag] = 0", "alter @vvcm_t[acmag] = 1", "alter @vvcm_b[acmag] = 1",
                "ac lin 3 1e3 1.2e3", "wrdata passives_r.txt i(vhp_t) i(vhp_b)"]
-    capacitors, resistors = run_deck(corner, "passives", deck("comp and hpf", corner, body, control),
-                                     ["passives_c.txt", "passives_r.txt"])
-    frequency, (miller, couple, hp_t, hp_b, kick_ota, kick_dyn) = fitting.read_columns(capacitors, 6, True)
-    omega = 2 * math.pi * frequency[0]
+    capacitors, resistors = simulate(corner, "passives", "comp and hpf", body, control)
+    frequency, (miller, *coupled) = fitting.read_columns(capacitors, 6, True)
     impedance = 1 / miller[0]
     if impedance.imag >= 0:
         raise FitError("comp: Miller branch not capacitive")
     _, (r_t, r_b) = fitting.read_columns(resistors, 2, True)
-    params = {"c_miller": -1 / (omega * impedance.imag), "r_null": abs(impedance.real),
-              "c_couple": fitting.capacitance(frequency, couple), "c_hp_t": fitting.capacitance(frequency, hp_t),
-              "c_hp_b": fitting.capacitance(frequency, hp_b),
-              "c_kick_ota": fitting.capacitance(frequency, kick_ota),
-              "c_kick_dyn": fitting.capacitance(frequency, kick_dyn),
+    params = {"c_miller": -1 / (2 * math.pi * frequency[0] * impedance.imag), "r_null": abs(impedance.real),
               "r_hp_t": 1 / abs(r_t[0].real), "r_hp_b": 1 / abs(r_b[0].real)}
+    for key, admittance in zip(("c_couple", "c_hp_t", "c_hp_b", "c_kick_ota", "c_kick_dyn"), coupled):
+        params[key] = fitting.capacitance(frequency, admittance)
     return params
-
-
-def sweep(corner, schedule, name, title, body, sources, probes, control=()):
-    """Run `schedule` as one slow transient; `sources` maps each swept source to its line with
-    PWL_ in place of the waveform."""
-    body = body + [line.replace("PWL_", schedule.pwl(source)) for source, line in sources.items()]
-    control = [f"tran 1u {schedule.stop_time():.6g} 0 1u", f"wrdata {name}_sweep.txt {' '.join(probes)}"] + list(control)
-    outputs = [f"{name}_sweep.txt"] + [line.split()[1] for line in control if line.startswith("wrdata")][1:]
-    files = run_deck(corner, name, deck(title, corner, body, control), outputs)
-    time, vectors = fitting.read_columns(files[0], len(probes))
-    return time, vectors, files[1:]
 
 
 def characterise_err(corner, name, hi_level):
     low = corner.vref - 0.4
-    rest = {"vvout": low, "vvg": 0.0, "vvdyn": 0.9, "vsupply": corner.vdd, "vvx": 0.3}
-    schedule = fitting.Schedule(rest)
+    schedule = fitting.Schedule({"vvout": low, "vvg": 0.0, "vvdyn": 0.9, "vsupply": corner.vdd, "vvx": 0.3})
     # vg follows x, so that M2 carries nothing, until vvg lifts it 0.6 V above x
     schedule.add("m1", "vvout", low, corner.vref + 0.15)
     schedule.add("m2", "vvdyn", 0.6, 1.6, vvg=0.6)
@@ -252,78 +234,67 @@ def characterise_err(corner, name, hi_level):
     control = ["alter @evg[gain] = 0", "alter @vvx[acmag] = 1", "ac dec 5 1e6 1e8",
                f"wrdata {name}_err_x.txt i(vvx)", "alter @vvx[acmag] = 0", "alter @vvg[acmag] = 1",
                "ac dec 5 1e6 1e8", f"wrdata {name}_err_g.txt i(vvg)"]
-    time, (into_x, into_g, into_vout), (file_x, file_g) = sweep(
+    time, (into_x, into_g, into_vout), admittances = sweep(
         corner, schedule, f"err_{name}", f"err stage, {name} range", body, sources,
         ["i(vvx)", "i(vvg)", "i(vvout)"], control)
 
+    # M1 against its replica, then M2 from the current it takes out of the gate
     vout, into_x_m1, into_g_m1, into_vout_m1 = schedule.window("m1", time, into_x, into_g, into_vout)
     m3, m4, minimum_load = -into_x_m1[0], into_g_m1[0], abs(into_vout_m1[0])
-    m1 = into_x_m1 + m3
-    params, m1_rms = fitting.fit_m1(vout - corner.vref, vout - 0.3, m1, corner.ut, floor=0.02 * m3, bound=0.1)
+    (m1_is, threshold, m1_n), m1_rms = fitting.fit_mos("m1", vout - corner.vref, 0.0, vout - 0.3, into_x_m1 + m3,
+                                                       corner.ut, thresholds=(-0.3, 0.0, 0.3), floor=0.02 * m3)
     vdyn, into_g_m2 = schedule.window("m2", time, into_g)
     m2 = m4 - into_g_m2
     keep = m2 > 0.05 * m4
-    m2_params, m2_rms = fitting.fit_nmos(vdyn[keep], 0.3, 0.9, m2[keep], corner.ut, bound=0.15,
-                                         names=("m2_is", "m2_vt", "m2_n"))
-    params.update(m2_params)
-    vin, into_x_supply = schedule.window("m3_supply", time, into_x)
-    m3_supply = -np.polyfit(vin, into_x_supply, 1)[0]
-    vg, into_g_out = schedule.window("m4_out", time, into_g)
-    m4_gds = -np.polyfit(vg, into_g_out, 1)[0]
-    vin, into_g_supply = schedule.window("m4_supply", time, into_g)
-    m4_supply = np.polyfit(vin, into_g_supply, 1)[0]
-    frequency, (admittance_x,) = fitting.read_columns(file_x, 1, True)
-    frequency_g, (admittance_g,) = fitting.read_columns(file_g, 1, True)
+    (m2_is, m2_vt, m2_n), m2_rms = fitting.fit_mos("m2", vdyn[keep], 0.3, 0.9, m2[keep], corner.ut, bound=0.15)
+
+    slopes = {label: np.polyfit(*schedule.window(label, time, vector), 1)[0]
+              for label, vector in (("m3_supply", into_x), ("m4_out", into_g), ("m4_supply", into_g))}
+    m3_supply = -slopes["m3_supply"]
     replica = cells_count("err", "XML7_") / cells_count("err", "XM3_")
-    params.update({"m3_current": m3, "m4_current": m4, "m3_supply": m3_supply, "m4_supply": m4_supply,
-                   "m4_gds": max(m4_gds, 0.0), "m4_vsd0": corner.vdd - 0.3,
-                   "ml7_current": replica * m3, "ml7_supply": replica * m3_supply,
-                   "load_supply": m3_supply * minimum_load / m3,
-                   "load_current": minimum_load,
-                   "cx": fitting.capacitance(frequency, admittance_x),
-                   "cg_err": fitting.capacitance(frequency_g, admittance_g)})
+    params = {"m1_is": m1_is, "m1_shift": -threshold, "m1_n": m1_n, "m2_is": m2_is, "m2_vt": m2_vt, "m2_n": m2_n,
+              "m3_current": m3, "m4_current": m4, "m3_supply": m3_supply, "m4_supply": slopes["m4_supply"],
+              "m4_gds": max(-slopes["m4_out"], 0.0), "m4_vsd0": corner.vdd - 0.3,
+              "ml7_current": replica * m3, "ml7_supply": replica * m3_supply,
+              "load_supply": m3_supply * minimum_load / m3, "load_current": minimum_load}
+    for key, path in zip(("cx", "cg_err"), admittances):
+        frequency, (admittance,) = fitting.read_columns(path, 1, True)
+        params[key] = fitting.capacitance(frequency, admittance)
     return params, {f"m1_rms_{name}": m1_rms, f"m2_rms_{name}": m2_rms}
 
 
 def characterise_path(corner, name, hi_level):
-    rest = {"vdb": 0.0, "vdt": 0.0, "ikd": 0.0, "vvx": 0.3}
-    schedule = fitting.Schedule(rest)
+    schedule = fitting.Schedule({"vdb": 0.0, "vdt": 0.0, "ikd": 0.0, "vvx": 0.3})
     schedule.add("ota_b", "vdb", -0.05, 0.25)
     schedule.add("ota_t", "vdt", -0.05, 0.25)
     schedule.add("dynbias", "ikd", 0.0, 10e-6)
     schedule.add("sink", "vvx", 0.01, 0.5)
     schedule.add("boost", "vvx", 0.01, 0.5, vdb=0.25)
-    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
-    body += [f"vvout vout 0 {corner.vref - 0.4}", "evg vg 0 x 0 1", "et ht_ref 0 vcm_t 0 1", "eb hb_ref 0 vcm_b 0 1"]
+    common = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
+    common += [f"vvout vout 0 {corner.vref - 0.4}", "evg vg 0 x 0 1", "et ht_ref 0 vcm_t 0 1", "eb hb_ref 0 vcm_b 0 1"]
     sources = {"vdb": "vdb hb_ref hp_b dc 0 PWL_", "vdt": "vdt hp_t ht_ref dc 0 PWL_",
                "ikd": "ikd kick_dyn 0 dc 0 PWL_", "vvx": "vvx x 0 dc 0.3 PWL_"}
     time, (into_x, into_g, kick, vdyn, vin), _ = sweep(
-        corner, schedule, f"path_{name}", f"boost paths and dynbias, {name} range", body, sources,
+        corner, schedule, f"path_{name}", f"boost paths and dynbias, {name} range", common, sources,
         ["i(vvx)", "i(evg)", "v(kick_dyn)", "v(vdyn)", "v(vin)"])
     params, report = {}, {}
 
     # M3B saturation against x, so that the limit is that of a saturated M3B
     x, sink_only = schedule.window("sink", time, into_x)
     _, with_boost = schedule.window("boost", time, into_x)
-    _, knee, _ = fitting.fit_saturation(x, -sink_only)
-    params["sink_vdsat"] = knee
-    _, boost_knee, _ = fitting.fit_saturation(x, sink_only - with_boost)
-    params["m3b_vdsat"] = boost_knee
-    at_x = 1 - math.exp(-0.3 / boost_knee)
+    params["sink_vdsat"], _ = fitting.fit_knee(x, -sink_only)
+    params["m3b_vdsat"], _ = fitting.fit_knee(x, sink_only - with_boost)
+    at_x = 1 - math.exp(-0.3 / params["m3b_vdsat"])
 
-    vd, into_x_b, vdyn_b = schedule.window("ota_b", time, into_x, vdyn)
-    boost_b = -(into_x_b - into_x_b[np.argmin(np.abs(vd))])
-    fit_b, report[f"ota_b_rms_{name}"] = fitting.fit_boost(vd, np.maximum(boost_b, 0))
-    params.update({"ota_b_limit": fit_b["limit"] / at_x, "ota_b_ratio": fit_b["ratio"],
-                   "ota_b_slope": fit_b["slope"], "ota_b_offset": 0.0})
-    report[f"dead_band_b_mv_{name}"] = 1e3 * fitting.dead_band(fit_b["limit"], fit_b["ratio"], fit_b["slope"])
-
-    vd_t, into_g_t = schedule.window("ota_t", time, into_g)
-    boost_t = into_g_t - into_g_t[np.argmin(np.abs(vd_t))]
-    fit_t, report[f"ota_t_rms_{name}"] = fitting.fit_boost(vd_t, np.maximum(boost_t, 0))
-    params.update({"ota_t_limit": fit_t["limit"], "ota_t_ratio": fit_t["ratio"],
-                   "ota_t_slope": fit_t["slope"], "ota_t_offset": 0.0})
-    report[f"dead_band_t_mv_{name}"] = 1e3 * fitting.dead_band(fit_t["limit"], fit_t["ratio"], fit_t["slope"])
+    # ota_b draws from x through M3B, ota_t feeds the gate through M4B
+    boosts = {}
+    for tag, vector, sign, share in (("b", into_x, -1, at_x), ("t", into_g, 1, 1.0)):
+        vd, into = schedule.window(f"ota_{tag}", time, vector)
+        boosts[tag] = sign * (into - into[np.argmin(np.abs(vd))])
+        fit, report[f"ota_{tag}_rms_{name}"] = fitting.fit_boost(vd, np.maximum(boosts[tag], 0))
+        params.update({f"ota_{tag}_limit": fit["limit"] / share, f"ota_{tag}_ratio": fit["ratio"],
+                       f"ota_{tag}_slope": fit["slope"], f"ota_{tag}_offset": 0.0})
+        report[f"dead_band_{tag}_mv_{name}"] = 1e3 * fitting.dead_band(fit["ratio"], fit["slope"])
 
     # dynbias: the kick node's diode and the vdyn diode, from a current drawn out of the kick node
     drawn, kick_d, vdyn_d, vin_d = schedule.window("dynbias", time, kick, vdyn, vin)
@@ -332,43 +303,33 @@ def characterise_path(corner, name, hi_level):
     ratio = cells_count("dynbias", "Xmd2_") / cells_count("dynbias", "Xmd3")
     mirrored = ratio * (sink + drawn)
     saturated = vin_d - vdyn_d > 0.35
-    md1, report[f"md1_rms_{name}"] = fitting.fit_nmos(vdyn_d[saturated], 0.0, vdyn_d[saturated],
-                                                      mirrored[saturated], corner.ut, bound=0.1,
-                                                      names=("md1_is", "md1_vt", "md1_n"), slope=MD1_SLOPE)
-    params.update(md1)
-    params.update({"md_sink": sink, "md3_is": md3_is, "md3_vt": md3_vt, "md3_n": md3_n, "md_ratio": ratio})
-    # MD2 leaves saturation as vdyn nears vin
-    ideal = md1["md1_is"] * fitting.ekv((vdyn_d - md1["md1_vt"]) / md1["md1_n"] / corner.ut)
-    share = ideal / mirrored
-    leaving = (share > 0.5) & (share < 0.98)
-    params["md2_vdsat"], _ = fitting.fit_knee((vin_d - vdyn_d)[leaving], share[leaving], bound=0.08)
+    (md1_is, md1_vt, md1_n), report[f"md1_rms_{name}"] = fitting.fit_mos(
+        "md1", vdyn_d[saturated], 0.0, vdyn_d[saturated], mirrored[saturated], corner.ut, slope=MD1_SLOPE)
+    params.update({"md1_is": md1_is, "md1_vt": md1_vt, "md1_n": md1_n, "md_sink": sink, "md3_is": md3_is,
+                   "md3_vt": md3_vt, "md3_n": md3_n, "md_ratio": ratio})
 
-    # MD4's share of the M3B current, from vdyn along the ota_b transfer
-    on = (boost_b > 0.2 * boost_b.max()) & (vin[0] - vdyn_b > 0.35)
-    params["md4_share"] = md4_share(params, corner.ut, boost_b[on] / at_x, vdyn_b[on], sink)
+    # MD2 leaves saturation as vdyn nears vin
+    share = md1_is * fitting.ekv((vdyn_d - md1_vt) / md1_n / corner.ut) / mirrored
+    leaving = (share > 0.5) & (share < 0.98)
+    params["md2_vdsat"], _ = fitting.fit_knee((vin_d - vdyn_d)[leaving], share[leaving], amplitude=1.0)
+
+    # MD4's share of the M3B current, from the vdyn it produces along the ota_b transfer
+    _, vdyn_b = schedule.window("ota_b", time, vdyn)
+    on = (boosts["b"] > 0.2 * boosts["b"].max()) & (vin[0] - vdyn_b > 0.35)
+    needed = md1_is * fitting.ekv((vdyn_b[on] - md1_vt) / md1_n / corner.ut) / ratio
+    params["md4_share"] = float(np.median((needed - sink) / (boosts["b"][on] / at_x)))
+    if not params["md4_share"] > 0:
+        raise FitError("dynbias: vdyn does not follow the ota_b boost")
 
     # boost delays from 80 mV input steps
-    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
-    body += [f"vvout vout 0 {corner.vref - 0.4}", "vvx x 0 0.3", "evg vg 0 x 0 1",
-             "et ht_ref 0 vcm_t 0 1", "vdt hp_t ht_ref dc 0 pwl(0 0 100n 0 101n 0.08)",
-             "eb hb_ref 0 vcm_b 0 1", "vdb hb_ref hp_b dc 0 pwl(0 0 100n 0 101n 0.08)"]
-    (path,) = run_deck(corner, f"delay_{name}", deck(f"boost delays, {name} range", corner, body,
-                                                     ["tran 0.2n 1u 0 0.5n", f"wrdata {name}_delay.txt i(vvx) i(evg)"]),
-                       [f"{name}_delay.txt"])
+    body = common + ["vvx x 0 0.3", "vdt hp_t ht_ref dc 0 pwl(0 0 100n 0 101n 0.08)",
+                     "vdb hb_ref hp_b dc 0 pwl(0 0 100n 0 101n 0.08)"]
+    (path,) = simulate(corner, f"delay_{name}", f"boost delays, {name} range", body,
+                       ["tran 0.2n 1u 0 0.5n", f"wrdata {name}_delay.txt i(vvx) i(evg)"])
     time, (step_x, step_g) = fitting.read_columns(path, 2)
     params["ota_b_tau"] = fitting.lag_time_constant(time, -step_x, 100e-9)
     params["ota_t_tau"] = fitting.lag_time_constant(time, step_g, 100e-9)
     return params, report
-
-
-def md4_share(params, ut, boost, vdyn, sink):
-    """Share of the M3B current that MD4 draws from the kick node, from the vdyn it produces."""
-    needed = fitting.ekv((vdyn - params["md1_vt"]) / params["md1_n"] / ut) * params["md1_is"] / params["md_ratio"]
-    extra = needed - sink
-    share = np.median(extra / boost)
-    if not share > 0:
-        raise FitError("dynbias: vdyn does not follow the ota_b boost")
-    return float(share)
 
 
 def characterise_kick(corner, name, hi_level, params):
@@ -382,9 +343,7 @@ def characterise_kick(corner, name, hi_level, params):
                f"wrdata {name}_kick_ac.txt v(hp_t) v(vcm_t) v(hp_b) v(vcm_b) v(kick_ota) v(kick_dyn)",
                "alter @vvout[acmag] = 0", "alter @ivdyn[acmag] = 1", "ac dec 5 1e7 1e9",
                f"wrdata {name}_kick_vdyn.txt v(vdyn)", "op", f"print v(vcm_t) v(vcm_b) > {name}_kick_op.txt"]
-    outputs = [f"{name}_kick_{tag}.txt" for tag in ("step", "ac", "vdyn", "op")]
-    files = run_deck(corner, f"kick_{name}", deck(f"high-passes and kick nodes, {name} range", corner, body, control),
-                     outputs)
+    files = simulate(corner, f"kick_{name}", f"high-passes and kick nodes, {name} range", body, control)
     result, report = {}, {}
 
     # Each coupler's resistor returns to a common-mode level of the bias cell, which follows
@@ -398,11 +357,13 @@ def characterise_kick(corner, name, hi_level, params):
     # ota_b's mirror gate also follows VOUT partly below 2 MHz through the pair, which the
     # load step never reaches
     fast = band & (frequency >= 2e6)
-    a, b, report[f"kick_ota_fit_{name}"] = fitting.fit_high_pass(frequency[fast], kick_ota[fast])
-    result["kick_ota_g"] = params["c_kick_ota"] / a
-    result["kick_ota_c"] = max(b * result["kick_ota_g"] - params["c_kick_ota"], 0.0)
-    a, b, report[f"kick_dyn_fit_{name}"] = fitting.fit_high_pass(frequency[band], kick_dyn[band])
-    result["c_kick_node"] = max(b * params["c_kick_dyn"] / a - params["c_kick_dyn"], 0.0)
+    _, gain, tau, report[f"kick_ota_fit_{name}"] = fitting.fit_first_order("kick_ota", frequency[fast], kick_ota[fast],
+                                                                            h0=0.0)
+    result["kick_ota_g"] = params["c_kick_ota"] / (gain * tau)
+    result["kick_ota_c"] = max(params["c_kick_ota"] / gain - params["c_kick_ota"], 0.0)
+    _, gain, _, report[f"kick_dyn_fit_{name}"] = fitting.fit_first_order("kick_dyn", frequency[band], kick_dyn[band],
+                                                                          h0=0.0)
+    result["c_kick_node"] = max(params["c_kick_dyn"] / gain - params["c_kick_dyn"], 0.0)
     frequency, (vdyn,) = fitting.read_columns(files[2], 1, True)
     result["c_vdyn"] = fitting.capacitance(frequency, 1 / vdyn)
 
@@ -410,27 +371,16 @@ def characterise_kick(corner, name, hi_level, params):
         levels = dict(re.findall(r"v\((vcm_[tb])\)\s*=\s*([-+0-9.eE]+)", handle.read()))
     if len(levels) != 2:
         raise FitError(f"kick_{name}: no common-mode levels")
-    result.update({"vcm_t": float(levels["vcm_t"]), "vcm_b": float(levels["vcm_b"])})
+    result.update({key: float(value) for key, value in levels.items()})
 
-    # kick gain into ota_b and its output lag, fitted to the M3B current that the fall draws
+    # kick gain into ota_b and its output lag, fitted to the M3B current that the fall draws,
+    # from the lag of the input step
     time, (vout, into_x) = fitting.read_columns(files[0], 2)
     grid = np.arange(0, time[-1], 0.5e-9)
-    vout = np.interp(grid, time, vout)
     at_x = 1 - math.exp(-0.3 / params["m3b_vdsat"])
     measured = -(np.interp(grid, time, into_x) - into_x[0]) / (params["ota_b_limit"] * at_x)
-    merged = dict(params, **result)
-
-    def mismatch(p):
-        return fitting.simulate_ota_b(grid, vout, merged, p[0], math.exp(p[1])) - measured
-
-    # the lag of the input step is the start point
-    (gain, log_tau), rms = fitting.levenberg_marquardt(mismatch, [10.0, math.log(params["ota_b_tau"])],
-                                                       iterations=40)
-    result["kick_ota_gain"] = gain
-    result["ota_b_tau"] = math.exp(log_tau)
-    report[f"kick_ota_rms_{name}"] = rms / max(measured.max(), 1e-9)
-    if report[f"kick_ota_rms_{name}"] > 0.15 or gain < 0:
-        raise FitError(f"kick_{name}: ota_b response missed by {report[f'kick_ota_rms_{name}']:.2f} of its peak")
+    result["kick_ota_gain"], result["ota_b_tau"], report[f"kick_ota_rms_{name}"] = fitting.fit_ota_b(
+        grid, np.interp(grid, time, vout), dict(params, **result), measured, params["ota_b_tau"])
     return result, report
 
 
@@ -441,17 +391,16 @@ def characterise_lvgc(corner, name, hi_level):
     control = ["ac dec 10 10 1e8", f"wrdata {name}_lvgc_gain.txt v(v1) v(fb)",
                "alter @vfb_ac[acmag] = 0", "alter @vsupply[acmag] = 1", "ac dec 10 10 1e8",
                f"wrdata {name}_lvgc_supply.txt v(v1) v(vin)"]
-    outputs = [f"{name}_lvgc_gain.txt", f"{name}_lvgc_supply.txt"]
-    files = run_deck(corner, f"lvgc_{name}", deck(f"lvgc open loop, {name} range", corner, body, control), outputs)
+    files = simulate(corner, f"lvgc_{name}", f"lvgc open loop, {name} range", body, control)
     frequency, (v1, fb) = fitting.read_columns(files[0], 2, True)
     gain = -v1 / fb
     band = np.abs(gain) > 3
-    dc_gain, tau, gain_error = fitting.fit_single_pole(frequency[band], gain[band], bound=0.35)
-    frequency_s, (v1_s, vin) = fitting.read_columns(files[1], 2, True)
-    supply = v1_s / vin
+    dc_gain, _, tau, gain_error = fitting.fit_first_order("lvgc gain", frequency[band], gain[band], bound=0.35,
+                                                          h_inf=0.0, relative=True)
+    frequency, (v1, vin) = fitting.read_columns(files[1], 2, True)
     # above 1 MHz the loop gain is under one and the regulator's own paths take over
-    band = frequency_s < 1e6
-    h0, h_inf, supply_tau, supply_error = fitting.fit_step_response(frequency_s[band], supply[band], bound=0.1)
+    band = frequency < 1e6
+    h0, h_inf, supply_tau, supply_error = fitting.fit_first_order("lvgc supply", frequency[band], (v1 / vin)[band])
     params = {"lvgc_gain": dc_gain, "lvgc_tau": tau, "lvgc_supply_dc": h0, "lvgc_supply_hf": h_inf,
               "lvgc_supply_tau": supply_tau, "vin_nominal": corner.vdd}
     return params, {f"lvgc_gain_fit_{name}": gain_error, f"lvgc_supply_fit_{name}": supply_error}
@@ -459,34 +408,26 @@ def characterise_lvgc(corner, name, hi_level):
 
 # the fitted model
 
-def model_cards(params):
-    lines = []
-    for name, values in params.items():
-        fields = " ".join(f"{key}={value:.6g}" for key, value in sorted(values.items()))
-        lines.append(f".model succor_{name} succor {fields}")
-    return "\n".join(lines) + "\n"
-
-
 def write_parameters(corner, params):
-    with open(os.path.join(corner.directory, "succor_models.spice"), "w") as handle:
-        handle.write(f"* succor model cards fitted at {corner.name}\n" + model_cards(params))
-    with open(os.path.join(corner.directory, "params.txt"), "w") as handle:
-        for name, values in params.items():
-            for key, value in sorted(values.items()):
-                handle.write(f"{name} {key} {value:.6g}\n")
+    cards = [f"* succor model cards fitted at {corner.name}"]
+    table = []
+    for name, values in params.items():
+        fields = sorted(values.items())
+        cards.append(f".model succor_{name} succor " + " ".join(f"{key}={value:.6g}" for key, value in fields))
+        table += [f"{name} {key} {value:.6g}" for key, value in fields]
+    for file_name, lines in (("succor_models.spice", cards), ("params.txt", table)):
+        with open(os.path.join(corner.directory, file_name), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
 
 
 def characterise(corner):
     params = {name: {"segments": segments, "ota_b_round": 0.02, "ota_t_round": 0.02}
               for name, segments in RANGES.items()}
-    report = {}
-    pass_params, pass_report = characterise_pass(corner)
-    report.update(pass_report)
+    pass_params, report = characterise_pass(corner)
     passives = characterise_passives(corner)
     for name, level in (("hi", corner.vdd), ("lo", 0)):
         values = params[name]
-        values.update(pass_params[name])
-        values.update(passives)
+        values.update(pass_params[name], **passives)
         for step in (characterise_err, characterise_path, characterise_lvgc):
             fitted, notes = step(corner, name, level)
             values.update(fitted)
@@ -497,43 +438,43 @@ def characterise(corner):
     return params, report
 
 
-# the load step, on the model and on the transistors
+# the load step and its release, on the model and on the transistors
 
-def step_lines():
-    """The sources, load and first sampling mark of benches/step_hi.sp, up to its first burst."""
-    keep, lines = False, []
-    with open(os.path.join(ROOT, "benches", "step_hi.sp")) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0].startswith("*") or words[0].startswith("."):
-                if words and words[0] == ".control":
-                    break
-                continue
-            name = words[0].lower()
-            if name == "iload":
-                keep = True
-                lines.append("iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m)")
-                continue
-            if name == "+" and keep:
-                continue
-            if name.startswith("vmark") and name != "vmark1":
-                continue
-            if name in ("ecopy_gate", "ecopy_drain", "xcopy"):
-                continue
-            lines.append(line.rstrip())
+STEP_DECK = os.path.join(ROOT, "benches", "step_hi.sp")
+STEP_RISE = "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m"
+STEP_RELEASE = "80u 20m 80.2u 0.1m)"
+STEP_LOAD = f"{STEP_RISE} {STEP_RELEASE}"
+STEP_DROPPED = ("ecopy_gate", "ecopy_drain", "xcopy")
+
+
+def step_lines(path=STEP_DECK):
+    """The sources, load and first sampling mark of benches/step_hi.sp, with its load cut to the
+    step at 15 us and the release at 80 us."""
+    with open(path) as handle:
+        netlist = handle.read().split("\n.control")[0]
+    lines, load = [], ""
+    for statement in re.sub(r"\n\+", " ", netlist).splitlines():
+        words = statement.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        name = words[0].lower()
+        if name == "iload":
+            load = " ".join(words)
+        elif name not in STEP_DROPPED and not (name.startswith("vmark") and name != "vmark1"):
+            lines.append(statement)
+    if not load.startswith(STEP_RISE + " ") or not load.endswith(" " + STEP_RELEASE):
+        raise FitError(f"{path}: the load no longer steps as {STEP_LOAD}")
     if not any(line.startswith("xdut") for line in lines):
-        raise FitError("benches/step_hi.sp: no xdut line")
-    return lines
-
-
-STEP_CONTROL = ["tran 2n 20u 0 20n", "wrdata {name}.txt v(vout)"]
+        raise FitError(f"{path}: no xdut line")
+    return lines + [STEP_LOAD]
 
 
 def run_step(corner, model):
+    """VOUT's undershoot on the 0.1 to 20 mA step and its overshoot on the release (V)."""
     lines = step_lines()
     if model:
-        lines = [line for line in lines if not line.startswith(("vhi", "xhi"))]
-        lines = ["nreg vin vout vref 0 succor_hi" if line.startswith("xdut") else line for line in lines]
+        lines = ["nreg vin vout vref 0 succor_hi" if line.startswith("xdut") else line
+                 for line in lines if not line.startswith(("vhi", "xhi"))]
         body = [f".include {os.path.join(ROOT, 'benches', 'harness.spice')}", f".param vdd={corner.vdd}",
                 f".param vref={corner.vref}"] + lines
         name = "step_model"
@@ -541,15 +482,14 @@ def run_step(corner, model):
         body = [f".include {os.path.join(ROOT, 'cells', 'ldo.spice')}",
                 f".include {os.path.join(ROOT, 'benches', 'harness.spice')}"] + lines
         name = "step_transistors"
-    control = [line.format(name=name) for line in STEP_CONTROL]
-    (path,) = run_deck(corner, name, deck(f"0.1 to 20 mA load step, high range, {name[5:]}", corner, body, control,
-                                          model=model), [f"{name}.txt"])
+    control = ["tran 2n 85u 0 20n", f"wrdata {name}.txt v(vout)"]
+    (path,) = simulate(corner, name, f"0.1 to 20 mA load step and release, high range, {name[5:]}", body,
+                       control, model=model)
     time, (vout,) = fitting.read_columns(path, 1)
-    with open(os.path.join(corner.directory, f"{name}.csv"), "w") as handle:
-        handle.write("time_s,vout_v\n")
-        for t, v in zip(time, vout):
-            handle.write(f"{t:.6e},{v:.6f}\n")
-    return fitting.undershoot(time, vout, 14.99e-6, 15e-6, 20e-6)
+    np.savetxt(os.path.join(corner.directory, f"{name}.csv"), np.column_stack([time, vout]), fmt=["%.6e", "%.6f"],
+               delimiter=",", header="time_s,vout_v", comments="")
+    return (fitting.undershoot(time, vout, 14.99e-6, 15e-6, 20e-6),
+            fitting.overshoot(time, vout, 79.99e-6, 80e-6, 85e-6))
 
 
 # records from the model: line steps and supply rejection
@@ -557,28 +497,22 @@ def run_step(corner, model):
 LINE_LOADS = {"hi": (0, 20), "lo": (0, 5)}
 PSRR_LOADS = {"hi": (0, 1, 20), "lo": (0, 1, 5)}
 PSRR_POINTS = {"100hz": 1e2, "1khz": 1e3, "10khz": 1e4, "100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
-LINE_LOW, LINE_HIGH = SUPPLY_LOW, SUPPLY_HIGH
-
-
-def model_body(corner, name, supply):
-    return [f".include {os.path.join(ROOT, 'benches', 'harness.spice')}", supply,
-            "xsupply supply vin supply_feed", f"vreference reference 0 {corner.vref}",
-            "xreference reference vref reference_feed", f"nreg vin vout vref 0 succor_{name}",
-            "cload vout 0 100p", "iload vout 0 dc 0"]
 
 
 def model_cases(corner, name, tag, supply, loads, analysis, probes):
     """Run the model once a load with the same supply, and return each run's output file."""
-    control, outputs = [], []
+    body = [f".include {os.path.join(ROOT, 'benches', 'harness.spice')}", supply,
+            "xsupply supply vin supply_feed", f"vreference reference 0 {corner.vref}",
+            "xreference reference vref reference_feed", f"nreg vin vout vref 0 succor_{name}",
+            "cload vout 0 100p", "iload vout 0 dc 0"]
+    control = []
     for load in loads:
         output = f"{tag}_{name}_{load:g}ma".replace(".", "p") + ".txt"
         control += [f"alter iload dc = {load * 1e-3}", analysis, f"wrdata {output} {probes}"]
-        outputs.append(output)
-    return run_deck(corner, f"{tag}_{name}".replace(".", "p"), deck(f"model {tag}, {name} range", corner,
-                                                  model_body(corner, name, supply), control, model=True), outputs)
+    return simulate(corner, f"{tag}_{name}".replace(".", "p"), f"model {tag}, {name} range", body, control, model=True)
 
 
-def line_steps(corner, name, loads=None, low=LINE_LOW, high=LINE_HIGH):
+def line_steps(corner, name, loads=None, low=SUPPLY_LOW, high=SUPPLY_HIGH):
     """VOUT's peak move (V) after VIN steps from `low` to `high` and back, 1 us edges."""
     loads = loads or LINE_LOADS[name]
     supply = f"vsupply supply 0 pwl(0 {low} 20u {low} 21u {high} 60u {high} 61u {low})"
@@ -600,12 +534,9 @@ def supply_rejection(corner, name, loads=None, vdd=None):
     curves = {}
     for load, path in zip(loads, files):
         frequency, (vout, vin) = fitting.read_columns(path, 2, True)
-        rejection = fitting.rejection_db(frequency, vout, vin)
-        curves[load] = (frequency, rejection)
-        with open(path[:-4] + ".csv", "w") as handle:
-            handle.write("frequency_hz,rejection_db\n")
-            for f, r in zip(frequency, rejection):
-                handle.write(f"{f:.6e},{r:.3f}\n")
+        curves[load] = (frequency, fitting.rejection_db(frequency, vout, vin))
+        np.savetxt(path[:-4] + ".csv", np.column_stack(curves[load]), fmt=["%.6e", "%.3f"], delimiter=",",
+                   header="frequency_hz,rejection_db", comments="")
     return curves
 
 
@@ -620,27 +551,26 @@ def main():
         params, report = characterise(corner)
         write_parameters(corner, params)
         with open(os.path.join(corner.directory, "fit_report.txt"), "w") as handle:
-            for key, value in sorted(report.items()):
-                handle.write(f"{key} {value:.4g}\n")
+            handle.writelines(f"{key} {value:.4g}\n" for key, value in sorted(report.items()))
         for name in RANGES:
             say(f"dead_band_b_{name}_mv", report[f"dead_band_b_mv_{name}"])
             say(f"dead_band_t_{name}_mv", report[f"dead_band_t_mv_{name}"])
             say(f"ota_b_tau_{name}_ns", params[name]["ota_b_tau"] * 1e9)
             say(f"ota_t_tau_{name}_ns", params[name]["ota_t_tau"] * 1e9)
 
-        model_mv = 1e3 * run_step(corner, model=True)
-        transistors_mv = 1e3 * run_step(corner, model=False)
-        say("undershoot_model_mv", model_mv)
-        say("undershoot_transistors_mv", transistors_mv)
-        say("undershoot_err_pct", fitting.error_pct(model_mv, transistors_mv))
+        model_under, model_over = (1e3 * figure for figure in run_step(corner, model=True))
+        transistors_under, transistors_over = (1e3 * figure for figure in run_step(corner, model=False))
+        say("undershoot_model_mv", model_under)
+        say("undershoot_transistors_mv", transistors_under)
+        say("undershoot_err_pct", fitting.error_pct(model_under, transistors_under))
+        say("overshoot_model_mv", model_over)
+        say("overshoot_transistors_mv", transistors_over)
 
         for name in RANGES:
-            moves = line_steps(corner, name)
-            for (load, direction), move in moves.items():
+            for (load, direction), move in line_steps(corner, name).items():
                 say(f"line_{direction}_{name}_{load}ma_mv", 1e3 * move)
         for name in RANGES:
-            curves = supply_rejection(corner, name)
-            for load, (frequency, rejection) in curves.items():
+            for load, (frequency, rejection) in supply_rejection(corner, name).items():
                 for label, point in PSRR_POINTS.items():
                     say(f"psrr_{name}_{load}ma_{label}_db", fitting.at_frequency(frequency, rejection, point))
     except (FitError, subprocess.TimeoutExpired, OSError) as error:

@@ -1,13 +1,13 @@
 """Fits and measurements behind the succor model: device laws, boost transfers, lags, passives,
 and the figures read from transient and AC waveforms."""
 import math
-import os
 
 import numpy as np
+from scipy import constants, optimize, signal, special
 
 from benches import loopgain
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
+PASS_LAW = ("pass_is", "pass_vt", "pass_n", "pass_theta", "pass_lambda", "pass_dibl")
 
 
 class FitError(Exception):
@@ -15,7 +15,7 @@ class FitError(Exception):
 
 
 def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    return constants.k / constants.e * (temp_c + constants.zero_Celsius)
 
 
 # reading ngspice output
@@ -33,78 +33,61 @@ def read_columns(path, count, complex_values=False):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path}: non-finite values")
-    scale = data[:, 0]
     if complex_values:
         vectors = [data[:, width * k + 1] + 1j * data[:, width * k + 2] for k in range(count)]
     else:
         vectors = [data[:, width * k + 1] for k in range(count)]
-    return scale, vectors
+    return data[:, 0], vectors
 
 
 # least squares
 
-def levenberg_marquardt(function, start, iterations=200, tolerance=1e-10):
-    """Minimise sum(function(p)^2) from `start` with a numerical Jacobian."""
+def solve(name, residual, starts, bound, accept=None):
+    """Least squares from each start point, keeping the best solution that `accept` allows.
+    A complex residual counts as one point. Returns the solution and its rms residual, which
+    must not exceed `bound`."""
 
-    def residual(params):
-        try:
-            with np.errstate(all="ignore"):
-                return np.asarray(function(params), dtype=float)
-        except (OverflowError, ValueError, ZeroDivisionError):
-            return np.full(size, math.inf)
+    def real(p):
+        values = np.asarray(residual(p))
+        return np.concatenate([values.real, values.imag]) if np.iscomplexobj(values) else values
 
-    size = np.asarray(function(np.array(start, dtype=float))).size
-    params = np.array(start, dtype=float)
-    errors = residual(params)
-    if not np.all(np.isfinite(errors)):
-        raise FitError("residual not finite at the start point")
-    cost = float(errors @ errors)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((errors.size, params.size))
-        for k in range(params.size):
-            step = 1e-6 * max(abs(params[k]), 1e-3)
-            shifted = params.copy()
-            shifted[k] += step
-            jacobian[:, k] = (residual(shifted) - errors) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ errors
-        improved = False
-        for _ in range(30):
-            matrix = normal + damping * np.diag(np.diag(normal) + 1e-12)
+    best = None
+    with np.errstate(all="ignore"):
+        for start in starts:
             try:
-                delta = -np.linalg.solve(matrix, gradient)
-            except np.linalg.LinAlgError:
-                damping *= 10
+                result = optimize.least_squares(real, np.asarray(start, dtype=float), x_scale="jac")
+            except ValueError:
                 continue
-            trial = params + delta
-            trial_errors = residual(trial)
-            trial_cost = float(trial_errors @ trial_errors) if np.all(np.isfinite(trial_errors)) else math.inf
-            if trial_cost < cost:
-                relative = (cost - trial_cost) / max(cost, 1e-300)
-                params, errors, cost = trial, trial_errors, trial_cost
-                damping = max(damping / 3, 1e-12)
-                improved = True
-                break
-            damping *= 4
-        if not improved or relative < tolerance:
-            break
-    return params, math.sqrt(cost / errors.size)
+            if (accept is None or accept(result.x)) and (best is None or result.cost < best.cost):
+                best = result
+        if best is None:
+            raise FitError(f"{name}: no start point converged")
+        rms = math.sqrt(2 * best.cost / np.size(residual(best.x)))
+    if not math.isfinite(rms) or rms > bound:
+        raise FitError(f"{name}: residual {rms:.3g} above {bound:.3g}")
+    return best.x, rms
+
+
+def _log_ratio(model, measured):
+    return np.log(np.maximum(model, 1e-30) / measured)
 
 
 # device laws, as in models/succor.va
 
 def ekv(u):
-    half = np.asarray(u, dtype=float) / 2
-    soft = np.where(half > 40, half, np.log1p(np.exp(np.minimum(half, 40))))
-    return soft * soft
+    return np.logaddexp(0, np.asarray(u, dtype=float) / 2) ** 2
+
+
+def positive(z, width):
+    return width * np.logaddexp(0, np.asarray(z, dtype=float) / width)
 
 
 def pass_current(vsg, vsd, specific, threshold, slope, theta, lam, dibl, ut, segments=1):
-    pinch = (np.asarray(vsg) - threshold + dibl * np.asarray(vsd)) / slope
+    vsg, vsd = np.asarray(vsg, dtype=float), np.asarray(vsd, dtype=float)
+    pinch = (vsg - threshold + dibl * vsd) / slope
     forward = ekv(pinch / ut)
-    reverse = ekv((pinch - np.asarray(vsd)) / ut)
-    return (segments * specific * (forward - reverse) * (1 + lam * np.sqrt(np.asarray(vsd) ** 2 + 1e-4))
+    reverse = ekv((pinch - vsd) / ut)
+    return (segments * specific * (forward - reverse) * (1 + lam * np.sqrt(vsd ** 2 + 1e-4))
             / (1 + theta * 2 * slope * ut * np.sqrt(forward)))
 
 
@@ -113,31 +96,12 @@ def mos_current(pinch, source, drain, specific, ut):
     return specific * (ekv((pinch - source) / ut) - ekv((pinch - drain) / ut))
 
 
-def logistic(u):
-    u = np.asarray(u, dtype=float)
-    return np.where(u < -40, np.exp(np.maximum(u, -700)), 1 / (1 + np.exp(-np.maximum(u, -40))))
-
-
-def positive(z, width):
-    z = np.asarray(z, dtype=float)
-    return np.where(z / width > 40, z, width * np.log1p(np.exp(np.minimum(z / width, 40))))
-
-
 def boost_transfer(vd, limit, ratio, slope, offset=0.0, rounding=0.02):
     """Boost current against the OTA input: a pair into a mirror with a built-in ratio."""
-    return limit * positive((1 + ratio) * logistic((np.asarray(vd) - offset) / slope) - ratio, rounding)
+    return limit * positive((1 + ratio) * special.expit((np.asarray(vd) - offset) / slope) - ratio, rounding)
 
 
-def _log_error(model, measured):
-    return np.log(np.maximum(model, 1e-30)) - np.log(measured)
-
-
-def _check(name, rms, bound):
-    if not math.isfinite(rms) or rms > bound:
-        raise FitError(f"{name}: residual {rms:.3g} above {bound:.3g}")
-
-
-# fits
+# DC fits
 
 def fit_pass(vsg, vsd, current, ut, floor=1e-6, bound=0.15):
     """Pass device law from I-V data of one segment; rms error in ln(I) above `floor`."""
@@ -147,73 +111,40 @@ def fit_pass(vsg, vsd, current, ut, floor=1e-6, bound=0.15):
         raise FitError("pass: too few points above the floor")
     vsg, vsd, current = vsg[keep], vsd[keep], current[keep]
 
-    def residual(p):
-        model = pass_current(vsg, vsd, math.exp(p[0]), p[1], p[2], math.exp(p[3]), math.exp(p[4]), p[5], ut)
-        return _log_error(model, current)
-
-    best = None
-    for threshold in (0.35, 0.5, 0.65):
-        for specific in (1e-5, 1e-4, 1e-3):
-            try:
-                params, rms = levenberg_marquardt(
-                    residual, [math.log(specific), threshold, 1.4, math.log(0.3), math.log(0.2), 0.05])
-            except FitError:
-                continue
-            if best is None or rms < best[1]:
-                best = (params, rms)
-    if best is None:
-        raise FitError("pass: no start point converged")
-    params, rms = best
-    _check("pass", rms, bound)
-    return {"pass_is": math.exp(params[0]), "pass_vt": params[1], "pass_n": params[2],
-            "pass_theta": math.exp(params[3]), "pass_lambda": math.exp(params[4]), "pass_dibl": params[5]}, rms
-
-
-def fit_m1(overdrive, vsd, current, ut, floor=1e-8, bound=0.1):
-    """M1 against its replica: current against vout - v1 at the given source-drain voltage."""
-    overdrive, vsd, current = (np.asarray(a, dtype=float) for a in (overdrive, vsd, current))
-    keep = current > floor
-    overdrive, vsd, current = overdrive[keep], vsd[keep], current[keep]
-    if overdrive.size < 5:
-        raise FitError("m1: too few points")
+    def law(p):
+        return np.exp(p[0]), p[1], p[2], np.exp(p[3]), np.exp(p[4]), p[5]
 
     def residual(p):
-        pinch = (overdrive + p[1]) / p[2]
-        return _log_error(mos_current(pinch, 0.0, vsd, math.exp(p[0]), ut), current)
+        return _log_ratio(pass_current(vsg, vsd, *law(p), ut), current)
 
-    params, rms = levenberg_marquardt(residual, [math.log(current.max()), 0.0, 1.3])
-    _check("m1", rms, bound)
-    return {"m1_is": math.exp(params[0]), "m1_shift": params[1], "m1_n": params[2]}, rms
+    starts = [[math.log(specific), threshold, 1.4, math.log(0.3), math.log(0.2), 0.05]
+              for threshold in (0.35, 0.5, 0.65) for specific in (1e-5, 1e-4, 1e-3)]
+    params, rms = solve("pass", residual, starts, bound)
+    return dict(zip(PASS_LAW, map(float, law(params)))), rms
 
 
-def fit_nmos(gate, source, drain, current, ut, floor=1e-8, bound=0.1, names=("is", "vt", "n"), slope=None):
-    """EKV NMOS with its body on vss: specific current, threshold and slope factor. A device
-    seen only in strong inversion can't tell its slope factor from its specific current, so
-    `slope` then fixes it."""
+def fit_mos(name, gate, source, drain, current, ut, thresholds=(0.3, 0.5, 0.7), slope=None, floor=1e-8,
+            bound=0.1):
+    """EKV MOS against its body: specific current, threshold and slope factor, with the rms error
+    in ln(I). A device seen only in strong inversion can't tell its slope factor from its specific
+    current, so `slope` then fixes it."""
     gate, source, drain, current = np.broadcast_arrays(*(np.asarray(a, dtype=float)
                                                          for a in (gate, source, drain, current)))
     keep = current > floor
     gate, source, drain, current = gate[keep], source[keep], drain[keep], current[keep]
     if gate.size < 5:
-        raise FitError(f"{names[0]}: too few points")
+        raise FitError(f"{name}: too few points")
 
-    def unpack(p):
-        return math.exp(p[0]), p[1], (slope if slope else p[2])
+    def law(p):
+        return float(np.exp(p[0])), float(p[1]), float(slope or p[2])
 
     def residual(p):
-        specific, threshold, factor = unpack(p)
-        return _log_error(mos_current((gate - threshold) / factor, source, drain, specific, ut), current)
+        specific, threshold, factor = law(p)
+        return _log_ratio(mos_current((gate - threshold) / factor, source, drain, specific, ut), current)
 
-    best = None
-    for threshold in (0.3, 0.5, 0.7):
-        start = [math.log(current.max()), threshold] + ([] if slope else [1.3])
-        params, rms = levenberg_marquardt(residual, start)
-        if best is None or rms < best[1]:
-            best = (params, rms)
-    params, rms = best
-    _check(names[0], rms, bound)
-    specific, threshold, factor = unpack(params)
-    return {names[0]: specific, names[1]: threshold, names[2]: factor}, rms
+    starts = [[math.log(current.max()), threshold] + ([] if slope else [1.3]) for threshold in thresholds]
+    params, rms = solve(name, residual, starts, bound)
+    return law(params), rms
 
 
 def fit_boost(vd, current, rounding=0.02, bound=0.05):
@@ -227,46 +158,34 @@ def fit_boost(vd, current, rounding=0.02, bound=0.05):
     def residual(p):
         return (boost_transfer(vd, p[0] * peak, p[1], p[2], 0.0, rounding) - current) / peak
 
-    best = None
-    for ratio in (1.0, 2.0, 4.0):
-        for slope in (0.01, 0.03):
-            params, rms = levenberg_marquardt(residual, [1.0, ratio, slope])
-            if params[2] > 0 and params[1] > 0 and (best is None or rms < best[1]):
-                best = (params, rms)
-    if best is None:
-        raise FitError("boost: no start point converged")
-    params, rms = best
-    _check("boost", rms, bound)
+    starts = [[1.0, ratio, slope] for ratio in (1.0, 2.0, 4.0) for slope in (0.01, 0.03)]
+    params, rms = solve("boost", residual, starts, bound, accept=lambda p: p[1] > 0 and p[2] > 0)
     return {"limit": params[0] * peak, "ratio": params[1], "slope": params[2]}, rms
 
 
-def dead_band(limit, ratio, slope, share=0.1, rounding=0.02):
+def dead_band(ratio, slope, share=0.1, rounding=0.02):
     """Input at which the boost reaches `share` of its limit."""
-    low, high = -1.0, 1.0
-    for _ in range(100):
-        middle = (low + high) / 2
-        if boost_transfer(middle, 1.0, ratio, slope, 0.0, rounding) < share:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    try:
+        return optimize.brentq(lambda vd: boost_transfer(vd, 1.0, ratio, slope, 0.0, rounding) - share, -1.0, 1.0)
+    except ValueError as error:
+        raise FitError(f"dead band: {error}")
 
 
-def fit_saturation(voltage, current, bound=0.08):
-    """Amplitude and knee of I = A (1 - exp(-V / knee)), for a sink against its drain voltage."""
+def fit_knee(voltage, current, amplitude=None, bound=0.08):
+    """Knee of I = A (1 - exp(-V / knee)), for a sink or mirror leaving saturation, with A fitted
+    unless `amplitude` gives it; rms error relative to A."""
     voltage, current = np.asarray(voltage, dtype=float), np.asarray(current, dtype=float)
-    peak = current.max()
-    if not peak > 0:
-        raise FitError("saturation: no current")
+    peak = amplitude or current.max()
+    if voltage.size < 5 or not peak > 0:
+        raise FitError("knee: too few points or no current")
 
     def residual(p):
-        return (p[0] * peak * (1 - np.exp(-voltage / p[1])) - current) / peak
+        height = amplitude or p[1] * peak
+        return (height * (1 - np.exp(-voltage / p[0])) - current) / peak
 
-    params, rms = levenberg_marquardt(residual, [1.0, 0.05])
-    _check("saturation", rms, bound)
-    if params[1] <= 0:
-        raise FitError("saturation: knee not positive")
-    return params[0] * peak, params[1], rms
+    starts = [[knee] + ([] if amplitude else [1.0]) for knee in (0.02, 0.1, 0.3)]
+    params, rms = solve("knee", residual, starts, bound, accept=lambda p: p[0] > 0)
+    return float(params[0]), rms
 
 
 def fit_diode_with_sink(vsg, extra, ut, bound=0.05):
@@ -275,135 +194,140 @@ def fit_diode_with_sink(vsg, extra, ut, bound=0.05):
     vsg, extra = np.asarray(vsg, dtype=float), np.asarray(extra, dtype=float)
 
     def residual(p):
-        total = math.exp(p[0]) + extra
-        return (math.exp(p[1]) * ekv((vsg - p[2]) / p[3] / ut) - total) / total
+        total = np.exp(p[0]) + extra
+        return (np.exp(p[1]) * ekv((vsg - p[2]) / p[3] / ut) - total) / total
 
-    best = None
-    floor = max(float(np.max(extra)) / 100, 1e-10)
-    for threshold in (0.4, 0.6, 0.8):
-        params, rms = levenberg_marquardt(residual, [math.log(floor), math.log(floor), threshold, 1.3])
-        if params[3] > 0 and (best is None or rms < best[1]):
-            best = (params, rms)
-    if best is None:
-        raise FitError("diode: no start point converged")
-    params, rms = best
-    _check("diode", rms, bound)
+    floor = math.log(max(float(np.max(extra)) / 100, 1e-10))
+    starts = [[floor, floor, threshold, 1.3] for threshold in (0.4, 0.6, 0.8)]
+    params, rms = solve("diode", residual, starts, bound, accept=lambda p: p[3] > 0)
     return math.exp(params[0]), math.exp(params[1]), params[2], params[3], rms
 
 
 def lag_time_constant(time, value, start):
-    """First-order time constant of a step response: its time to half of the final change,
-    from the step's start, over ln 2."""
+    """First-order time constant of a step response: its time from `start` to half of the final
+    change, over ln 2."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     if time.size < 10 or not np.all(np.isfinite(value)):
         raise FitError("lag: no waveform")
-    before = value[time <= start]
+    before = np.flatnonzero(time <= start)
     if before.size == 0:
         raise FitError("lag: no sample before the step")
-    initial = before[-1]
-    final = np.mean(value[time >= time[0] + 0.9 * (time[-1] - time[0])])
-    change = final - initial
+    initial = value[before[-1]]
+    change = np.mean(value[time >= time[0] + 0.9 * (time[-1] - time[0])]) - initial
     if abs(change) < 1e-15:
         raise FitError("lag: no response")
     share = (value - initial) / change
-    after = np.nonzero((time > start) & (share >= 0.5))[0]
+    after = np.flatnonzero((time > start) & (share >= 0.5))
     if after.size == 0:
         raise FitError("lag: never reaches half")
     k = after[0]
-    t_half = time[k - 1] + (0.5 - share[k - 1]) / (share[k] - share[k - 1]) * (time[k] - time[k - 1])
-    return (t_half - start) / math.log(2)
+    return (np.interp(0.5, share[k - 1:k + 1], time[k - 1:k + 1]) - start) / math.log(2)
 
+
+# small-signal fits
 
 def capacitance(frequency, admittance):
     """Median of Im(Y) / omega."""
-    frequency = np.asarray(frequency, dtype=float)
-    values = np.imag(np.asarray(admittance)) / (2 * np.pi * frequency)
+    values = np.imag(np.asarray(admittance)) / (2 * np.pi * np.asarray(frequency, dtype=float))
     if values.size == 0:
         raise FitError("capacitance: no points")
     return float(np.median(np.abs(values)))
 
 
-def fit_single_pole(frequency, gain, bound=0.1):
-    """A0 / (1 + s tau) from complex data: 1 / gain is linear in 1 / A0 and tau / A0, and each
-    point is weighted by |gain| so that the fit holds its relative error."""
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain)
-    inverse = 1 / gain
-    weight = np.abs(gain)
-    matrix = np.concatenate([np.stack([weight, np.zeros_like(omega)], 1),
-                             np.stack([np.zeros_like(omega), weight * omega], 1)])
-    target = np.concatenate([weight * inverse.real, weight * inverse.imag])
-    (a, b), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if a <= 0 or b <= 0:
-        raise FitError("single pole: gain or pole not positive")
-    dc_gain, tau = 1 / a, b / a
-    model = dc_gain / (1 + 1j * omega * tau)
-    error = float(np.sqrt(np.mean(np.abs(model / gain - 1) ** 2)))
-    _check("single pole", error, bound)
-    return dc_gain, tau, error
+def fit_first_order(name, frequency, response, bound=0.1, h0=None, h_inf=None, relative=False):
+    """(h0 + h_inf s tau) / (1 + s tau) from complex data, with h0 or h_inf held where given: a
+    single pole holds h_inf at 0 and a high-pass h0 at 0, and then the other gain must come out
+    positive. The error is taken point by point against |response| (`relative`) or against its
+    peak. Returns h0, h_inf, tau and the rms error."""
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response)
+    s = 2j * np.pi * frequency
+    peak = np.max(np.abs(response))
+    scale = np.abs(response) if relative else peak
 
-
-def fit_step_response(frequency, response, bound=0.15):
-    """(h0 + h_inf s tau) / (1 + s tau) from complex data: a response that steps from h0 to h_inf
-    near 1 / (2 pi tau)."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    response = np.asarray(response)
-    scale = np.max(np.abs(response))
+    def unpack(p):
+        values = iter(p)
+        low = next(values) * peak if h0 is None else h0
+        high = next(values) * peak if h_inf is None else h_inf
+        return low, high, float(np.exp(next(values)))
 
     def residual(p):
-        tau = math.exp(p[2])
-        error = ((p[0] + p[1] * s * tau) / (1 + s * tau) - response) / scale
-        return np.concatenate([error.real, error.imag])
+        low, high, tau = unpack(p)
+        return ((low + high * s * tau) / (1 + s * tau) - response) / scale
 
-    best = None
-    for corner in np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), 5):
-        start = [response[0].real, response[-1].real, math.log(1 / (2 * math.pi * corner))]
-        params, rms = levenberg_marquardt(residual, start)
-        if best is None or rms < best[1]:
-            best = (params, rms)
-    (h0, h_inf, log_tau), rms = best
-    error = rms * math.sqrt(2)
-    _check("step response", error, bound)
-    return h0, h_inf, math.exp(log_tau), error
+    gains = ([response[0].real / peak] if h0 is None else []) + ([response[-1].real / peak] if h_inf is None else [])
+    starts = [gains + [-math.log(2 * math.pi * corner)]
+              for corner in np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), 5)]
+    held = h0 is not None or h_inf is not None
+    params, error = solve(name, residual, starts, bound, accept=lambda p: not held or p[0] > 0)
+    return unpack(params) + (error,)
 
 
-def fit_high_pass(frequency, transfer, bound=0.1):
-    """s a / (1 + s b) from complex data; returns a, b and the rms error against the peak."""
+def coupler_response(frequency, c_hp, r_hp, c_node, g_cm, c_cm):
+    """hp and vcm against VOUT for a high-pass whose resistor returns to a common-mode node of
+    conductance g_cm and capacitance c_cm."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    transfer = np.asarray(transfer)
-    scale = np.max(np.abs(transfer))
+    share = (1 / r_hp) / (1 / r_hp + g_cm + s * c_cm)
+    hp = s * c_hp / (s * c_hp + s * c_node + (1 - share) / r_hp)
+    return hp, hp * share
+
+
+def fit_coupler(frequency, hp, cm, c_hp, r_hp, bound=0.08):
+    """c_node, g_cm and c_cm of a coupler from its hp and vcm transfers."""
+    hp, cm = np.asarray(hp), np.asarray(cm)
 
     def residual(p):
-        error = (s * math.exp(p[0]) / (1 + s * math.exp(p[1])) - transfer) / scale
-        return np.concatenate([error.real, error.imag])
+        model_hp, model_cm = coupler_response(frequency, c_hp, r_hp, *np.exp(p))
+        return np.concatenate([model_hp - hp, model_cm - cm])
 
-    best = None
-    for corner in np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), 5):
-        tau = 1 / (2 * math.pi * corner)
-        params, rms = levenberg_marquardt(residual, [math.log(scale * tau), math.log(tau)])
-        if best is None or rms < best[1]:
-            best = (params, rms)
-    params, rms = best
-    error = rms * math.sqrt(2)
-    _check("high-pass", error, bound)
-    return math.exp(params[0]), math.exp(params[1]), error
+    starts = [np.log([0.1e-12, g_cm, 0.1e-12]) for g_cm in (1e-7, 1e-6, 1e-5)]
+    params, error = solve("coupler", residual, starts, bound)
+    c_node, g_cm, c_cm = np.exp(params)
+    return {"c_node": float(c_node), "g_cm": float(g_cm), "c_cm": float(c_cm)}, error
 
 
-def golden_minimum(function, low, high, iterations=40):
-    ratio = (math.sqrt(5) - 1) / 2
-    a, b = low, high
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    fc, fd = function(c), function(d)
-    for _ in range(iterations):
-        if fc < fd:
-            b, d, fd = d, c, fc
-            c = b - ratio * (b - a)
-            fc = function(c)
-        else:
-            a, c, fc = c, d, fd
-            d = a + ratio * (b - a)
-            fd = function(d)
-    return (a + b) / 2
+# ota_b's response to a VOUT fall, as in models/succor.va
+
+def ota_b_inputs(time, vout, params):
+    """ota_b's pair input (vcm_b - hp_b) and its kicked mirror gate against time, from rest, for a
+    VOUT waveform: the hp_b coupler with its common-mode node, and the kick node."""
+    r, g = params["r_hp_b"], params["g_cm_b"]
+    capacitance_matrix = np.diag([params["c_hp_b"] + params["c_node_b"], params["c_cm_b"],
+                                  params["c_kick_ota"] + params["kick_ota_c"]])
+    conductance = np.array([[1 / r, -1 / r, 0], [-1 / r, 1 / r + g, 0], [0, 0, params["kick_ota_g"]]])
+    coupling = np.array([params["c_hp_b"], 0, params["c_kick_ota"]])
+
+    # Backward Euler, because c_cm_b can fit to almost nothing and leave the system too stiff
+    # for lsim's matrix exponential
+    vout = np.asarray(vout, dtype=float)
+    states = np.zeros((time.size, 3))
+    for k in range(1, time.size):
+        step = time[k] - time[k - 1]
+        states[k] = np.linalg.solve(capacitance_matrix / step + conductance,
+                                    (capacitance_matrix @ states[k - 1] + coupling * (vout[k] - vout[k - 1])) / step)
+    hp, cm, kick = states.T
+    return cm - hp, kick
+
+
+def ota_b_share(time, pair, kick, params, kick_gain, tau):
+    """ota_b's share of its limit: the static transfer of the pair and kicked mirror, through the
+    output lag."""
+    drive = ((1 + params["ota_b_ratio"]) * special.expit((pair - params["ota_b_offset"]) / params["ota_b_slope"])
+             - params["ota_b_ratio"] - kick_gain * kick)
+    _, share, _ = signal.lsim(([1.0], [tau, 1.0]), positive(drive, params["ota_b_round"]), time)
+    return share
+
+
+def fit_ota_b(time, vout, params, measured, tau, bound=0.15):
+    """Kick gain and output lag of ota_b from its measured share of the limit, starting from the
+    lag `tau`; rms error relative to the peak share."""
+    pair, kick = ota_b_inputs(time, vout, params)
+    peak = max(float(np.max(measured)), 1e-9)
+
+    def residual(p):
+        return (ota_b_share(time, pair, kick, params, p[0], np.exp(p[1])) - measured) / peak
+
+    (gain, log_tau), rms = solve("ota_b", residual, [[10.0, math.log(tau)]], bound, accept=lambda p: p[0] >= 0)
+    return gain, math.exp(log_tau), rms
 
 
 # figures from waveforms
@@ -413,6 +337,8 @@ def _window(time, vout, before, start, stop, name):
     time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
     if time.size < 10 or time[0] > before or time[-1] < stop:
         raise FitError(f"{name}: waveform does not span the window")
+    if not np.all(np.isfinite(vout)):
+        raise FitError(f"{name}: VOUT not finite")
     window = (time >= start) & (time <= stop)
     if not window.any():
         raise FitError(f"{name}: no sample in the window")
@@ -425,11 +351,17 @@ def undershoot(time, vout, before, start, stop):
     return float(initial - window.min())
 
 
+def overshoot(time, vout, before, start, stop):
+    """The highest VOUT from `start` to `stop` less VOUT at `before`."""
+    initial, window = _window(time, vout, before, start, stop, "overshoot")
+    return float(window.max() - initial)
+
+
 def peak_move(time, vout, before, start, stop):
     """Largest |VOUT - VOUT(before)| from `start` to `stop`, with its sign."""
     initial, window = _window(time, vout, before, start, stop, "peak move")
     move = window - initial
-    return float(move[int(np.argmax(np.abs(move)))])
+    return float(move[np.argmax(np.abs(move))])
 
 
 def rejection_db(frequency, vout, vin):
@@ -451,65 +383,6 @@ def error_pct(model, reference):
     if not reference > 0 or not math.isfinite(model):
         raise FitError("agreement: reference not positive")
     return 100 * abs(model - reference) / reference
-
-
-def coupler_response(frequency, c_hp, r_hp, c_node, g_cm, c_cm):
-    """hp and vcm against VOUT for a high-pass whose resistor returns to a common-mode node of
-    conductance g_cm and capacitance c_cm."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    share = (1 / r_hp) / (1 / r_hp + g_cm + s * c_cm)
-    hp = s * c_hp / (s * c_hp + s * c_node + (1 - share) / r_hp)
-    return hp, hp * share
-
-
-def fit_coupler(frequency, hp, cm, c_hp, r_hp, bound=0.08):
-    """c_node, g_cm and c_cm of a coupler from its hp and vcm transfers."""
-    frequency = np.asarray(frequency, dtype=float)
-    hp, cm = np.asarray(hp), np.asarray(cm)
-
-    def residual(p):
-        model_hp, model_cm = coupler_response(frequency, c_hp, r_hp, *np.exp(p))
-        error = np.concatenate([model_hp - hp, model_cm - cm])
-        return np.concatenate([error.real, error.imag])
-
-    best = None
-    for g_cm in (1e-7, 1e-6, 1e-5):
-        params, rms = levenberg_marquardt(residual, np.log([0.1e-12, g_cm, 0.1e-12]))
-        if best is None or rms < best[1]:
-            best = (params, rms)
-    params, rms = best
-    error = rms * math.sqrt(2)
-    _check("coupler", error, bound)
-    c_node, g_cm, c_cm = np.exp(params)
-    return {"c_node": float(c_node), "g_cm": float(g_cm), "c_cm": float(c_cm)}, error
-
-
-def simulate_ota_b(time, vout, params, kick_gain, tau):
-    """ota_b's share of its limit against time for a given VOUT waveform: the hp_b coupler with
-    its common-mode node, the kick node of its mirror, the static transfer and the output lag,
-    as in models/succor.va. Each step is solved implicitly."""
-    time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
-    r, g = params["r_hp_b"], params["g_cm_b"]
-    capacitance = np.diag([params["c_hp_b"] + params["c_node_b"], params["c_cm_b"],
-                           params["c_kick_ota"] + params["kick_ota_c"]])
-    conductance = np.array([[1 / r, -1 / r, 0], [-1 / r, 1 / r + g, 0], [0, 0, params["kick_ota_g"]]])
-    coupling = np.array([params["c_hp_b"], 0, params["c_kick_ota"]])
-    states, share = np.zeros(3), 0.0
-    result = np.zeros(time.size)
-    inverse, last_step = None, None
-    for k in range(1, time.size):
-        step = time[k] - time[k - 1]
-        if step != last_step:
-            inverse = np.linalg.inv(capacitance / step + conductance)
-            last_step = step
-        states = inverse @ (capacitance @ states / step + coupling * (vout[k] - vout[k - 1]) / step)
-        hp, cm, kick = states
-        drive = ((1 + params["ota_b_ratio"]) * logistic((cm - hp - params["ota_b_offset"]) / params["ota_b_slope"])
-                 - params["ota_b_ratio"] - kick_gain * kick)
-        target = float(positive(drive, params["ota_b_round"]))
-        share = (share + step / tau * target) / (1 + step / tau)
-        result[k] = share
-    return result
 
 
 class Schedule:
@@ -559,18 +432,3 @@ class Schedule:
                 swept = start + (stop - start) * (time[keep] - begin) / self.ramp
                 return (swept,) + tuple(np.asarray(vector)[keep] for vector in vectors)
         raise FitError(f"no window {label}")
-
-
-def fit_knee(voltage, share, bound=0.05):
-    """Knee of share = 1 - exp(-V / knee), for a mirror output leaving saturation."""
-    voltage, share = np.asarray(voltage, dtype=float), np.asarray(share, dtype=float)
-    if voltage.size < 5:
-        raise FitError("knee: too few points")
-
-    def cost(knee):
-        return float(np.mean((1 - np.exp(-voltage / knee) - share) ** 2))
-
-    knee = golden_minimum(cost, 1e-3, 1.0)
-    rms = math.sqrt(cost(knee))
-    _check("knee", rms, bound)
-    return knee, rms

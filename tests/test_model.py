@@ -92,20 +92,28 @@ def test_m1_law_recovered():
     overdrive = np.linspace(-0.3, 0.15, 60)
     vsd = 0.9 + overdrive
     current = fitting.mos_current((overdrive + 0.3) / 1.5, 0.0, vsd, 2e-7, UT)
-    params, rms = fitting.fit_m1(overdrive, vsd, current, UT, floor=1e-9)
+    (specific, threshold, slope), rms = fitting.fit_mos("m1", overdrive, 0.0, vsd, current, UT,
+                                                        thresholds=(-0.3, 0.0, 0.3), floor=1e-9)
     assert rms < 0.01
-    assert abs(params["m1_shift"] - 0.3) < 0.01
-    assert abs(params["m1_n"] - 1.5) < 0.05
-    assert abs(params["m1_is"] / 2e-7 - 1) < 0.1
+    assert abs(threshold + 0.3) < 0.01
+    assert abs(slope - 1.5) < 0.05
+    assert abs(specific / 2e-7 - 1) < 0.1
 
 
 def test_nmos_law_recovered_and_fixed_slope():
     gate = np.linspace(0.6, 1.6, 50)
     current = fitting.mos_current((gate - 0.55) / 1.4, 0.3, 0.9, 5e-5, UT)
-    params, _ = fitting.fit_nmos(gate, 0.3, 0.9, current, UT, names=("is", "vt", "n"))
-    assert abs(params["vt"] - 0.55) < 0.01 and abs(params["n"] - 1.4) < 0.05
-    fixed, _ = fitting.fit_nmos(gate, 0.3, 0.9, current, UT, names=("is", "vt", "n"), slope=1.4)
-    assert fixed["n"] == 1.4 and abs(fixed["vt"] - 0.55) < 0.01
+    (_, threshold, slope), _ = fitting.fit_mos("m2", gate, 0.3, 0.9, current, UT)
+    assert abs(threshold - 0.55) < 0.01 and abs(slope - 1.4) < 0.05
+    (_, threshold, slope), _ = fitting.fit_mos("m2", gate, 0.3, 0.9, current, UT, slope=1.4)
+    assert slope == 1.4 and abs(threshold - 0.55) < 0.01
+
+
+def test_mos_fit_misses_its_bound_on_a_wrong_law():
+    gate = np.linspace(0.6, 1.6, 50)
+    current = 1e-6 * np.exp(-((gate - 1.1) / 0.1) ** 2) + 1e-7
+    with pytest.raises(FitError, match="m2"):
+        fitting.fit_mos("m2", gate, 0.3, 0.9, current, UT)
 
 
 def test_diode_with_sink_recovered():
@@ -117,12 +125,15 @@ def test_diode_with_sink_recovered():
     assert abs(threshold - 0.9) < 0.01 and abs(slope - 1.2) < 0.03
 
 
-def test_saturation_and_knee_recovered():
+def test_knee_recovered_with_and_without_amplitude():
     voltage = np.linspace(0.01, 0.5, 50)
-    amplitude, knee, rms = fitting.fit_saturation(voltage, 40e-6 * (1 - np.exp(-voltage / 0.08)))
-    assert abs(amplitude / 40e-6 - 1) < 0.01 and abs(knee - 0.08) < 0.002
-    knee, _ = fitting.fit_knee(voltage, 1 - np.exp(-voltage / 0.1))
+    knee, rms = fitting.fit_knee(voltage, 40e-6 * (1 - np.exp(-voltage / 0.08)))
+    assert abs(knee - 0.08) < 0.002 and rms < 1e-3
+    knee, _ = fitting.fit_knee(voltage, 1 - np.exp(-voltage / 0.1), amplitude=1.0)
     assert abs(knee - 0.1) < 0.002
+    # a held amplitude that is twice too high can't be met
+    with pytest.raises(FitError, match="knee"):
+        fitting.fit_knee(voltage, 0.5 * (1 - np.exp(-voltage / 0.1)), amplitude=1.0)
 
 
 # boost paths
@@ -145,10 +156,12 @@ def test_boost_is_off_at_rest_and_rises_with_input():
 
 
 def test_dead_band_widens_with_mirror_ratio():
-    narrow = fitting.dead_band(1.0, 1.0, 0.03)
-    wide = fitting.dead_band(1.0, 2.0, 0.03)
+    narrow = fitting.dead_band(1.0, 0.03)
+    wide = fitting.dead_band(2.0, 0.03)
     assert wide > narrow > 0
     assert abs(fitting.boost_transfer(wide, 1.0, 2.0, 0.03) - 0.1) < 1e-6
+    # a tenth of the limit needs 3 logistic - 2 = 0.1, so the input is slope ln(0.7 / 0.3)
+    assert abs(wide / (0.03 * math.log(0.7 / 0.3)) - 1) < 0.01
 
 
 def test_lag_time_constant_rising_and_falling():
@@ -173,12 +186,25 @@ def test_kick_speeds_ota_b_and_a_rise_does_not_fire_it():
               "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
     time = np.arange(0, 1e-6, 0.5e-9)
     fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
-    plain = fitting.simulate_ota_b(time, fall, params, 0.0, 20e-9)
-    kicked = fitting.simulate_ota_b(time, fall, params, 10.0, 20e-9)
+    inputs = fitting.ota_b_inputs(time, fall, params)
+    plain = fitting.ota_b_share(time, *inputs, params, 0.0, 20e-9)
+    kicked = fitting.ota_b_share(time, *inputs, params, 10.0, 20e-9)
     assert plain.max() > 0.1
     assert kicked[time < 200e-9].max() > plain[time < 200e-9].max()
     rise = 2.4 - fall
-    assert fitting.simulate_ota_b(time, rise, params, 10.0, 20e-9).max() < 0.01
+    assert fitting.ota_b_share(time, *fitting.ota_b_inputs(time, rise, params), params, 10.0, 20e-9).max() < 0.01
+
+
+def test_ota_b_fit_recovers_kick_gain_and_lag():
+    params = {"c_hp_b": 4e-12, "c_node_b": 0.1e-12, "r_hp_b": 1e6, "g_cm_b": 2e-6, "c_cm_b": 1e-30,
+              "c_kick_ota": 0.8e-12, "kick_ota_c": 0.1e-12, "kick_ota_g": 1e-5, "ota_b_ratio": 2.0,
+              "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
+    time = np.arange(0, 1e-6, 0.5e-9)
+    fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
+    measured = fitting.ota_b_share(time, *fitting.ota_b_inputs(time, fall, params), params, 5.0, 25e-9)
+    gain, tau, rms = fitting.fit_ota_b(time, fall, params, measured, 50e-9)
+    assert rms < 1e-3
+    assert abs(gain / 5.0 - 1) < 0.02 and abs(tau / 25e-9 - 1) < 0.02
 
 
 # small-signal fits
@@ -186,8 +212,12 @@ def test_kick_speeds_ota_b_and_a_rise_does_not_fire_it():
 def test_single_pole_recovered():
     frequency = np.logspace(1, 6, 51)
     gain = 4000 / (1 + 2j * np.pi * frequency * 4e-4)
-    dc_gain, tau, error = fitting.fit_single_pole(frequency, gain)
-    assert abs(dc_gain / 4000 - 1) < 1e-3 and abs(tau / 4e-4 - 1) < 1e-3
+    dc_gain, high, tau, error = fitting.fit_first_order("lvgc gain", frequency, gain, h_inf=0.0, relative=True)
+    assert abs(dc_gain / 4000 - 1) < 1e-3 and abs(tau / 4e-4 - 1) < 1e-3 and high == 0.0
+    # a second pole can't be met by one
+    with pytest.raises(FitError, match="lvgc gain"):
+        fitting.fit_first_order("lvgc gain", frequency, gain / (1 + 2j * np.pi * frequency * 2e-4), h_inf=0.0,
+                                relative=True, bound=0.1)
 
 
 def test_step_response_recovered_either_way():
@@ -195,15 +225,18 @@ def test_step_response_recovered_either_way():
     s = 2j * np.pi * frequency
     for h0, h_inf in ((0.86, 1.0), (1.0, 0.2)):
         response = (h0 + h_inf * s * 4e-4) / (1 + s * 4e-4)
-        fit_h0, fit_inf, tau, _ = fitting.fit_step_response(frequency, response)
+        fit_h0, fit_inf, tau, _ = fitting.fit_first_order("lvgc supply", frequency, response)
         assert abs(fit_h0 - h0) < 1e-3 and abs(fit_inf - h_inf) < 1e-3 and abs(tau / 4e-4 - 1) < 1e-2
 
 
 def test_high_pass_recovered():
     frequency = np.logspace(3, 9, 61)
     s = 2j * np.pi * frequency
-    a, b, _ = fitting.fit_high_pass(frequency, s * 2e-7 / (1 + s * 2.2e-7))
-    assert abs(a / 2e-7 - 1) < 1e-3 and abs(b / 2.2e-7 - 1) < 1e-3
+    low, high, tau, _ = fitting.fit_first_order("kick_ota", frequency, s * 2e-7 / (1 + s * 2.2e-7), h0=0.0)
+    assert low == 0.0 and abs(high * tau / 2e-7 - 1) < 1e-3 and abs(tau / 2.2e-7 - 1) < 1e-3
+    # a low-pass is no high-pass
+    with pytest.raises(FitError, match="kick_ota"):
+        fitting.fit_first_order("kick_ota", frequency, 1 / (1 + s * 2.2e-7), h0=0.0)
 
 
 def test_coupler_recovered():
@@ -238,6 +271,39 @@ def test_undershoot_needs_its_window():
     time, vout = dip_waveform(0.03, 0.05)
     with pytest.raises(FitError):
         fitting.undershoot(time[:100], vout[:100], 14.99e-6, 15e-6, 20e-6)
+
+
+def release_waveform(first, second, dip=0.0):
+    """1.2 V at light load, 1.18 V at 20 mA from 15.2 to 80 us, then two peaks and a dip after
+    the release."""
+    time = np.linspace(0, 85e-6, 17001)
+    loaded = (time > 15.2e-6) & (time < 80e-6)
+    vout = 1.2 - 0.02 * loaded
+    for height, centre in ((first, 80.5e-6), (second, 82e-6), (-dip, 83e-6)):
+        vout = vout + height * np.exp(-((time - centre) / 0.2e-6) ** 2)
+    return time, vout
+
+
+def test_overshoot_takes_the_higher_peak_in_either_order():
+    for first, second in ((0.3, 0.2), (0.2, 0.3)):
+        time, vout = release_waveform(first, second)
+        # measured from the loaded level, 1.18 V, not from the light-load level
+        assert abs(fitting.overshoot(time, vout, 79.99e-6, 80e-6, 85e-6) - 0.32) < 1e-3
+
+
+def test_overshoot_reads_peaks_not_dips():
+    time, vout = release_waveform(0.05, 0.0, dip=0.1)
+    assert abs(fitting.overshoot(time, vout, 79.99e-6, 80e-6, 85e-6) - 0.07) < 1e-3
+    assert abs(fitting.undershoot(time, vout, 79.99e-6, 80e-6, 85e-6) - 0.08) < 1e-3
+
+
+def test_overshoot_needs_its_window_and_finite_samples():
+    time, vout = release_waveform(0.3, 0.2)
+    with pytest.raises(FitError, match="span"):
+        fitting.overshoot(time[time < 82e-6], vout[time < 82e-6], 79.99e-6, 80e-6, 85e-6)
+    vout[time > 81e-6] = np.nan
+    with pytest.raises(FitError, match="finite"):
+        fitting.overshoot(time, vout, 79.99e-6, 80e-6, 85e-6)
 
 
 def test_peak_move_keeps_the_larger_side_and_its_sign():
@@ -295,8 +361,21 @@ def test_open_regulator_drops_and_joins():
 def test_step_lines_follow_the_step_bench():
     lines = characterise.step_lines()
     assert any(line.startswith("xdut") for line in lines)
-    assert "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m)" in lines
+    assert "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m 80u 20m 80.2u 0.1m)" in lines
+    assert [line for line in lines if line.startswith("iload")] == [characterise.STEP_LOAD]
     assert not any(line.startswith(("vmark2", "xcopy", "+")) for line in lines)
+
+
+def test_step_lines_fail_when_the_bench_moves_its_edges(tmp_path):
+    with open(characterise.STEP_DECK) as handle:
+        text = handle.read()
+    for old, new in (("80u 20m 80.2u 0.1m)", "85u 20m 85.2u 0.1m)"), ("15u 0.1m 15.2u 20m", "20u 0.1m 20.2u 20m"),
+                     ("iload vout", "* iload vout")):
+        assert old in text
+        moved = tmp_path / "step_hi.sp"
+        moved.write_text(text.replace(old, new))
+        with pytest.raises(FitError, match="load"):
+            characterise.step_lines(str(moved))
 
 
 def test_records_table_keeps_rows_in_order():

@@ -87,7 +87,7 @@ Figures that read devices inside the drawn core (M1 against its replica, the boo
 
 ### Model
 
-models/succor.va is a Verilog-A model of the whole regulator, compiled by OpenVAF (`make model`) and loaded by ngspice with `pre_osdi`. Its equations keep the nodes of the schematic that carry the transient (pass gate, Miller midpoint, x, v1, vdyn, both high-pass outputs and their common-mode levels, and the kicked mirror gates), and the model card `succor_hi` or `succor_lo` chooses the range. The bench `model` (models/characterise.py) characterises every block at its corner on the same netlist as the other benches (core extracted), fits the model's parameters, and runs the 0.1 to 20 mA step of step_hi on the model and on the transistors. In the CI run the model gives 86.7 mV against 89.7 mV on the transistors at tt, an error of 3.40 % against the 25 % row.
+models/succor.va is a Verilog-A model of the whole regulator, compiled by OpenVAF (`make model`) and loaded by ngspice with `pre_osdi`. Its equations keep the nodes of the schematic that carry the transient (pass gate, Miller midpoint, x, v1, vdyn, both high-pass outputs and their common-mode levels, and the kicked mirror gates), and the model card `succor_hi` or `succor_lo` chooses the range. The bench `model` (models/characterise.py) characterises every block at its corner on the same netlist as the other benches (core extracted), fits the model's parameters, and runs the 0.1 to 20 mA step of step_hi on the model and on the transistors. In the CI run the model gives 86.7 mV against 89.7 mV on the transistors at tt, an error of 3.40 % against the 25 % row. The bench also runs that step's release (20 to 0.1 mA at 80 us, as in step_hi) and prints the overshoot from the model and from the transistors, unbound.
 
 The same bench records, from the model and unbound, line steps (VIN 1.5 to 1.95 V and back with 1 us edges) and supply rejection from 100 Hz to 10 MHz. At tt in the high range the step up moves VOUT by 251 mV at 20 mA and 262 mV at no load, and the step back by -123 and -181 mV. The rejection at 20 mA is 34.6 dB at 100 Hz, 19.6 dB at 10 kHz and 2.6 dB at 100 kHz. `make model-records` runs longer sweeps at every corner into doc/model_records.md. The planted fault tests/faults/comp_coupling.patch (comp's coupling units wired as Miller units) is caught by undershoot_hi (192.1 to 253.6 mV in the CI run) and moves the model's undershoot from 86.7 to 224.2 mV at tt (`signoff sim` on a patched copy). The equations, the run that fits each parameter and a check of the records against the transistors are in doc/design_notes.md (Model).
 
@@ -153,7 +153,7 @@ In the whole-circuit benches the cell `succor` (cells/ldo.spice) runs rangectl i
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng for d_cosim), OpenVAF for the model, OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts at FLOW_HOME for the flow bench, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. In the CI run of 06b6198 both succor.toml and core.toml end in SIGNOFF PASS.
+Required tools: `signoff` (the project's sign-off command), ngspice 45 with the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest (the model's fits use scipy), the KLayout Python module at PYTHON_EXE (default /opt/eda/bin/python3) for the layout, Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng for d_cosim), OpenVAF for the model, OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts at FLOW_HOME for the flow bench, and make. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. In the CI run of 06b6198 both succor.toml and core.toml end in SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
@@ -169,6 +169,6 @@ Required tools: `signoff` (the project's sign-off command), ngspice 45 with the 
 | `make logic` | the logic bench into build/logic |
 | `make flow` | rangectl through the OpenROAD flow into build/flow, then its route violations, slack and supply current (about a minute on 2 cores) |
 | `make model` | compiles models/succor.va into build/model/succor.osdi (the bench `model` does this when the file is older than its source) |
-| `make model-records` | the model's supply rejection and line steps over loads, supplies and corners into doc/model_records.md (about 3 minutes) |
+| `make model-records` | the model's supply rejection and line steps over loads, supplies and corners into doc/model_records.md, in a virtual environment with scipy (about 3 minutes) |
 | `make plots` | the datasheet's plots in doc/ from build/signoff/succor/spec, in a virtual environment with matplotlib |
-| `bash .ci/run` | CI: installs pytest and numpy in a fresh virtual environment, then `make test` |
+| `bash .ci/run` | CI: installs pytest, numpy and scipy in a fresh virtual environment, then `make test` |

@@ -214,19 +214,19 @@ The bench `model` (models/characterise.py) runs these decks at its corner, on th
 | kick_hi, kick_lo | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), kick node conductances and capacitances, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
 | lvgc_hi, lvgc_lo | lvgc opened at fb through 1 GH and 1 F | lvgc_gain, lvgc_tau, lvgc_supply_dc, lvgc_supply_hf, lvgc_supply_tau |
 
-md_ratio (MD2 to MD3) and ml7_current (ML7 to M3) are unit counts read from cells/dynbias.spice and cells/err.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
+md_ratio (MD2 to MD3) and ml7_current (ML7 to M3) are unit counts read from cells/dynbias.spice and cells/err.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit is solved by scipy.optimize.least_squares from one or a few start points and has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
 
-The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp (its sources, harness and first sampling mark, up to 20 us) once with the ldo of cells/ldo.spice and once with the model, and prints both undershoots. On this revision `signoff sim signoff/succor.toml model --corner C --out build/h/model.C` gives:
+The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp and its release (the deck's sources, harness and first sampling mark, with the load stepping up at 15 us and back to 0.1 mA at 80 us, up to 85 us) once with the ldo of cells/ldo.spice and once with the model. It prints both undershoots, and both overshoots on the release, which no row binds. On this revision `signoff sim signoff/succor.toml model --corner C` gives:
 
-| corner | model | transistors (extracted core) | error |
-|---|---|---|---|
-| tt | 86.7 mV | 89.7 mV | 3.4 % |
-| slow_cold | 78.0 mV | 81.1 mV | 3.8 % |
-| fast_hot | 96.0 mV | 97.7 mV | 1.7 % |
+| corner | undershoot, model | undershoot, transistors (extracted core) | error | overshoot, model | overshoot, transistors |
+|---|---|---|---|---|---|
+| tt | 86.7 mV | 89.7 mV | 3.4 % | 324.8 mV | 348.2 mV |
+| slow_cold | 78.0 mV | 81.1 mV | 3.8 % | 278.3 mV | 281.8 mV |
+| fast_hot | 96.1 mV | 97.7 mV | 1.7 % | 346.0 mV | 378.2 mV |
 
-The bench takes 55 to 70 s at each corner. Its step waveforms are in step_model.csv and step_transistors.csv, and the supply-rejection curves in psrr_VDDv_RANGE_LOADma.csv (for example psrr_1p8v_hi_20ma.csv), each with a header line.
+The bench takes 75 to 95 s at each corner. Its step waveforms are in step_model.csv and step_transistors.csv, and the supply-rejection curves in psrr_VDDv_RANGE_LOADma.csv (for example psrr_1p8v_hi_20ma.csv), each with a header line.
 
-We checked the model's records once against the transistors by hand, with decks that are not kept (tt, high range, on the extracted core). A VIN step from 1.5 to 1.95 V and back with 1 us edges moved VOUT by +271 and -138 mV at 20 mA (model +251 and -123 mV) and by +293 and -190 mV at no load (model +262 and -181 mV). The supply rejection at 20 mA was 35.8, 34.5, 20.3, 2.1, 1.3 and 0.0 dB at 100 Hz, 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 34.6, 33.5, 19.6, 2.6, 1.6 and 0.2 dB from the model. The rejection is poor from 100 kHz to 1 MHz because the Miller capacitor holds the gate to VOUT, not to VIN, so a VIN move is a VSG move of the pass device until the loop answers.
+We checked the model's records once against the transistors by hand, with decks that are not kept (tt, high range, on the extracted core). A VIN step from 1.5 to 1.95 V and back with 1 us edges moved VOUT by +271 and -138 mV at 20 mA (model +251 and -123 mV) and by +293 and -190 mV at no load (model +262 and -182 mV). The supply rejection at 20 mA was 35.8, 34.5, 20.3, 2.1, 1.3 and 0.0 dB at 100 Hz, 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 34.6, 33.5, 19.6, 2.6, 1.6 and 0.2 dB from the model. The rejection is poor from 100 kHz to 1 MHz because the Miller capacitor holds the gate to VOUT, not to VIN, so a VIN move is a VSG move of the pass device until the loop answers.
 
 **DC sweeps of the whole regulator were slow.** A DC sweep of an OTA input with the bias cell, lvgc and the extracted core took about 150 Newton iterations a point (18 s for 121 points). The characterisation sweeps are now ramps of one slow transient, a window a sweep, 300 us each after 20 us of settling (models/fitting.py, Schedule), which take a few iterations a time point. Each deck runs in one to five seconds.
 
