@@ -43,8 +43,8 @@ xpass3a vout vg vin vin sky130_fd_pr__pfet_01v8 w=562.5 l=0.18 nf=75 ad=82.65 as
 xpass3b vout vg vin vin sky130_fd_pr__pfet_01v8 w=562.5 l=0.18 nf=75 ad=82.65 as=82.65 pd=592 ps=592
 
 * Miller and coupling capacitors and the on-chip load
-cmiller vout vg 29p
-ccouple vout x 29p
+cmiller vout vg 9.1p
+ccouple vout x 12.7p
 cload vout 0 100p
 iload vout 0 dc 0
 

@@ -288,4 +288,14 @@ XRcm_lo4 rcm_lo3 rcm_lo4 vss sky130_fd_pr__res_high_po w=0.35 l=49 $ segment
 XRcm_lo5 rcm_lo4 rcm_lo5 vss sky130_fd_pr__res_high_po w=0.35 l=49 $ segment
 XRcm_lo6 rcm_lo5 vss vss sky130_fd_pr__res_high_po w=0.35 l=49 $ segment
 
+* ibp_err hold
+* M4 sources its current from vin, so with its gate held to vss it follows a supply step at
+* once, and the pass gate with it. Without the hold the line mirror's gate follows vin and the
+* gate's rise waits for the loop: a 1 us step moved VOUT by 217 mV at tt (high range, schematic),
+* and with 3 pF by 138 mV. 2 pF and 4 pF gave 146 and 168 mV. Against 0.56 uA in the diode the
+* hold recovers in about 0.2 us.
+Xhold_perr1 ibp_err vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF, as hpf's plates
+Xhold_perr2 ibp_err vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF
+Xhold_perr3 ibp_err vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF
+
 .ends bias

@@ -50,9 +50,9 @@ module succor(vin, vout, vref, vss);
     parameter real cx = 1e-12 from [0:inf);
 
     // comp
-    parameter real c_miller = 29e-12 from [0:inf);
+    parameter real c_miller = 9.1e-12 from [0:inf);
     parameter real r_null = 200 from (0:inf);
-    parameter real c_couple = 29e-12 from [0:inf);
+    parameter real c_couple = 12.7e-12 from [0:inf);
 
     // hpf
     parameter real c_hp_t = 2e-12 from [0:inf);
