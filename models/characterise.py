@@ -145,6 +145,10 @@ MD1_SLOPE = 1.3
 
 SUPPLY_LOW, SUPPLY_HIGH = 1.5, 1.95
 
+# current drawn from the ibp_err line on top of its own, so that XDP reaches the VSG that M4
+# sees while the hold keeps its gate through a supply step
+HOLD_DRAW = 10e-6
+
 PASS_VSD = (0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6)
 PASS_VSG_AC = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 
@@ -216,7 +220,10 @@ def characterise_passives(corner):
 
 def characterise_err(corner, name, hi_level):
     low = corner.vref - 0.4
-    schedule = fitting.Schedule({"vvout": low, "vvg": 0.0, "vvdyn": 0.9, "vsupply": corner.vdd, "vvx": 0.3})
+    # The hold on the ibp_err line returns from VIN = 1.95 V at the bias line's current alone,
+    # 17 mV/us in the low range at slow_cold, so each window settles for 60 us
+    schedule = fitting.Schedule({"vvout": low, "vvg": 0.0, "vvdyn": 0.9, "vsupply": corner.vdd, "vvx": 0.3,
+                                 "ihold": 0.0}, settle=60e-6)
     # vg follows x, so that M2 carries nothing, until vvg lifts it 0.6 V above x
     schedule.add("m1", "vvout", low, corner.vref + 0.15)
     schedule.add("m2", "vvdyn", 0.6, 1.6, vvg=0.6)
@@ -225,18 +232,23 @@ def characterise_err(corner, name, hi_level):
     schedule.add("m4_out", "vvg", 0.3, 1.0, vvdyn=0.0)
     schedule.add("m4_supply", "vsupply", SUPPLY_LOW, SUPPLY_HIGH, vvdyn=0.0,
                  together={"vvg": (0.6 + SUPPLY_LOW - corner.vdd, 0.6 + SUPPLY_HIGH - corner.vdd)})
+    # XDP and M4 against a current drawn from the ibp_err line, M2 off
+    schedule.add("hold", "ihold", 0.0, HOLD_DRAW, vvdyn=0.0)
     body = supplies(corner, hi_level)[1:] + open_regulator(drop=("xpass", "xcomp", "xhpf", "xlvgc"))
     body += ["evg vg_follow 0 x 0 1", f"vv1 v1 0 {corner.vref}", "vvbn vbn 0 0",
              f"vvbp vbp 0 {corner.vdd}", "ehp_t hp_t 0 vcm_t 0 1", "ehp_b hp_b 0 vcm_b 0 1"]
     sources = {"vvout": f"vvout vout 0 dc {corner.vref} PWL_", "vvg": "vvg vg vg_follow dc 0.9 PWL_",
                "vvdyn": "vvdyn vdyn 0 dc 0.9 PWL_", "vsupply": f"vsupply vin 0 dc {corner.vdd} PWL_",
-               "vvx": "vvx x 0 dc 0.3 PWL_"}
+               "vvx": "vvx x 0 dc 0.3 PWL_", "ihold": "ihold ibp_err 0 dc 0 PWL_"}
     control = ["alter @evg[gain] = 0", "alter @vvx[acmag] = 1", "ac dec 5 1e6 1e8",
                f"wrdata {name}_err_x.txt i(vvx)", "alter @vvx[acmag] = 0", "alter @vvg[acmag] = 1",
-               "ac dec 5 1e6 1e8", f"wrdata {name}_err_g.txt i(vvg)"]
-    time, (into_x, into_g, into_vout), admittances = sweep(
+               "ac dec 5 1e6 1e8", f"wrdata {name}_err_g.txt i(vvg)", "alter @vvg[acmag] = 0",
+               "alter @ihold[acmag] = 1", "ac dec 5 1e6 1e7", f"wrdata {name}_hold_drawn.txt v(ibp_err)",
+               "alter @ihold[acmag] = 0", "alter @vsupply[acmag] = 1", "ac dec 5 1e6 1e7",
+               f"wrdata {name}_hold_supply.txt v(ibp_err)"]
+    time, (into_x, into_g, into_vout, line_node), (x_path, g_path, drawn_path, supply_path) = sweep(
         corner, schedule, f"err_{name}", f"err stage, {name} range", body, sources,
-        ["i(vvx)", "i(vvg)", "i(vvout)"], control)
+        ["i(vvx)", "i(vvg)", "i(vvout)", "v(ibp_err)"], control)
 
     # M1 against its replica, then M2 from the current it takes out of the gate
     vout, into_x_m1, into_g_m1, into_vout_m1 = schedule.window("m1", time, into_x, into_g, into_vout)
@@ -253,14 +265,31 @@ def characterise_err(corner, name, hi_level):
     m3_supply = -slopes["m3_supply"]
     replica = cells_count("err", "XML7_") / cells_count("err", "XM3_")
     params = {"m1_is": m1_is, "m1_shift": -threshold, "m1_n": m1_n, "m2_is": m2_is, "m2_vt": m2_vt, "m2_n": m2_n,
-              "m3_current": m3, "m4_current": m4, "m3_supply": m3_supply, "m4_supply": slopes["m4_supply"],
-              "m4_gds": max(-slopes["m4_out"], 0.0), "m4_vsd0": corner.vdd - 0.3,
-              "ml7_current": replica * m3, "ml7_supply": replica * m3_supply,
+              "m3_current": m3, "m3_supply": m3_supply, "ml7_current": replica * m3, "ml7_supply": replica * m3_supply,
               "load_supply": m3_supply * minimum_load / m3, "load_current": minimum_load}
-    for key, path in zip(("cx", "cg_err"), admittances):
+    for key, path in (("cx", x_path), ("cg_err", g_path)):
         frequency, (admittance,) = fitting.read_columns(path, 1, True)
         params[key] = fitting.capacitance(frequency, admittance)
-    return params, {f"m1_rms_{name}": m1_rms, f"m2_rms_{name}": m2_rms}
+
+    # ibp_err hold: M4's law against the node's VSG, and XDP's as that law over the mirror ratio,
+    # which is checked against the bias line's current plus the drawn one
+    drawn, into_g_hold, node = schedule.window("hold", time, into_g, line_node)
+    vsg = corner.vdd - node
+    (m4_is, xdp_vt, xdp_n), m4_rms = fitting.fit_mos("m4", vsg, 0.0, corner.vdd - 0.3, into_g_hold, corner.ut,
+                                                     thresholds=(0.6, 0.8, 1.0), floor=0.5 * m4)
+    if not slopes["m4_out"] < 0:
+        raise FitError(f"m4: current rises with VSD falling ({slopes['m4_out']:.3g} A/V)")
+    units = cells_count("err", "XM4_") / cells_count("err", "XDP ")
+    ratio, mirror_rms = fitting.fit_mirror("m4", into_g_hold, into_g_hold[0] / units + drawn, units)
+    line, xdp_is = into_g_hold[0] / ratio, m4_is / ratio
+    frequency, (driven,) = fitting.read_columns(drawn_path, 1, True)
+    _, (coupled,) = fitting.read_columns(supply_path, 1, True)
+    c_hold, c_hold_vin = fitting.node_capacitance("ibp_err", frequency, driven, coupled)
+    params.update({"hold_line": line, "hold_line_supply": slopes["m4_supply"] / ratio, "xdp_is": xdp_is,
+                   "xdp_vt": xdp_vt, "xdp_n": xdp_n, "m4_ratio": ratio, "m4_lambda": -slopes["m4_out"] / m4,
+                   "m4_vsd0": corner.vdd - 0.3, "c_hold": c_hold, "c_hold_vin": c_hold_vin})
+    return params, {f"m1_rms_{name}": m1_rms, f"m2_rms_{name}": m2_rms, f"m4_mirror_rms_{name}": mirror_rms,
+                    f"m4_rms_{name}": m4_rms}
 
 
 def characterise_path(corner, name, hi_level):

@@ -84,7 +84,7 @@ def positive(z, width):
 
 def pass_current(vsg, vsd, specific, threshold, slope, theta, lam, dibl, ut, segments=1):
     vsg, vsd = np.asarray(vsg, dtype=float), np.asarray(vsd, dtype=float)
-    pinch = (vsg - threshold + dibl * vsd) / slope
+    pinch = (vsg - threshold + dibl * (vsd - positive(vsd - 1, 0.05))) / slope
     forward = ekv(pinch / ut)
     reverse = ekv((pinch - vsd) / ut)
     return (segments * specific * (forward - reverse) * (1 + lam * np.sqrt(vsd ** 2 + 1e-4))
@@ -203,6 +203,22 @@ def fit_diode_with_sink(vsg, extra, ut, bound=0.05):
     return math.exp(params[0]), math.exp(params[1]), params[2], params[3], rms
 
 
+def fit_mirror(name, output, reference, units, bound=0.05, spread=0.25):
+    """Ratio of a mirror's output current to its reference, as the mean of ln(output / reference),
+    with the rms error in ln(I). The ratio must lie within `spread` of the unit count."""
+    output, reference = np.asarray(output, dtype=float), np.asarray(reference, dtype=float)
+    if output.size < 5 or output.shape != reference.shape or not (np.all(output > 0) and np.all(reference > 0)):
+        raise FitError(f"{name}: no positive mirror currents")
+    logs = np.log(output / reference)
+    ratio = float(np.exp(np.mean(logs)))
+    rms = float(np.sqrt(np.mean((logs - np.mean(logs)) ** 2)))
+    if rms > bound:
+        raise FitError(f"{name}: mirror residual {rms:.3g} above {bound:.3g}")
+    if abs(ratio / units - 1) > spread:
+        raise FitError(f"{name}: mirror ratio {ratio:.3g} against {units:g} units")
+    return ratio, rms
+
+
 def lag_time_constant(time, value, start):
     """First-order time constant of a step response: its time from `start` to half of the final
     change, over ln 2."""
@@ -232,6 +248,23 @@ def capacitance(frequency, admittance):
     if values.size == 0:
         raise FitError("capacitance: no points")
     return float(np.median(np.abs(values)))
+
+
+def node_capacitance(name, frequency, drawn, coupled):
+    """A node's capacitance to ground and to a second node, from the node's voltage with a unit
+    AC current drawn out of it (`drawn`) and with a unit AC on the second node (`coupled`).
+    The node's admittance Y is -1 / drawn, and Y coupled is the admittance into it from the
+    second node, so both capacitances hold whatever conductances the node has."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    drawn, coupled = np.asarray(drawn), np.asarray(coupled)
+    if omega.size == 0 or drawn.shape != omega.shape or coupled.shape != omega.shape or np.any(drawn == 0):
+        raise FitError(f"{name}: no AC points")
+    admittance = -1 / drawn
+    total = float(np.median(admittance.imag / omega))
+    to_node = float(np.median((admittance * coupled).imag / omega))
+    if not total > 0 or not 0 <= to_node <= total * (1 + 1e-6):
+        raise FitError(f"{name}: capacitance {total:.3g} F with {to_node:.3g} F to the second node")
+    return max(total - to_node, 0.0), to_node
 
 
 def fit_first_order(name, frequency, response, bound=0.1, h0=None, h_inf=None, relative=False):

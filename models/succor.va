@@ -6,8 +6,8 @@ module succor(vin, vout, vref, vss);
     inout vin, vout, vref, vss;
     electrical vin, vout, vref, vss;
 
-    // pass gate, Miller midpoint, common-gate node x, lvgc output v1
-    electrical g, mid, x, v1;
+    // pass gate, Miller midpoint, common-gate node x, lvgc output v1, ibp_err line (XDP and M4 gates)
+    electrical g, mid, x, v1, hold;
     // lvgc pole and supply low-pass states
     electrical lvgc_pole, lvgc_supply;
     // high-pass outputs hp_t and hp_b, their common-mode levels, kick nodes of ota_b and dynbias, vdyn
@@ -37,10 +37,9 @@ module succor(vin, vout, vref, vss);
     parameter real m2_n = 1.3 from (0.5:5);
     parameter real m3_current = 9e-6 from (0:inf);
     parameter real ml7_current = 4.5e-6 from (0:inf);
-    parameter real m4_current = 4.5e-6 from [0:inf);
     parameter real m3_supply = 0;
-    parameter real m4_supply = 0;
-    parameter real m4_gds = 0 from [0:inf);
+    parameter real m4_ratio = 8 from [0:inf);
+    parameter real m4_lambda = 0 from [0:inf);
     parameter real m4_vsd0 = 1.5;
     parameter real ml7_supply = 0;
     parameter real load_supply = 0;
@@ -48,6 +47,15 @@ module succor(vin, vout, vref, vss);
     parameter real sink_vdsat = 0.1 from (0:inf);
     parameter real cg_err = 0.5e-12 from [0:inf);
     parameter real cx = 1e-12 from [0:inf);
+
+    // ibp_err hold: the bias line's current out of the XDP diode, capacitance to vss and vin
+    parameter real hold_line = 0.5625e-6 from (0:inf);
+    parameter real hold_line_supply = 0;
+    parameter real xdp_is = 0.2e-6 from (0:inf);
+    parameter real xdp_vt = 0.8;
+    parameter real xdp_n = 1.3 from (0.5:5);
+    parameter real c_hold = 3e-12 from [0:inf);
+    parameter real c_hold_vin = 1e-12 from [0:inf);
 
     // comp
     parameter real c_miller = 9.1e-12 from [0:inf);
@@ -114,7 +122,7 @@ module succor(vin, vout, vref, vss);
 
     real ut;
     real vsg, vsd, vp, forward, reverse, i_pass;
-    real i_m1, i_m2, i_m3, i_m4, i_load, i_m3b, i_m4b, i_md4, supply_step, shift, line_ml7;
+    real i_m1, i_m2, i_m3, i_m4, i_xdp, i_load, i_m3b, i_m4b, i_md4, supply_step, shift, line_ml7;
     real drive_b, drive_t, target_b, target_t;
     real i_md3, i_md1;
 
@@ -186,7 +194,9 @@ module succor(vin, vout, vref, vss);
         // pass device (pass), segments in parallel
         vsg = V(vin, g);
         vsd = V(vin, vout);
-        vp = (vsg - pass_vt + pass_dibl * vsd) / pass_n;
+        // DIBL is taken at VSD 1 V at most. Extrapolated to the 19 V of a collapsed VOUT, a
+        // negative DIBL starved the pass device and gave a false operating point at 20 mA.
+        vp = (vsg - pass_vt + pass_dibl * (vsd - positive(vsd - 1, 0.05))) / pass_n;
         forward = ekv(vp / ut);
         reverse = ekv((vp - vsd) / ut);
         i_pass = segments * pass_is * (forward - reverse) * (1 + pass_lambda * sqrt(vsd * vsd + 1e-4))
@@ -196,7 +206,7 @@ module succor(vin, vout, vref, vss);
         I(vout, g) <+ ddt(pass_cgd * V(vout, g));
         I(g, vss) <+ ddt(cg_err * V(g, vss));
 
-        // the lines of M3, ML7, M4 and the minimum load move with the supply
+        // the lines of M3, ML7, ibp_err and the minimum load move with the supply
         // Each line has its own slope in A/V. Written as I (1 + k dV / I), OpenVAF lost the
         // supply term from the AC matrix while DC and transient kept it. Each line is kept
         // positive, because source stepping starts the supply from zero.
@@ -215,10 +225,16 @@ module succor(vin, vout, vref, vss);
         i_m2 = m2_is * (ekv((vp - V(x, vss)) / ut) - ekv((vp - V(g, vss)) / ut));
         I(g, x) <+ i_m2;
 
-        // M3 sinks 2I from x, M4 sources I into the gate, minimum load 3I on vout
+        // ibp_err hold, charged from vin by the XDP diode and discharged by the bias line
+        i_xdp = xdp_is * ekv((V(vin, hold) - xdp_vt) / xdp_n / ut);
+        I(vin, hold) <+ i_xdp;
+        I(hold, vss) <+ positive(hold_line + hold_line_supply * supply_step, 0.01 * hold_line);
+        I(hold, vss) <+ ddt(c_hold * V(hold, vss));
+        I(vin, hold) <+ ddt(c_hold_vin * V(vin, hold));
+
+        // M3 sinks 2I from x, M4 mirrors XDP into the gate, minimum load 3I on vout
         i_m3 = positive(m3_current + m3_supply * supply_step, 0.01 * m3_current) * saturation(V(x, vss), sink_vdsat);
-        i_m4 = positive(m4_current + m4_supply * supply_step + m4_gds * (V(vin, g) - m4_vsd0), 0.01 * m4_current)
-            * saturation(V(vin, g), sink_vdsat);
+        i_m4 = m4_ratio * i_xdp * (1 + m4_lambda * (V(vin, g) - m4_vsd0)) * saturation(V(vin, g), sink_vdsat);
         i_load = positive(load_current + load_supply * supply_step, 0.01 * load_current)
             * saturation(V(vout, vss), sink_vdsat);
         I(x, vss) <+ i_m3;

@@ -125,6 +125,62 @@ def test_diode_with_sink_recovered():
     assert abs(threshold - 0.9) < 0.01 and abs(slope - 1.2) < 0.03
 
 
+def test_mirror_ratio_recovered():
+    reference = np.geomspace(0.5e-6, 10e-6, 40)
+    ratio, rms = fitting.fit_mirror("m4", 7.9 * reference * (1 + 0.01 * np.sin(reference * 1e6)), reference, 8)
+    assert abs(ratio / 7.9 - 1) < 0.005 and rms < 0.01
+
+
+def test_mirror_fails_on_a_wrong_count_or_swapped_currents():
+    reference = np.geomspace(0.5e-6, 10e-6, 40)
+    with pytest.raises(FitError, match="ratio"):
+        fitting.fit_mirror("m4", 16 * reference, reference, 8)
+    with pytest.raises(FitError, match="ratio"):
+        fitting.fit_mirror("m4", reference, 8 * reference, 8)
+    # an output that does not follow its reference
+    with pytest.raises(FitError, match="residual"):
+        fitting.fit_mirror("m4", 8 * reference + 20e-6, reference, 8)
+
+
+def test_mirror_needs_positive_currents():
+    reference = np.geomspace(0.5e-6, 10e-6, 40)
+    for output in (np.array([]), -8 * reference, np.full(40, np.nan), 8 * reference[:20]):
+        with pytest.raises(FitError, match="m4"):
+            fitting.fit_mirror("m4", output, reference, 8)
+
+
+def hold_node(frequency, to_ground, to_supply, conductance=16e-6):
+    """ibp_err's voltage with 1 A drawn from it, and with 1 V on vin, for a diode node."""
+    s = 2j * np.pi * frequency
+    admittance = conductance + s * (to_ground + to_supply)
+    return -1 / admittance, (conductance + s * to_supply) / admittance
+
+
+def test_node_capacitance_split_recovered():
+    frequency = np.logspace(6, 7, 6)
+    to_ground, to_supply = fitting.node_capacitance("ibp_err", frequency, *hold_node(frequency, 3e-12, 1.2e-12))
+    assert abs(to_ground / 3e-12 - 1) < 1e-6 and abs(to_supply / 1.2e-12 - 1) < 1e-6
+    to_ground, to_supply = fitting.node_capacitance("ibp_err", frequency, *hold_node(frequency, 1.2e-12, 3e-12))
+    assert abs(to_ground / 1.2e-12 - 1) < 1e-6 and abs(to_supply / 3e-12 - 1) < 1e-6
+
+
+def test_node_capacitance_fails_on_an_injected_current_or_missing_points():
+    frequency = np.logspace(6, 7, 6)
+    drawn, coupled = hold_node(frequency, 3e-12, 1.2e-12)
+    with pytest.raises(FitError, match="ibp_err"):
+        fitting.node_capacitance("ibp_err", frequency, -drawn, coupled)
+    with pytest.raises(FitError, match="ibp_err"):
+        fitting.node_capacitance("ibp_err", frequency, drawn, -coupled)
+    with pytest.raises(FitError, match="no AC points"):
+        fitting.node_capacitance("ibp_err", frequency, drawn[:3], coupled)
+    with pytest.raises(FitError, match="no AC points"):
+        fitting.node_capacitance("ibp_err", frequency[:0], drawn[:0], coupled[:0])
+
+
+def test_hold_mirror_counts_from_err():
+    assert characterise.cells_count("err", "XM4_") == 8 and characterise.cells_count("err", "XDP ") == 1
+
+
 def test_knee_recovered_with_and_without_amplitude():
     voltage = np.linspace(0.01, 0.5, 50)
     knee, rms = fitting.fit_knee(voltage, 40e-6 * (1 - np.exp(-voltage / 0.08)))

@@ -197,7 +197,8 @@ The model keeps the nodes of the schematic where they carry the transient: the p
 
 - the pass device is an EKV law in VSG and VSD with DIBL, mobility reduction and length modulation, times the number of joined segments, with its gate capacitance split between vin and vout;
 - M1 is an EKV law in VOUT - v1, measured against its replica, and ML7's supply step moves vset through the inverse of the same law;
-- M2 is an EKV law between the gate and x with vdyn on its gate, and M3, M4 and the minimum load are current sinks and sources with a saturation knee and a supply slope of their bias lines (M4 also with its output conductance);
+- M2 is an EKV law between the gate and x with vdyn on its gate, and M3 and the minimum load are current sinks with a saturation knee and a supply slope of their bias lines;
+- M4 is a mirror of the XDP diode at the VSG of the ibp_err line, which is a node of its own with the hold capacitance (below), and has its output conductance and saturation knee;
 - each OTA is a pair into a mirror with a ratio (ota_b 2:1, ota_t 7:4), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into ota_b's mirror gate adds to its drive;
 - dynbias is MD3 as a diode on the kick node, which the sink and MD4 load, and MD2 mirrors it into the MD1 diode that sets vdyn;
 - lvgc is a single-pole gain around v1, with the supply's gain into v1 as a step between a low and a high frequency value.
@@ -208,7 +209,7 @@ The bench `model` (models/characterise.py) runs these decks at its corner, on th
 |---|---|---|
 | pass | the pass cell with its gate and drain forced, both ranges | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC, where the device carries 0.1 to 20 mA) |
 | passives | comp and hpf with every port forced | c_miller, r_null, c_couple, c_hp_t, c_hp_b, c_kick_ota, c_kick_dyn, r_hp_t, r_hp_b |
-| err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_current, m4_gds, load_current, m3_supply, m4_supply, cx, cg_err |
+| err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_lambda, load_current, m3_supply, cx, cg_err, and the ibp_err line (hold_line, hold_line_supply, xdp_is, xdp_vt, xdp_n, m4_ratio, c_hold, c_hold_vin) from a current drawn out of it and two AC runs |
 | path_hi, path_lo | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, a current drawn from dynbias's kick node | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, md1, md2_vdsat), md4_share |
 | delay_hi, delay_lo | the same with 80 mV steps on the OTA inputs | ota_t_tau, and the start point of ota_b_tau |
 | kick_hi, kick_lo | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), kick node conductances and capacitances, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
@@ -227,6 +228,27 @@ The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp and its release 
 The bench takes 75 to 95 s at each corner. Its step waveforms are in step_model.csv and step_transistors.csv, and the supply-rejection curves in psrr_VDDv_RANGE_LOADma.csv (for example psrr_1p8v_hi_20ma.csv), each with a header line.
 
 We checked the model's records once against the transistors by hand, with decks that are not kept (tt, high range, on the extracted core). A VIN step from 1.5 to 1.95 V and back with 1 us edges moved VOUT by +271 and -138 mV at 20 mA (model +251 and -123 mV) and by +293 and -190 mV at no load (model +262 and -182 mV). The supply rejection at 20 mA was 35.8, 34.5, 20.3, 2.1, 1.3 and 0.0 dB at 100 Hz, 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 34.6, 33.5, 19.6, 2.6, 1.6 and 0.2 dB from the model. The rejection is poor from 100 kHz to 1 MHz because the Miller capacitor holds the gate to VOUT, not to VIN, so a VIN move is a VSG move of the pass device until the loop answers.
+
+**The ibp_err hold in the model.** The bias cell holds the ibp_err line with 3 pF of MIM to vss, so M4's VSG follows a supply step at once and the pass gate follows VIN. The model had M4 as a static source with a fitted supply slope, which cannot do this. The line is now a node of the model (hold). XDP charges it from vin with its EKV law, the bias line draws hold_line (with its supply slope) out of it, and it has c_hold to vss and c_hold_vin to vin. M4 is m4_ratio times XDP's law at the node's VSG. At rest the node settles where XDP carries the line, and in a step the capacitance holds it until XDP or the line recharges it.
+
+The err decks draw 0 to 10 uA out of the line with M2 off and vg fixed, and fit M4's EKV law to its current against the node's VSG. XDP's law is that law over the mirror ratio, which is the mean of M4's current over the line's rest current plus the drawn one, and which must come within 25 % of the unit count (8 M4 to 1 XDP in cells/err.spice). hold_line is M4's rest current over the ratio, so M4's rest current is exactly the measured one. We fit M4 rather than the diode with an unknown sink, because that fit traded the sink against the law's weak-inversion end and put M4's rest current 10 % low in the high range. Two AC runs from 1 to 10 MHz give the capacitances, one with a unit current drawn from the line and one with a unit VIN. At tt they give 3.08 and 1.24 pF (high range) and 3.07 and 1.05 pF (low range), so about a quarter of the line's capacitance is the gates of XDP and M4 to vin, which the hold does not keep.
+
+The line steps (VIN 1.5 to 1.95 V and back in 1 us) at tt, from `signoff sim signoff/succor.toml model --corner tt` before and after the change and `signoff sim signoff/succor.toml line --corner tt --schematic`, in mV. The model's edges are at 20 and 60 us and the line bench's at 10 and 30 us, both as the largest move of VOUT after an edge, either way.
+
+| case | model, static M4 | model, hold | transistors (schematic) |
+|---|---|---|---|
+| high range, 0 mA, up | 191.9 | 117.5 | 123.9 |
+| high range, 0 mA, down | 151.2 | 119.7 | 138.1 |
+| high range, 20 mA, up | 185.3 | 108.3 | 111.6 |
+| high range, 20 mA, down | 106.5 | 98.4 | 99.7 |
+| low range, 0 mA, up | 239.9 | 162.3 | 178.0 |
+| low range, 0 mA, down | 146.7 | 134.8 | 150.7 |
+| low range, 5 mA, up | 224.0 | 127.0 | 156.7 |
+| low range, 5 mA, down | 130.9 | 125.5 | 143.3 |
+
+The model now comes within 6 % of the transistors in the high range except for the no-load step down (13 % low), and it is 9 to 19 % low in the low range, the largest gap at 5 mA up. The undershoot error of the same model run is 10.4 % (83.6 against 93.3 mV), as it was before the change. At slow_cold and fast_hot the bench gives 12.8 and 5.1 %.
+
+Two more changes came with the hold. The line returns from VIN = 1.95 V at the bias line's current alone, about 17 mV/us in the low range at slow_cold, so it had not settled within the 20 us before the next sweep window, and M4's fitted output conductance came out zero. The err decks now settle 60 us a window, and a zero or negative output conductance stops the bench. At fast_hot the no-load-to-20 mA line deck of the high range then found a false operating point with VOUT at -17 V, where the fitted negative DIBL, extrapolated to a VSD of 19 V, starved the pass device. The pass law now takes DIBL at VSD 1 V at most (a smooth limit), which is above any VSD in the fitted range or in normal operation.
 
 **DC sweeps of the whole regulator were slow.** A DC sweep of an OTA input with the bias cell, lvgc and the extracted core took about 150 Newton iterations a point (18 s for 121 points). The characterisation sweeps are now ramps of one slow transient, a window a sweep, 300 us each after 20 us of settling (models/fitting.py, Schedule), which take a few iterations a time point. Each deck runs in one to five seconds.
 
