@@ -103,8 +103,10 @@ Xsw_dyn ibn_dyn_hi bias_lo ibn_dyn vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0
 Xsw_perr ibp_err_hi bias_on ibp_err vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drain switch, logic size
 Xsw_pota ibp_ota_hi bias_on ibp_ota vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drain switch, logic size
 
-* ibn_err line, 1.125 / 0.25 uA
-Xibn_err_on1 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 always on
+* ibn_err line, 1.125 / 0.3125 uA
+* Ten units in the low range rather than eight, because gm(M1) sets the low range's settling:
+* 7.9 us at tt with eight against the 8 us row, 6.9 us with ten.
+Xibn_err_on1 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 always on
 Xibn_err_on2 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_on3 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_on4 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -112,7 +114,9 @@ Xibn_err_on5 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 
 Xibn_err_on6 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_on7 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_on8 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_err_hi1 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 28 more in the high range
+Xibn_err_on9 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibn_err_on10 ibn_err pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibn_err_hi1 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 26 more in the high range
 Xibn_err_hi2 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_hi3 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_hi4 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -138,8 +142,6 @@ Xibn_err_hi23 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0
 Xibn_err_hi24 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_hi25 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_err_hi26 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_err_hi27 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_err_hi28 ibn_err_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * ibn_lv line, 0.25 / 0.094 uA
 Xibn_lv_on1 ibn_lv pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 always on
@@ -220,12 +222,13 @@ Xsink_ref_n14 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 
 Xsink_ref_n15 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xsink_ref_n16 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
-* ibp_err line, 0.5625 / 0.125 uA
-Xibp_err_on1 ibp_err nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 4 always on
+* ibp_err line, 0.5625 / 0.15625 uA, half the ibn_err line in both ranges
+Xibp_err_on1 ibp_err nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 5 always on
 Xibp_err_on2 ibp_err nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibp_err_on3 ibp_err nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibp_err_on4 ibp_err nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibp_err_hi1 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 14 more in the high range
+Xibp_err_on5 ibp_err nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibp_err_hi1 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 13 more in the high range
 Xibp_err_hi2 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibp_err_hi3 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibp_err_hi4 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -238,7 +241,6 @@ Xibp_err_hi10 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as
 Xibp_err_hi11 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibp_err_hi12 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibp_err_hi13 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibp_err_hi14 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * ibp_ota line, 0.5 / 0.31 uA
 Xibp_ota_on1 ibp_ota nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 always on

@@ -65,9 +65,13 @@ XM2 vg vdyn x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34
 
 * boost devices, off at rest
 XM3B x vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.05 as=3.05 pd=23.1 ps=23.1 $ 25x the ota_b output diode, up to 50 uA; wider is slower through its own gate load
-* L = 0.15 leaks 0.13 uA at fast_hot with vbp at vin - 0.1 V, so M4B uses 0.18. At 48x it
-* wound the gate up to vin after a low-range release. With the coupling capacitor the bursts
-* have margin, and 20x shortens the low-range overshoot so that ota_b's slower high-pass no
-* longer fires on VOUT's return (10x left 42 mV after a 1 mA release at slow_cold).
-XM4B vg vbp vin vin sky130_fd_pr__pfet_01v8 w=8.4 l=0.18 nf=1 ad=2.44 as=2.44 pd=17.38 ps=17.38 $ 20x the ota_t output diode, up to 40 uA
+* release pull-up
+* M4B sources into the gate through MS, a diode-connected copy of the pass device from the
+* same gate, so the pull-up can never exceed a fixed share of the pass current. It is strong
+* while the pass device still carries the load and fades as the gate reaches the base-load
+* level, so the gate is not wound past it. M4B alone at 80x the diode (no MS) wound the gate up,
+* and the low-range bursts missed. L = 0.15 leaks 0.13 uA at fast_hot, so M4B uses 0.18.
+XM4B pullup vbp vin vin sky130_fd_pr__pfet_01v8 w=67.2 l=0.18 nf=8 ad=19.49 as=19.49 pd=139.04 ps=139.04 $ 160x the ota_t output diode; 240x cut the high range by 10 mV but added 8 mV in the low
+XMS vg vg pullup vin sky130_fd_pr__pfet_01v8 w=900 l=0.18 nf=120 ad=261 as=261 pd=1869.6 ps=1869.6 $ 20 % of the pass width, 80 % of segment 0; 540 um left 184 mV at fast_hot, 1080 um gained 2 mV and slowed the low-range release
+
 .ends err

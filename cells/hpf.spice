@@ -1,5 +1,5 @@
 * high-pass couplers and kick capacitors from vout into the transient path
-.subckt hpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn vss
+.subckt hpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn kick_t kick_tail vss
 
 * top coupler, 2 pF and 520 kOhm for a 153 kHz corner
 * two 1 pF plates keep each side at or under 30 um
@@ -29,5 +29,15 @@ Xres_b4 rb3 vcm_b vss sky130_fd_pr__res_high_po w=0.35 l=258 $ 260 kOhm quarter 
 * OTA dead band to start. They carry no DC, so the rest currents stay as set by the mirrors.
 Xkick_ota vout kick_ota sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, about 8x the ota_b mirror gate
 Xkick_dyn vout kick_dyn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, so MD3's gate follows VOUT at 0.9
+
+* release kicks
+* A rise of VOUT lifts ota_t's mirror gate, which turns its load off, and its tail reference,
+* which raises the tail current from 2 uA to tens of uA while VOUT climbs. So M4B comes on
+* while the release edge is still running. Both carry charge only while VOUT rises, so they
+* stop with the overshoot.
+Xkick_t vout kick_t sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF; a second unit here did as much as one more on the tail
+Xkick_tail1 vout kick_tail sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 5.4 pF in three units; one unit left 207 mV at fast_hot, three 183 mV (MS 360 um)
+Xkick_tail2 vout kick_tail sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+Xkick_tail3 vout kick_tail sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 
 .ends hpf

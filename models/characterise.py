@@ -198,9 +198,9 @@ def characterise_pass(corner):
 
 
 def characterise_passives(corner):
-    body = ["xcomp vout vg x 0 comp", "xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn 0 hpf",
+    body = ["xcomp vout vg x 0 comp", "xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn kick_t kick_tail 0 hpf",
             f"vvout vout 0 {corner.vref} ac 1", "vvg vg 0 0.9", "vvx x 0 0.3"]
-    body += [f"v{net} {net} 0 0.6" for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn")]
+    body += [f"v{net} {net} 0 0.6" for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn", "kick_t", "kick_tail")]
     control = ["ac lin 3 8e6 10e6",
                "wrdata passives_c.txt i(vvg) i(vvx) i(vhp_t) i(vhp_b) i(vkick_ota) i(vkick_dyn)",
                "alter @vvout[acmag] = 0", "alter @vvcm_t[acmag] = 1", "alter @vvcm_b[acmag] = 1",
