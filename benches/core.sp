@@ -31,7 +31,7 @@ xdynbias vin vbn vdyn kick_dyn ibn_dyn 0 dynbias
 * kick capacitors from VOUT, as in hpf
 ckick_ota vout kick_ota 0.8p
 ckick_dyn vout kick_dyn 1.8p
-ckick_t vout kick_t 1.8p
+ckick_t vout kick_t 3.6p
 ckick_tail vout ibn_ota 5.4p
 
 * pass device, all four segments on

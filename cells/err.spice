@@ -72,6 +72,6 @@ XM3B x vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.05 as=3.05 pd
 * level, so the gate is not wound past it. M4B alone at 80x the diode (no MS) wound the gate up,
 * and the low-range bursts missed. L = 0.15 leaks 0.13 uA at fast_hot, so M4B uses 0.18.
 XM4B pullup vbp vin vin sky130_fd_pr__pfet_01v8 w=67.2 l=0.18 nf=8 ad=19.49 as=19.49 pd=139.04 ps=139.04 $ 160x the ota_t output diode; 240x cut the high range by 10 mV but added 8 mV in the low
-XMS vg vg pullup vin sky130_fd_pr__pfet_01v8 w=900 l=0.18 nf=120 ad=261 as=261 pd=1869.6 ps=1869.6 $ 20 % of the pass width, 80 % of segment 0; 540 um left 184 mV at fast_hot, 1080 um gained 2 mV and slowed the low-range release
+XMS vg vg pullup vin sky130_fd_pr__pfet_01v8 w=675 l=0.18 nf=90 ad=195.75 as=195.75 pd=1402 ps=1402 $ 15 % of the pass width, 60 % of segment 0; 900 um wound the low range's gate further (burst_lo 4 mV higher), 225 um left 128 mV of low-range overshoot
 
 .ends err

@@ -35,7 +35,8 @@ Xkick_dyn vout kick_dyn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, so MD3's 
 * which raises the tail current from 2 uA to tens of uA while VOUT climbs. So M4B comes on
 * while the release edge is still running. Both carry charge only while VOUT rises, so they
 * stop with the overshoot.
-Xkick_t vout kick_t sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF; a second unit here did as much as one more on the tail
+Xkick_t1 vout kick_t sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two units; one left 114 mV of low-range overshoot at fast_hot, two 110, three 108 with a higher burst_lo
+Xkick_t2 vout kick_t sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 Xkick_tail1 vout kick_tail sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 5.4 pF in three units; one unit left 207 mV at fast_hot, three 183 mV (MS 360 um)
 Xkick_tail2 vout kick_tail sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 Xkick_tail3 vout kick_tail sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit

@@ -44,7 +44,7 @@ PLACEMENT = {
         ("p", [["dummy", "XM4_0", "XM4_1", "XM4_2", "XM4_3", "XDP",
                 "XM4_4", "XM4_5", "XM4_6", "XM4_7", "dummy", "XM4B"]]),
         ("p", [["dummy", "XM1"], ["XML6", "XML6"], ["XM1", "dummy"]]),
-        ("p", [["XMS", "XMS", "XMS", "XMS"]]),
+        ("p", [["XMS", "XMS", "XMS"]]),
     ],
 }
 
