@@ -3,7 +3,6 @@
 Usage: python doc/plots.py [SPEC_FOLDER]   (default build/signoff/succor/spec)
 """
 
-import glob
 import os
 import sys
 
@@ -59,21 +58,25 @@ def save(figure, name):
     print(f"wrote doc/{name}")
 
 
-# load steps, both ranges, every corner
+# load steps, both edges and both ranges, every corner
 
 def plot_steps(spec):
-    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    for axis, bench, title in zip(axes, ["step_hi", "step_lo"],
-                                  ["0.1 to 20 mA, high range", "0.05 to 5 mA, low range"]):
-        for corner in CORNERS:
-            table = read_columns(os.path.join(spec, bench, corner, "vout.txt"), 2)
-            keep = (table[:, 0] > 14.8e-6) & (table[:, 0] < 17e-6)
-            axis.plot((table[keep, 0] - 15e-6) * 1e6, table[keep, 1], label=corner, linewidth=1)
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time after the step (us)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT (V)")
-    axes[1].legend(fontsize=8)
+    figure, axes = plt.subplots(2, 2, figsize=(SIZE[0], 5.2), sharey="col")
+    benches = [("step_hi", "high range"), ("step_lo", "low range")]
+    edges = [(15e-6, "step up"), (80e-6, "release")]
+    for column, (bench, range_name) in enumerate(benches):
+        for row, (edge, edge_name) in enumerate(edges):
+            axis = axes[row, column]
+            for corner in CORNERS:
+                table = read_columns(os.path.join(spec, bench, corner, "vout.txt"), 2)
+                keep = (table[:, 0] > edge - 0.2e-6) & (table[:, 0] < edge + 3e-6)
+                axis.plot((table[keep, 0] - edge) * 1e6, table[keep, 1], label=corner, linewidth=1)
+            axis.set_title(f"{range_name}, {edge_name}", fontsize=9)
+            axis.grid(alpha=0.3)
+        axes[1, column].set_xlabel("time after the edge starts (us)")
+    for row in range(2):
+        axes[row, 0].set_ylabel("VOUT (V)")
+    axes[0, 1].legend(fontsize=8)
     save(figure, "step_response.png")
 
 
@@ -100,42 +103,47 @@ def plot_loops(spec):
     save(figure, "loop_gain.png")
 
 
-# model records: PSRR and line transients
+# supply: transistors (psrr and line benches) beside the model, typical corner
 
-def plot_model(spec):
-    folder = os.path.join(spec, "model", "tt")
-    psrr_files = sorted(glob.glob(os.path.join(folder, "psrr_*.csv")))
-    line_files = sorted(glob.glob(os.path.join(folder, "line_*ma.txt")))
-    if not psrr_files or not line_files:
-        raise PlotError(f"{folder}: no psrr_*.csv or line_*ma.txt from the model bench")
-
-    plot_cases(psrr_files, "psrr_", ".csv", 1, True, "model, VIN 1.8 V, tt",
-               "frequency (Hz)", "PSRR (dB)", "psrr.png")
-    plot_cases(line_files, "line_", ".txt", 1e6, False,
-               "model, tt: VIN steps between 1.5 and 1.95 V with 1 us edges",
-               "time (us)", "VOUT (V)", "line_transient.png")
+CASES = [("hi", "0"), ("hi", "20"), ("lo", "0"), ("lo", "5")]
 
 
-def plot_cases(paths, prefix, suffix, x_scale, logarithmic, title, x_label, y_label, name):
+def case_label(range_name, load):
+    return f"{'high' if range_name == 'hi' else 'low'}, {load} mA"
+
+
+def plot_supply(spec):
+    model = os.path.join(spec, "model", "tt")
+
     figure, axis = plt.subplots(figsize=SIZE)
-    draw = axis.semilogx if logarithmic else axis.plot
-    for path in paths:
-        table = read_columns(path, 2)
-        draw(table[:, 0] * x_scale, table[:, 1], linewidth=1, label=case_name(path, prefix, suffix))
-    axis.set_title(title, fontsize=9)
-    axis.set_xlabel(x_label)
-    axis.set_ylabel(y_label)
+    for range_name, load in CASES:
+        table = read_columns(os.path.join(spec, "psrr", "tt", f"psrr_{range_name}_{load}ma.txt"), 2)
+        line, = axis.semilogx(table[:, 0], table[:, 1], linewidth=1,
+                              label=f"{case_label(range_name, load)}, transistors")
+        table = read_columns(os.path.join(model, f"psrr_1p8v_{range_name}_{load}ma.csv"), 2)
+        axis.semilogx(table[:, 0], table[:, 1], "--", linewidth=1, color=line.get_color(),
+                      label=f"{case_label(range_name, load)}, model")
+    axis.set_title("supply rejection, VIN 1.8 V, tt", fontsize=9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    save(figure, name)
+    axis.legend(fontsize=6, ncol=2)
+    save(figure, "psrr.png")
 
-
-def case_name(path, prefix, suffix):
-    """psrr_1p8v_hi_20ma.csv reads as "high, 20 mA"."""
-    parts = os.path.basename(path)[len(prefix):-len(suffix)].split("_")
-    if len(parts) < 2 or parts[-2] not in ("hi", "lo") or not parts[-1].endswith("ma"):
-        raise PlotError(f"{path}: not a model case name")
-    return f"{'high' if parts[-2] == 'hi' else 'low'}, {parts[-1][:-2]} mA"
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    sources = [(os.path.join(spec, "line", "tt", "line_{0}_{1}ma.txt"), "transistors (line bench)"),
+               (os.path.join(model, "line_1p5_1p95v_{0}_{1}ma.txt"), "model")]
+    for axis, (pattern, title) in zip(axes, sources):
+        for range_name, load in CASES:
+            table = read_columns(pattern.format(range_name, load), 2)
+            axis.plot(table[:, 0] * 1e6, table[:, 1], linewidth=1, label=case_label(range_name, load))
+        axis.set_title(f"{title}, tt", fontsize=9)
+        axis.set_xlabel("time (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[1].legend(fontsize=7)
+    figure.suptitle("VIN steps between 1.5 and 1.95 V with 1 us edges", fontsize=9)
+    save(figure, "line_transient.png")
 
 
 def main(spec):
@@ -143,7 +151,7 @@ def main(spec):
         raise PlotError(f"no run folder {spec}")
     plot_steps(spec)
     plot_loops(spec)
-    plot_model(spec)
+    plot_supply(spec)
 
 
 if __name__ == "__main__":

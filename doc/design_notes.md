@@ -103,6 +103,77 @@ As a what-if that is not in the cells, we also ran the deck by hand with 1 pF fr
 
 The cells are unchanged. A sooner ota_b is limited by x's trough at slow_cold and by the damping of the boost loop after a low-range release, not by ota_b itself. Both have to be fixed before ota_b's tail can grow.
 
+## Transient envelope, revision 4
+
+Every figure in this section comes from `signoff sim signoff/succor.toml BENCH --corner C --schematic` on a copy of the cells with the change named, unless the line says extracted (the same command without `--schematic`, core drawn by layout/core.py). The copies are not kept. Figures are tt / slow_cold / fast_hot where three are given.
+
+**The loop was slow because of its capacitors, not loop_cg.** With 29 pF of Miller and 29 pF of coupling capacitance (sixteen units each), settle_hi was 6.8 us and settle_lo 11.7 us at tt against rows of 4 and 8 us, with pm_cg at 50.8 degrees. Settling after a release ends at light load, where it runs at (Cm + Cc) / gm(M1). We took both capacitors down together and reran loop_cg and both step benches for each pair:
+
+| Miller / coupling units | result at tt | kept? |
+|---|---|---|
+| 16 / 16 (29 / 29 pF) | settle 6.8 / 11.7 us, pm_cg 50.8 | no, settling |
+| 4 / 8 | settle 3.2 / 7.9 us, pm_cg 45.0 | no, no margin on 45 |
+| 5 / 8 | settle_lo 8.47 us | no |
+| 5 / 6 | undershoot_lo 110.4 mV at fast_hot, extracted | no, under 10 % of margin |
+| 5 / 7 (9.1 / 12.7 pF) | undershoot_lo 106.2 mV at fast_hot, settle_lo 7.87 us, extracted | yes |
+| 3 / any | pm_cg 35 | no |
+| 2 / 16, 4 / 16 | pm_cg 28, 38 | no |
+
+A longer nulling resistor in comp (L 11, 16 and 22 um) cut pm_cg to 44.3, 38.9 and 32.1 degrees at tt, so Rz stays as it was. comp_coupling.patch was regenerated for seven coupling units and is still caught by undershoot_hi.
+
+**The low range settled just inside its row.** With eight units on the low-range ibn_err line, settle_lo was 7.9 us at tt, because gm(M1) sets the low range's tail. Ten units (0.3125 uA) give 6.9 us, and the ibp_err line went from four to five units to stay at half of it, so M1 still carries I. The low range's quiescent current rises with the line.
+
+**The gate lagged a supply step.** On a rise of VIN the ibp_err line followed vin through the gate capacitance of XDP and M4, so M4's current stayed at I and the gate could rise only as fast as the loop let it, while the Miller capacitor asked for more. A MIM capacitor from ibp_err to vss holds the line's absolute level during the edge, so M4's VSG grows with VIN and M4 pulls the gate up with the supply. The line bench at tt gave:
+
+| hold capacitor on ibp_err | line_hi | line_lo |
+|---|---|---|
+| none | 217 mV | 274 mV |
+| 1 pF | 179 mV | 226 mV |
+| 2 pF | 146 mV | 195 mV |
+| 3 pF (kept) | 138 mV | 178 mV |
+| 4 pF | 168 mV | 172 to 191 mV |
+
+Past 3 pF the line's own recovery after the edge became the slow part, and the high range got worse. An earlier attempt on the old loop removed the dynbias kick capacitor, which gave 145 / 223 mV at tt but an undershoot of 177 / 127 mV. line_lo stays open (below).
+
+**A pull-up alone could not end the release.** The first attempts only made M4B stronger. At 40 times the ota_t diode the overshoot was 316 / 273 / 338 mV (high) and 248 / 233 / 266 mV (low). At 80 times it was 285 / 259 / 303 and 237 / 233 / 248 mV, but burst_lo reached 125.8 / 109.8 / 130.9 mV and the low range took 6.8 us to settle, because the gate went past its base-load level. A four times faster top coupler (130 kOhm) made things worse (384 / 288 / 412 mV high), because ota_t still had to wait for the high-pass and its dead band. On the old loop (8 / 8 units) a kick into ota_t's mirror with M4B at 200 times gave 183 / 180 / 201 mV (high) but wound the gate up to 1.53 V, and the low-range bursts reached 208 to 280 mV.
+
+**The kick wound the gate up until MS limited it.** With a 1.8 pF kick into ota_t's mirror gate and M4B at 160 times, the overshoot came down to 178 / 160 / 198 mV (high) and 143 / 184 / 139 mV (low). But VOUT then fell 86 mV below its level after the release, burst_lo reached 152 / 186 / 147 mV and settle_release_lo 8.7 to 9 us. M4B kept sourcing after the pass device had reached its base-load current. The fix puts MS, a diode-connected copy of the pass device from the same gate, between M4B and the gate, so the pull-up can never exceed a fixed share of the pass current. With MS from 22 to 360 um the high-range overshoot at tt fell from 342 to 248 mV with no wind-up. A kick into ota_t's tail then raised the tail current while VOUT climbs:
+
+| variant | overshoot_hi | overshoot_lo |
+|---|---|---|
+| tail kick 1.8 pF, MS 360 um | 175 / 144 / 207 mV | 114 / 103 / 128 mV |
+| tail kick 3.6 pF, MS 540 um | 157 / 130 / 184 mV | 105 / 96 / 116 mV |
+| tail kick 5.4 pF, MS 540 um | 154 / 126 / 183 mV | |
+| MS 720 um | 147 / 122 / 175 mV | |
+| MS 900 um | 143 / 119 / 168 mV | |
+| MS 1080 um | 140 / 117 / 166 mV | low-range release 3 us at slow_cold |
+| M4B at 240 times | 10 mV lower | 8 mV higher |
+
+**MS 900 um failed extracted in the low range.** The full extracted run of that design gave overshoot_lo 121.7 mV, undershoot_lo 108.07 mV and burst_lo 119.9 mV at fast_hot, against 120, the 108 mV margin line and 120. In the low range only segment 0 is joined, so 900 um of MS is 80 % of the pass width, which let the gate wind past its base level, and MS's drain junction adds to the gate node. At fast_hot in the low range:
+
+| variant | undershoot_lo | burst_lo | overshoot_lo |
+|---|---|---|---|
+| MS 900 um | 102.7 mV | 107.6 mV | 114.6 mV |
+| MS 675 um | 101.9 mV | 103.3 mV | 114.5 mV |
+| MS 450 um | 101.1 mV | 100.8 mV | 118.1 mV |
+| MS 225 um | 100.3 mV | 93.2 mV | 127.8 mV |
+| MS 675 um, M4B 200 times | 101.9 mV | 108.5 mV | 120.7 mV |
+| MS 675 um, tail kick 7.2 pF | 101.9 mV | 104.0 mV | 113.0 mV |
+| MS 675 um, mirror kick 3.6 pF (kept) | 101.9 mV | 107.5 mV | 110.2 mV |
+| MS 675 um, mirror kick 5.4 pF | 101.9 mV | 108.7 mV | 108.1 mV |
+
+MS at 675 um and a 3.6 pF mirror kick gave, extracted, 106.8 / 116.5 / 117.7 mV at fast_hot in the low range, and overshoot_hi 139.7 / 116.8 / 164.0 mV.
+
+**line_lo stays open.** The extracted run of a43f6bf gives line_lo 174.9 / 195.6 / 165.9 mV against 120, while line_hi is met (129.5 / 149.8 / 124.6 mV). The worst case at slow_cold is the step down at 5 mA, and at tt and fast_hot the step up at no load. Besides the hold sizes above, we tried a capacitor from vin into x, so that a falling supply pulls x down and M2 takes the gate down with it. In the low range it gave:
+
+| vin to x | slow_cold | tt |
+|---|---|---|
+| none (as built) | 189.1 mV | 173.4 mV |
+| 5.4 pF | 192.3 mV | 167.5 mV |
+| 10.8 pF | 196.0 mV | 162.3 mV |
+
+It helps the step up a little and the step down at 5 mA not at all, so it was not kept. The low range's err lines carry about a quarter of the high range's current, which we take to be why its gate follows the supply so much more slowly, but no run has shown that yet. line_lo is on signoff/pending with its best figure.
+
 ## Error stage and loop
 
 **No-load phase margin.** At no load the pass device carries only M1's current, so its gm was 3.4 (high) and 2.0 (low) times that of M1, and loop_cg gave 45 and 37 degrees at tt with 20 pF. M1 cannot go further into strong inversion without taking vset below ML7's headroom at slow_cold. A minimum load of 3I from vout (repeated units of the err mirror, so it scales with the range) and 29 pF of Miller capacitance give 72 and 64 degrees at no load and 52 degrees at 20 mA (tt).
