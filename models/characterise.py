@@ -122,9 +122,13 @@ def supplies(corner, hi_level):
             f"vreference vref 0 {corner.vref}"]
 
 
-def cells_count(cell, prefix):
+def cells_width(cell, prefix):
+    """Total width of the devices in cells/CELL.spice whose names start with `prefix`."""
     with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
-        return sum(1 for line in handle if line.lower().startswith(prefix.lower()))
+        widths = [re.search(r"\bw=([0-9.]+)", line) for line in handle if line.lower().startswith(prefix.lower())]
+    if not widths or not all(widths):
+        raise FitError(f"cells/{cell}.spice: no width for {prefix.strip()}")
+    return sum(float(width.group(1)) for width in widths)
 
 
 def sweep(corner, schedule, name, title, body, sources, probes, control=()):
@@ -202,18 +206,19 @@ def characterise_passives(corner):
             f"vvout vout 0 {corner.vref} ac 1", "vvg vg 0 0.9", "vvx x 0 0.3"]
     body += [f"v{net} {net} 0 0.6" for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn", "kick_t", "kick_tail")]
     control = ["ac lin 3 8e6 10e6",
-               "wrdata passives_c.txt i(vvg) i(vvx) i(vhp_t) i(vhp_b) i(vkick_ota) i(vkick_dyn)",
+               "wrdata passives_c.txt i(vvg) i(vvx) i(vhp_t) i(vhp_b) i(vkick_ota) i(vkick_dyn) i(vkick_t) i(vkick_tail)",
                "alter @vvout[acmag] = 0", "alter @vvcm_t[acmag] = 1", "alter @vvcm_b[acmag] = 1",
                "ac lin 3 1e3 1.2e3", "wrdata passives_r.txt i(vhp_t) i(vhp_b)"]
     capacitors, resistors = simulate(corner, "passives", "comp and hpf", body, control)
-    frequency, (miller, *coupled) = fitting.read_columns(capacitors, 6, True)
+    frequency, (miller, *coupled) = fitting.read_columns(capacitors, 8, True)
     impedance = 1 / miller[0]
     if impedance.imag >= 0:
         raise FitError("comp: Miller branch not capacitive")
     _, (r_t, r_b) = fitting.read_columns(resistors, 2, True)
     params = {"c_miller": -1 / (2 * math.pi * frequency[0] * impedance.imag), "r_null": abs(impedance.real),
               "r_hp_t": 1 / abs(r_t[0].real), "r_hp_b": 1 / abs(r_b[0].real)}
-    for key, admittance in zip(("c_couple", "c_hp_t", "c_hp_b", "c_kick_ota", "c_kick_dyn"), coupled):
+    for key, admittance in zip(("c_couple", "c_hp_t", "c_hp_b", "c_kick_ota", "c_kick_dyn", "c_kick_t", "c_kick_tail"),
+                               coupled):
         params[key] = fitting.capacitance(frequency, admittance)
     return params
 
@@ -263,7 +268,7 @@ def characterise_err(corner, name, hi_level):
     slopes = {label: np.polyfit(*schedule.window(label, time, vector), 1)[0]
               for label, vector in (("m3_supply", into_x), ("m4_out", into_g), ("m4_supply", into_g))}
     m3_supply = -slopes["m3_supply"]
-    replica = cells_count("err", "XML7_") / cells_count("err", "XM3_")
+    replica = cells_width("err", "XML7_") / cells_width("err", "XM3_")
     params = {"m1_is": m1_is, "m1_shift": -threshold, "m1_n": m1_n, "m2_is": m2_is, "m2_vt": m2_vt, "m2_n": m2_n,
               "m3_current": m3, "m3_supply": m3_supply, "ml7_current": replica * m3, "ml7_supply": replica * m3_supply,
               "load_supply": m3_supply * minimum_load / m3, "load_current": minimum_load}
@@ -279,7 +284,7 @@ def characterise_err(corner, name, hi_level):
                                                      thresholds=(0.6, 0.8, 1.0), floor=0.5 * m4)
     if not slopes["m4_out"] < 0:
         raise FitError(f"m4: current rises with VSD falling ({slopes['m4_out']:.3g} A/V)")
-    units = cells_count("err", "XM4_") / cells_count("err", "XDP ")
+    units = cells_width("err", "XM4_") / cells_width("err", "XDP ")
     ratio, mirror_rms = fitting.fit_mirror("m4", into_g_hold, into_g_hold[0] / units + drawn, units)
     line, xdp_is = into_g_hold[0] / ratio, m4_is / ratio
     frequency, (driven,) = fitting.read_columns(drawn_path, 1, True)
@@ -293,19 +298,20 @@ def characterise_err(corner, name, hi_level):
 
 
 def characterise_path(corner, name, hi_level):
-    schedule = fitting.Schedule({"vdb": 0.0, "vdt": 0.0, "ikd": 0.0, "vvx": 0.3})
+    schedule = fitting.Schedule({"vdb": 0.0, "vdt": 0.0, "ikd": 0.0, "ikt": 0.0, "vvx": 0.3})
     schedule.add("ota_b", "vdb", -0.05, 0.25)
     schedule.add("ota_t", "vdt", -0.05, 0.25)
     schedule.add("dynbias", "ikd", 0.0, 10e-6)
+    schedule.add("tail", "ikt", 0.0, 10e-6)
     schedule.add("sink", "vvx", 0.01, 0.5)
     schedule.add("boost", "vvx", 0.01, 0.5, vdb=0.25)
     common = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
     common += [f"vvout vout 0 {corner.vref - 0.4}", "evg vg 0 x 0 1", "et ht_ref 0 vcm_t 0 1", "eb hb_ref 0 vcm_b 0 1"]
     sources = {"vdb": "vdb hb_ref hp_b dc 0 PWL_", "vdt": "vdt hp_t ht_ref dc 0 PWL_",
-               "ikd": "ikd kick_dyn 0 dc 0 PWL_", "vvx": "vvx x 0 dc 0.3 PWL_"}
-    time, (into_x, into_g, kick, vdyn, vin), _ = sweep(
-        corner, schedule, f"path_{name}", f"boost paths and dynbias, {name} range", common, sources,
-        ["i(vvx)", "i(evg)", "v(kick_dyn)", "v(vdyn)", "v(vin)"])
+               "ikd": "ikd kick_dyn 0 dc 0 PWL_", "ikt": "ikt 0 ibn_ota dc 0 PWL_", "vvx": "vvx x 0 dc 0.3 PWL_"}
+    time, (into_x, into_g, kick, vdyn, vin, tail), _ = sweep(
+        corner, schedule, f"path_{name}", f"boost paths, dynbias and ota_t's tail, {name} range", common, sources,
+        ["i(vvx)", "i(evg)", "v(kick_dyn)", "v(vdyn)", "v(vin)", "v(ibn_ota)"])
     params, report = {}, {}
 
     # M3B saturation against x, so that the limit is that of a saturated M3B
@@ -329,13 +335,18 @@ def characterise_path(corner, name, hi_level):
     drawn, kick_d, vdyn_d, vin_d = schedule.window("dynbias", time, kick, vdyn, vin)
     sink, md3_is, md3_vt, md3_n, report[f"md3_rms_{name}"] = fitting.fit_diode_with_sink(
         vin_d - kick_d, drawn, corner.ut)
-    ratio = cells_count("dynbias", "Xmd2_") / cells_count("dynbias", "Xmd3")
+    ratio = cells_width("dynbias", "Xmd2_") / cells_width("dynbias", "Xmd3")
     mirrored = ratio * (sink + drawn)
     saturated = vin_d - vdyn_d > 0.35
     (md1_is, md1_vt, md1_n), report[f"md1_rms_{name}"] = fitting.fit_mos(
         "md1", vdyn_d[saturated], 0.0, vdyn_d[saturated], mirrored[saturated], corner.ut, slope=MD1_SLOPE)
     params.update({"md1_is": md1_is, "md1_vt": md1_vt, "md1_n": md1_n, "md_sink": sink, "md3_is": md3_is,
                    "md3_vt": md3_vt, "md3_n": md3_n, "md_ratio": ratio})
+
+    # ota_t's tail reference, the Xref diode on the ibn_ota line, from a current added to the line
+    added, reference = schedule.window("tail", time, tail)
+    line, tail_is, tail_vt, tail_n, report[f"tail_rms_{name}"] = fitting.fit_diode_with_sink(reference, added, corner.ut)
+    params.update({"tail_line": line, "tail_is": tail_is, "tail_vt": tail_vt, "tail_n": tail_n})
 
     # MD2 leaves saturation as vdyn nears vin
     share = md1_is * fitting.ekv((vdyn_d - md1_vt) / md1_n / corner.ut) / mirrored
@@ -362,37 +373,43 @@ def characterise_path(corner, name, hi_level):
 
 
 def characterise_kick(corner, name, hi_level, params):
-    """The hpf nodes and kick nodes against a VOUT fall, with M1 held at its rest current."""
+    """The hpf nodes and kick nodes against a VOUT fall and a VOUT rise, with M1 held at its rest
+    current."""
+    vref = corner.vref
     body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xlvgc"))
-    fall = corner.vref - 0.1
-    body += [f"vvout vout 0 dc {corner.vref} ac 0 pwl(0 {corner.vref} 100n {corner.vref} 150n {fall})",
-             "ev1 v1 0 vout 0 1", "vvx x 0 0.3", "evg vg 0 x 0 1", "ivdyn 0 vdyn dc 0 ac 0"]
+    body += ["ev1 v1 0 vout 0 1", "vvx x 0 0.3", "evg vg 0 x 0 1", "ivdyn 0 vdyn dc 0 ac 0"]
     control = ["tran 0.2n 1.5u 0 0.5n", f"wrdata {name}_kick_step.txt v(vout) i(vvx)",
                "alter @vvout[acmag] = 1", "ac dec 10 1e3 1e9",
-               f"wrdata {name}_kick_ac.txt v(hp_t) v(vcm_t) v(hp_b) v(vcm_b) v(kick_ota) v(kick_dyn)",
+               f"wrdata {name}_kick_ac.txt v(hp_t) v(vcm_t) v(hp_b) v(vcm_b) v(kick_ota) v(kick_dyn) v(kick_t) v(ibn_ota)",
                "alter @vvout[acmag] = 0", "alter @ivdyn[acmag] = 1", "ac dec 5 1e7 1e9",
                f"wrdata {name}_kick_vdyn.txt v(vdyn)", "op", f"print v(vcm_t) v(vcm_b) > {name}_kick_op.txt"]
-    files = simulate(corner, f"kick_{name}", f"high-passes and kick nodes, {name} range", body, control)
+    files = simulate(corner, f"kick_{name}", f"high-passes and kick nodes, {name} range",
+                     body + [f"vvout vout 0 dc {vref} ac 0 pwl(0 {vref} 100n {vref} 150n {vref - 0.1})"], control)
+    (release,) = simulate(corner, f"release_{name}", f"ota_t and M4B against a VOUT rise, {name} range",
+                          body + [f"vvout vout 0 dc {vref} pwl(0 {vref} 100n {vref} 200n {vref + 0.15})"],
+                          ["tran 0.2n 1u 0 0.5n", f"wrdata {name}_release.txt v(vout) i(evg) v(ibn_ota)"])
     result, report = {}, {}
 
     # Each coupler's resistor returns to a common-mode level of the bias cell, which follows
     # VOUT through it, so the OTA sees hp less vcm
-    frequency, (hp_t, cm_t, hp_b, cm_b, kick_ota, kick_dyn) = fitting.read_columns(files[1], 6, True)
+    frequency, (hp_t, cm_t, hp_b, cm_b, kick_ota, kick_dyn, kick_t, tail) = fitting.read_columns(files[1], 8, True)
     band = frequency <= 1e8
     for tag, hp, cm in (("t", hp_t, cm_t), ("b", hp_b, cm_b)):
         coupler, report[f"coupler_{tag}_fit_{name}"] = fitting.fit_coupler(
             frequency[band], hp[band], cm[band], params[f"c_hp_{tag}"], params[f"r_hp_{tag}"])
         result.update({f"{key}_{tag}": value for key, value in coupler.items()})
-    # ota_b's mirror gate also follows VOUT partly below 2 MHz through the pair, which the
+    # Each OTA's mirror gate also follows VOUT partly below 2 MHz through its pair, which the
     # load step never reaches
     fast = band & (frequency >= 2e6)
-    _, gain, tau, report[f"kick_ota_fit_{name}"] = fitting.fit_first_order("kick_ota", frequency[fast], kick_ota[fast],
-                                                                            h0=0.0)
-    result["kick_ota_g"] = params["c_kick_ota"] / (gain * tau)
-    result["kick_ota_c"] = max(params["c_kick_ota"] / gain - params["c_kick_ota"], 0.0)
-    _, gain, _, report[f"kick_dyn_fit_{name}"] = fitting.fit_first_order("kick_dyn", frequency[band], kick_dyn[band],
-                                                                          h0=0.0)
-    result["c_kick_node"] = max(params["c_kick_dyn"] / gain - params["c_kick_dyn"], 0.0)
+    for kick, vector in (("kick_ota", kick_ota), ("kick_t", kick_t)):
+        _, gain, tau, report[f"{kick}_fit_{name}"] = fitting.fit_first_order(kick, frequency[fast], vector[fast],
+                                                                              h0=0.0)
+        result[f"{kick}_g"] = params[f"c_{kick}"] / (gain * tau)
+        result[f"{kick}_c"] = max(params[f"c_{kick}"] / gain - params[f"c_{kick}"], 0.0)
+    # dynbias's kick node and ota_t's tail reference, each against its own capacitance
+    for key, coupling, vector in (("c_kick_node", "c_kick_dyn", kick_dyn), ("c_tail", "c_kick_tail", tail)):
+        _, gain, _, report[f"{key}_fit_{name}"] = fitting.fit_first_order(key, frequency[band], vector[band], h0=0.0)
+        result[key] = max(params[coupling] / gain - params[coupling], 0.0)
     frequency, (vdyn,) = fitting.read_columns(files[2], 1, True)
     result["c_vdyn"] = fitting.capacitance(frequency, 1 / vdyn)
 
@@ -401,6 +418,7 @@ def characterise_kick(corner, name, hi_level, params):
     if len(levels) != 2:
         raise FitError(f"kick_{name}: no common-mode levels")
     result.update({key: float(value) for key, value in levels.items()})
+    fitted = dict(params, **result)
 
     # kick gain into ota_b and its output lag, fitted to the M3B current that the fall draws,
     # from the lag of the input step
@@ -408,8 +426,18 @@ def characterise_kick(corner, name, hi_level, params):
     grid = np.arange(0, time[-1], 0.5e-9)
     at_x = 1 - math.exp(-0.3 / params["m3b_vdsat"])
     measured = -(np.interp(grid, time, into_x) - into_x[0]) / (params["ota_b_limit"] * at_x)
-    result["kick_ota_gain"], result["ota_b_tau"], report[f"kick_ota_rms_{name}"] = fitting.fit_ota_b(
-        grid, np.interp(grid, time, vout), dict(params, **result), measured, params["ota_b_tau"])
+    result["kick_ota_gain"], result["ota_b_tau"], report[f"kick_ota_rms_{name}"] = fitting.fit_ota(
+        "b", grid, np.interp(grid, time, vout), fitted, measured, params["ota_b_tau"])
+
+    # the same for ota_t from the M4B current that the rise draws, over its limit as the tail
+    # reference raises it
+    time, (vout, into_g, reference) = fitting.read_columns(release, 3)
+    grid = np.arange(0, time[-1], 0.5e-9)
+    tail = params["tail_is"] * fitting.ekv((np.interp(grid, time, reference) - params["tail_vt"])
+                                           / params["tail_n"] / corner.ut)
+    measured = (np.interp(grid, time, into_g) - into_g[0]) * params["tail_line"] / (params["ota_t_limit"] * tail)
+    result["kick_t_gain"], result["ota_t_tau"], report[f"kick_t_rms_{name}"] = fitting.fit_ota(
+        "t", grid, np.interp(grid, time, vout), fitted, measured, params["ota_t_tau"])
     return result, report
 
 
@@ -450,7 +478,9 @@ def write_parameters(corner, params):
 
 
 def characterise(corner):
-    params = {name: {"segments": segments, "ota_b_round": 0.02, "ota_t_round": 0.02}
+    # MS is a copy of the pass device's fingers, so its law is the pass law at its width
+    ms_segments = cells_width("err", "XMS ") / cells_width("pass", "xpass0")
+    params = {name: {"segments": segments, "ms_segments": ms_segments, "ota_b_round": 0.02, "ota_t_round": 0.02}
               for name, segments in RANGES.items()}
     pass_params, report = characterise_pass(corner)
     passives = characterise_passives(corner)

@@ -318,18 +318,22 @@ def fit_coupler(frequency, hp, cm, c_hp, r_hp, bound=0.08):
     return {"c_node": float(c_node), "g_cm": float(g_cm), "c_cm": float(c_cm)}, error
 
 
-# ota_b's response to a VOUT fall, as in models/succor.va
+# the OTAs' response to a VOUT move, as in models/succor.va
 
-def ota_b_inputs(time, vout, params):
-    """ota_b's pair input (vcm_b - hp_b) and its kicked mirror gate against time, from rest, for a
-    VOUT waveform: the hp_b coupler with its common-mode node, and the kick node."""
-    r, g = params["r_hp_b"], params["g_cm_b"]
-    capacitance_matrix = np.diag([params["c_hp_b"] + params["c_node_b"], params["c_cm_b"],
-                                  params["c_kick_ota"] + params["kick_ota_c"]])
-    conductance = np.array([[1 / r, -1 / r, 0], [-1 / r, 1 / r + g, 0], [0, 0, params["kick_ota_g"]]])
-    coupling = np.array([params["c_hp_b"], 0, params["c_kick_ota"]])
+KICKS = {"b": "kick_ota", "t": "kick_t"}
 
-    # Backward Euler, because c_cm_b can fit to almost nothing and leave the system too stiff
+
+def ota_inputs(time, vout, params, tag):
+    """The pair input and kicked mirror gate of ota_b or ota_t (`tag`) against time, from rest,
+    for a VOUT waveform, each signed so that it drives the OTA up: the coupler with its
+    common-mode node, and the kick node."""
+    r, g, kick = params[f"r_hp_{tag}"], params[f"g_cm_{tag}"], KICKS[tag]
+    capacitance_matrix = np.diag([params[f"c_hp_{tag}"] + params[f"c_node_{tag}"], params[f"c_cm_{tag}"],
+                                  params[f"c_{kick}"] + params[f"{kick}_c"]])
+    conductance = np.array([[1 / r, -1 / r, 0], [-1 / r, 1 / r + g, 0], [0, 0, params[f"{kick}_g"]]])
+    coupling = np.array([params[f"c_hp_{tag}"], 0, params[f"c_{kick}"]])
+
+    # Backward Euler, because c_cm can fit to almost nothing and leave the system too stiff
     # for lsim's matrix exponential
     vout = np.asarray(vout, dtype=float)
     states = np.zeros((time.size, 3))
@@ -338,28 +342,30 @@ def ota_b_inputs(time, vout, params):
         states[k] = np.linalg.solve(capacitance_matrix / step + conductance,
                                     (capacitance_matrix @ states[k - 1] + coupling * (vout[k] - vout[k - 1])) / step)
     hp, cm, kick = states.T
-    return cm - hp, kick
+    sign = 1 if tag == "t" else -1
+    return sign * (hp - cm), sign * kick
 
 
-def ota_b_share(time, pair, kick, params, kick_gain, tau):
-    """ota_b's share of its limit: the static transfer of the pair and kicked mirror, through the
+def ota_share(time, pair, kick, params, tag, kick_gain, tau):
+    """The OTA's share of its limit: the static transfer of the pair and kicked mirror, through the
     output lag."""
-    drive = ((1 + params["ota_b_ratio"]) * special.expit((pair - params["ota_b_offset"]) / params["ota_b_slope"])
-             - params["ota_b_ratio"] - kick_gain * kick)
-    _, share, _ = signal.lsim(([1.0], [tau, 1.0]), positive(drive, params["ota_b_round"]), time)
+    drive = ((1 + params[f"ota_{tag}_ratio"]) * special.expit((pair - params[f"ota_{tag}_offset"])
+                                                              / params[f"ota_{tag}_slope"])
+             - params[f"ota_{tag}_ratio"] + kick_gain * kick)
+    _, share, _ = signal.lsim(([1.0], [tau, 1.0]), positive(drive, params[f"ota_{tag}_round"]), time)
     return share
 
 
-def fit_ota_b(time, vout, params, measured, tau, bound=0.15):
-    """Kick gain and output lag of ota_b from its measured share of the limit, starting from the
+def fit_ota(tag, time, vout, params, measured, tau, bound=0.15):
+    """Kick gain and output lag of an OTA from its measured share of the limit, starting from the
     lag `tau`; rms error relative to the peak share."""
-    pair, kick = ota_b_inputs(time, vout, params)
+    pair, kick = ota_inputs(time, vout, params, tag)
     peak = max(float(np.max(measured)), 1e-9)
 
     def residual(p):
-        return (ota_b_share(time, pair, kick, params, p[0], np.exp(p[1])) - measured) / peak
+        return (ota_share(time, pair, kick, params, tag, p[0], np.exp(p[1])) - measured) / peak
 
-    (gain, log_tau), rms = solve("ota_b", residual, [[10.0, math.log(tau)]], bound, accept=lambda p: p[0] >= 0)
+    (gain, log_tau), rms = solve(f"ota_{tag}", residual, [[10.0, math.log(tau)]], bound, accept=lambda p: p[0] >= 0)
     return gain, math.exp(log_tau), rms
 
 

@@ -10,8 +10,10 @@ module succor(vin, vout, vref, vss);
     electrical g, mid, x, v1, hold;
     // lvgc pole and supply low-pass states
     electrical lvgc_pole, lvgc_supply;
-    // high-pass outputs hp_t and hp_b, their common-mode levels, kick nodes of ota_b and dynbias, vdyn
-    electrical hp_t, hp_b, cm_t, cm_b, kick_ota, kick_dyn, vdyn;
+    // high-pass outputs hp_t and hp_b, their common-mode levels, kick nodes of ota_b, ota_t and
+    // dynbias, ota_t's tail reference (the ibn_ota line), vdyn, and the M4B drain (pullup in err,
+    // which is a Verilog keyword)
+    electrical hp_t, hp_b, cm_t, cm_b, kick_ota, kick_t, kick_dyn, tail, vdyn, pull_up;
     // boost states, each the OTA output current as a share of its limit
     electrical boost_t, boost_b;
 
@@ -95,6 +97,20 @@ module succor(vin, vout, vref, vss);
     parameter real ota_t_tau = 10e-9 from (0:inf);
     parameter real ota_t_round = 0.02 from (0:1);
 
+    // release path: ota_t's kicked mirror gate, its kicked tail reference (the Xref diode on the
+    // ibn_ota line), and MS, a copy of the pass device between M4B and the gate
+    parameter real c_kick_t = 1.8e-12 from [0:inf);
+    parameter real kick_t_g = 30e-6 from (0:inf);
+    parameter real kick_t_c = 0.3e-12 from [0:inf);
+    parameter real kick_t_gain = 1 from [0:inf);
+    parameter real c_kick_tail = 5.4e-12 from [0:inf);
+    parameter real c_tail = 0.3e-12 from [0:inf);
+    parameter real tail_line = 0.5e-6 from (0:inf);
+    parameter real tail_is = 0.3e-6 from (0:inf);
+    parameter real tail_vt = 0.5;
+    parameter real tail_n = 1.3 from (0.5:5);
+    parameter real ms_segments = 0.8 from [0:inf);
+
     // dynbias: MD3 diode on the kick node, MD2 mirror into the MD1 diode
     parameter real md3_is = 0.2e-6 from (0:inf);
     parameter real md3_vt = 0.5;
@@ -121,8 +137,8 @@ module succor(vin, vout, vref, vss);
     parameter real vcm_b = 0.4;
 
     real ut;
-    real vsg, vsd, vp, forward, reverse, i_pass;
-    real i_m1, i_m2, i_m3, i_m4, i_xdp, i_load, i_m3b, i_m4b, i_md4, supply_step, shift, line_ml7;
+    real vp;
+    real i_m1, i_m2, i_m3, i_m4, i_xdp, i_load, i_m3b, i_m4b, i_tail, i_md4, supply_step, shift, line_ml7;
     real drive_b, drive_t, target_b, target_t;
     real i_md3, i_md1;
 
@@ -177,6 +193,21 @@ module succor(vin, vout, vref, vss);
         end
     endfunction
 
+    // one segment of the pass device: EKV with DIBL, mobility reduction and length modulation
+    analog function real pass_segment;
+        input vsg, vsd, ut;
+        real vsg, vsd, ut, pinch, forward, reverse;
+        begin
+            // DIBL is taken at VSD 1 V at most. Extrapolated to the 19 V of a collapsed VOUT, a
+            // negative DIBL starved the pass device and gave a false operating point at 20 mA.
+            pinch = (vsg - pass_vt + pass_dibl * (vsd - positive(vsd - 1, 0.05))) / pass_n;
+            forward = ekv(pinch / ut);
+            reverse = ekv((pinch - vsd) / ut);
+            pass_segment = pass_is * (forward - reverse) * (1 + pass_lambda * sqrt(vsd * vsd + 1e-4))
+                / (1 + pass_theta * 2 * pass_n * ut * sqrt(forward));
+        end
+    endfunction
+
     analog function real logistic;
         input u;
         real u;
@@ -192,16 +223,7 @@ module succor(vin, vout, vref, vss);
         ut = $vt;
 
         // pass device (pass), segments in parallel
-        vsg = V(vin, g);
-        vsd = V(vin, vout);
-        // DIBL is taken at VSD 1 V at most. Extrapolated to the 19 V of a collapsed VOUT, a
-        // negative DIBL starved the pass device and gave a false operating point at 20 mA.
-        vp = (vsg - pass_vt + pass_dibl * (vsd - positive(vsd - 1, 0.05))) / pass_n;
-        forward = ekv(vp / ut);
-        reverse = ekv((vp - vsd) / ut);
-        i_pass = segments * pass_is * (forward - reverse) * (1 + pass_lambda * sqrt(vsd * vsd + 1e-4))
-            / (1 + pass_theta * 2 * pass_n * ut * sqrt(forward));
-        I(vin, vout) <+ i_pass;
+        I(vin, vout) <+ segments * pass_segment(V(vin, g), V(vin, vout), ut);
         I(vin, g) <+ ddt(pass_cgs * V(vin, g));
         I(vout, g) <+ ddt(pass_cgd * V(vout, g));
         I(g, vss) <+ ddt(cg_err * V(g, vss));
@@ -273,14 +295,31 @@ module succor(vin, vout, vref, vss);
         I(x, vss) <+ i_m3b;
         i_md4 = md4_share * ota_b_limit * V(boost_b, vss);
 
-        // ota_t into M4B
+        // ota_t mirror gate, kicked from vout. Its load is a PMOS diode, so the node is a deviation
+        // from vin, and a rising supply turns the load on rather than off, as in the cell.
+        I(vout, kick_t) <+ ddt(c_kick_t * V(vout, kick_t));
+        I(kick_t, vin) <+ kick_t_g * V(kick_t, vin) + ddt(kick_t_c * V(kick_t, vin));
+
+        // ota_t tail reference: the ibn_ota line into the Xref diode, kicked from vout
+        i_tail = tail_is * ekv((V(tail, vss) - tail_vt) / tail_n / ut);
+        I(tail, vss) <+ i_tail - tail_line;
+        I(vout, tail) <+ ddt(c_kick_tail * V(vout, tail));
+        I(tail, vss) <+ ddt(c_tail * V(tail, vss));
+
+        // ota_t output diode current as a share of its limit: pair, built-in offset, kick
         drive_t = (1 + ota_t_ratio) * logistic((V(hp_t, cm_t) - ota_t_offset) / ota_t_slope)
-            - ota_t_ratio;
+            - ota_t_ratio + kick_t_gain * V(kick_t, vin);
         target_t = positive(drive_t, ota_t_round);
         I(boost_t, vss) <+ V(boost_t, vss) - target_t;
         I(boost_t, vss) <+ ddt(ota_t_tau * V(boost_t, vss));
-        i_m4b = ota_t_limit * V(boost_t, vss) * saturation(V(vin, g), sink_vdsat);
-        I(vin, g) <+ i_m4b;
+
+        // M4B into pull_up, its limit raised with the tail current
+        i_m4b = ota_t_limit * i_tail / tail_line * V(boost_t, vss) * saturation(V(vin, pull_up), sink_vdsat);
+        I(vin, pull_up) <+ i_m4b;
+
+        // MS, diode-connected from pull_up to the gate: the pass law and gate capacitance at its width
+        I(pull_up, g) <+ ms_segments * pass_segment(V(pull_up, g), V(pull_up, g), ut);
+        I(pull_up, g) <+ ddt(ms_segments / segments * (pass_cgs + pass_cgd) * V(pull_up, g));
 
         // dynbias: MD3 diode on the kick node, sink and MD4 below it
         i_md3 = md3_is * ekv((V(vin, kick_dyn) - md3_vt) / md3_n / ut);

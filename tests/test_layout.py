@@ -46,7 +46,7 @@ def test_added_instance_must_be_placed(tmp_path):
 
 def test_renamed_instance_is_reported_both_ways(tmp_path):
     project = copy_project(tmp_path)
-    edit_err(project, "XM4B vg", "XM4C vg")
+    edit_err(project, "XM4B pullup", "XM4C pullup")
     result = draw(project, "err")
     assert result.returncode != 0
     assert "XM4C" in result.stderr and "xm4b" in result.stderr

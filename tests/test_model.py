@@ -177,8 +177,19 @@ def test_node_capacitance_fails_on_an_injected_current_or_missing_points():
         fitting.node_capacitance("ibp_err", frequency[:0], drawn[:0], coupled[:0])
 
 
-def test_hold_mirror_counts_from_err():
-    assert characterise.cells_count("err", "XM4_") == 8 and characterise.cells_count("err", "XDP ") == 1
+def test_mirror_widths_from_the_cells():
+    assert characterise.cells_width("err", "XM4_") == 64 and characterise.cells_width("err", "XDP ") == 8
+    assert characterise.cells_width("err", "XMS ") / characterise.cells_width("pass", "xpass0") == pytest.approx(0.8)
+
+
+def test_cell_width_fails_on_a_missing_device_or_width(tmp_path, monkeypatch):
+    with pytest.raises(FitError, match="XMX"):
+        characterise.cells_width("err", "XMX ")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "err.spice").write_text("XMS vg vg pullup vin sky130_fd_pr__pfet_01v8 l=0.18 nf=120\n")
+    monkeypatch.setattr(characterise, "ROOT", str(tmp_path))
+    with pytest.raises(FitError, match="XMS"):
+        characterise.cells_width("err", "XMS ")
 
 
 def test_knee_recovered_with_and_without_amplitude():
@@ -242,13 +253,13 @@ def test_kick_speeds_ota_b_and_a_rise_does_not_fire_it():
               "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
     time = np.arange(0, 1e-6, 0.5e-9)
     fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
-    inputs = fitting.ota_b_inputs(time, fall, params)
-    plain = fitting.ota_b_share(time, *inputs, params, 0.0, 20e-9)
-    kicked = fitting.ota_b_share(time, *inputs, params, 10.0, 20e-9)
+    inputs = fitting.ota_inputs(time, fall, params, "b")
+    plain = fitting.ota_share(time, *inputs, params, "b", 0.0, 20e-9)
+    kicked = fitting.ota_share(time, *inputs, params, "b", 10.0, 20e-9)
     assert plain.max() > 0.1
     assert kicked[time < 200e-9].max() > plain[time < 200e-9].max()
     rise = 2.4 - fall
-    assert fitting.ota_b_share(time, *fitting.ota_b_inputs(time, rise, params), params, 10.0, 20e-9).max() < 0.01
+    assert fitting.ota_share(time, *fitting.ota_inputs(time, rise, params, "b"), params, "b", 10.0, 20e-9).max() < 0.01
 
 
 def test_ota_b_fit_recovers_kick_gain_and_lag():
@@ -257,10 +268,44 @@ def test_ota_b_fit_recovers_kick_gain_and_lag():
               "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
     time = np.arange(0, 1e-6, 0.5e-9)
     fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
-    measured = fitting.ota_b_share(time, *fitting.ota_b_inputs(time, fall, params), params, 5.0, 25e-9)
-    gain, tau, rms = fitting.fit_ota_b(time, fall, params, measured, 50e-9)
+    measured = fitting.ota_share(time, *fitting.ota_inputs(time, fall, params, "b"), params, "b", 5.0, 25e-9)
+    gain, tau, rms = fitting.fit_ota("b", time, fall, params, measured, 50e-9)
     assert rms < 1e-3
     assert abs(gain / 5.0 - 1) < 0.02 and abs(tau / 25e-9 - 1) < 0.02
+
+
+OTA_T = {"c_hp_t": 2e-12, "c_node_t": 0.1e-12, "r_hp_t": 520e3, "g_cm_t": 2e-6, "c_cm_t": 1e-30,
+         "c_kick_t": 1.8e-12, "kick_t_c": 0.15e-12, "kick_t_g": 2e-5, "ota_t_ratio": 1.6,
+         "ota_t_slope": 0.05, "ota_t_offset": 0.0, "ota_t_round": 0.02}
+
+
+def test_ota_t_fires_on_a_rise_through_its_kick_and_not_on_a_fall():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    rise = 1.2 + 0.15 * np.clip((time - 100e-9) / 100e-9, 0, 1)
+    pair, kick = fitting.ota_inputs(time, rise, OTA_T, "t")
+    # the kick node charges from 1.8 pF at 1.5 V/us into 20 uS and 1.95 pF for the 100 ns ramp
+    lag = (OTA_T["c_kick_t"] + OTA_T["kick_t_c"]) / OTA_T["kick_t_g"]
+    peak = OTA_T["c_kick_t"] * 1.5e6 / OTA_T["kick_t_g"] * (1 - math.exp(-100e-9 / lag))
+    assert kick.max() == pytest.approx(peak, rel=0.01) and pair.max() > 0.05
+    plain = fitting.ota_share(time, pair, kick, OTA_T, "t", 0.0, 30e-9)
+    kicked = fitting.ota_share(time, pair, kick, OTA_T, "t", 10.0, 30e-9)
+    assert kicked.max() > 0.5 and kicked[time < 200e-9].max() > 2 * plain[time < 200e-9].max()
+    fall = 2.4 - rise
+    assert fitting.ota_share(time, *fitting.ota_inputs(time, fall, OTA_T, "t"), OTA_T, "t", 10.0, 30e-9).max() < 0.01
+
+
+def test_ota_t_fit_recovers_kick_gain_and_lag_and_fails_on_bad_input():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    rise = 1.2 + 0.15 * np.clip((time - 100e-9) / 100e-9, 0, 1)
+    measured = fitting.ota_share(time, *fitting.ota_inputs(time, rise, OTA_T, "t"), OTA_T, "t", 8.0, 35e-9)
+    gain, tau, rms = fitting.fit_ota("t", time, rise, OTA_T, measured, 100e-9)
+    assert rms < 1e-3
+    assert abs(gain / 8.0 - 1) < 0.02 and abs(tau / 35e-9 - 1) < 0.02
+    with pytest.raises(KeyError):
+        fitting.fit_ota("t", time, rise, {key: value for key, value in OTA_T.items() if key != "kick_t_g"},
+                        measured, 100e-9)
+    with pytest.raises(FitError, match="ota_t"):
+        fitting.fit_ota("t", time, rise, OTA_T, np.full(time.size, np.nan), 100e-9)
 
 
 # small-signal fits

@@ -199,7 +199,9 @@ The model keeps the nodes of the schematic where they carry the transient: the p
 - M1 is an EKV law in VOUT - v1, measured against its replica, and ML7's supply step moves vset through the inverse of the same law;
 - M2 is an EKV law between the gate and x with vdyn on its gate, and M3 and the minimum load are current sinks with a saturation knee and a supply slope of their bias lines;
 - M4 is a mirror of the XDP diode at the VSG of the ibp_err line, which is a node of its own with the hold capacitance (below), and has its output conductance and saturation knee;
-- each OTA is a pair into a mirror with a ratio (ota_b 2:1, ota_t 7:4), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into ota_b's mirror gate adds to its drive;
+- each OTA is a pair into a mirror with a ratio (ota_b 2:1, ota_t 7:4), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into each OTA's mirror gate adds to its drive;
+- ota_t's tail reference (the Xref diode on the ibn_ota line) is a node with an EKV law, the line's current and the kick from VOUT, and M4B's limit follows the diode's current;
+- M4B drives a node pull_up, and MS takes it to the gate with the pass law and gate capacitance at MS's width, so the pull-up is capped as in err;
 - dynbias is MD3 as a diode on the kick node, which the sink and MD4 load, and MD2 mirrors it into the MD1 diode that sets vdyn;
 - lvgc is a single-pole gain around v1, with the supply's gain into v1 as a step between a low and a high frequency value.
 
@@ -208,24 +210,25 @@ The bench `model` (models/characterise.py) runs these decks at its corner, on th
 | deck | what it holds | parameters |
 |---|---|---|
 | pass | the pass cell with its gate and drain forced, both ranges | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC, where the device carries 0.1 to 20 mA) |
-| passives | comp and hpf with every port forced | c_miller, r_null, c_couple, c_hp_t, c_hp_b, c_kick_ota, c_kick_dyn, r_hp_t, r_hp_b |
+| passives | comp and hpf with every port forced | c_miller, r_null, c_couple, c_hp_t, c_hp_b, c_kick_ota, c_kick_dyn, c_kick_t, c_kick_tail, r_hp_t, r_hp_b |
 | err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_lambda, load_current, m3_supply, cx, cg_err, and the ibp_err line (hold_line, hold_line_supply, xdp_is, xdp_vt, xdp_n, m4_ratio, c_hold, c_hold_vin) from a current drawn out of it and two AC runs |
-| path_hi, path_lo | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, a current drawn from dynbias's kick node | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, md1, md2_vdsat), md4_share |
-| delay_hi, delay_lo | the same with 80 mV steps on the OTA inputs | ota_t_tau, and the start point of ota_b_tau |
-| kick_hi, kick_lo | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), kick node conductances and capacitances, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
+| path_hi, path_lo | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, a current drawn from dynbias's kick node, 0 to 10 uA added to the ibn_ota line | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, md1, md2_vdsat), md4_share, ota_t's tail diode (tail_line, tail_is, tail_vt, tail_n) |
+| delay_hi, delay_lo | the same with 80 mV steps on the OTA inputs | the start points of ota_t_tau and ota_b_tau |
+| kick_hi, kick_lo | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), kick node conductances and capacitances, c_tail, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
+| release_hi, release_lo | the same, VOUT forced through a 150 mV rise in 100 ns | kick_t_gain and ota_t_tau (fitted to the M4B current over its limit at the tail's current) |
 | lvgc_hi, lvgc_lo | lvgc opened at fb through 1 GH and 1 F | lvgc_gain, lvgc_tau, lvgc_supply_dc, lvgc_supply_hf, lvgc_supply_tau |
 
-md_ratio (MD2 to MD3) and ml7_current (ML7 to M3) are unit counts read from cells/dynbias.spice and cells/err.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit is solved by scipy.optimize.least_squares from one or a few start points and has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
+md_ratio (MD2 to MD3), ml7_current (ML7 to M3), m4_ratio's expected value and ms_segments (MS against one pass segment, 0.8) are width ratios read from cells/dynbias.spice, cells/err.spice and cells/pass.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit is solved by scipy.optimize.least_squares from one or a few start points and has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
 
 The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp and its release (the deck's sources, harness and first sampling mark, with the load stepping up at 15 us and back to 0.1 mA at 80 us, up to 85 us) once with the ldo of cells/ldo.spice and once with the model. It prints both undershoots, and both overshoots on the release, which no row binds. On this revision `signoff sim signoff/succor.toml model --corner C` gives:
 
 | corner | undershoot, model | undershoot, transistors (extracted core) | error | overshoot, model | overshoot, transistors |
 |---|---|---|---|---|---|
-| tt | 86.7 mV | 89.7 mV | 3.4 % | 324.8 mV | 348.2 mV |
-| slow_cold | 78.0 mV | 81.1 mV | 3.8 % | 278.3 mV | 281.8 mV |
-| fast_hot | 96.1 mV | 97.7 mV | 1.7 % | 346.0 mV | 378.2 mV |
+| tt | 86.8 mV | 95.3 mV | 8.9 % | 135.5 mV | 139.5 mV |
+| slow_cold | 76.7 mV | 86.8 mV | 11.6 % | 126.3 mV | 119.9 mV |
+| fast_hot | 97.9 mV | 103.2 mV | 5.1 % | 146.2 mV | 165.6 mV |
 
-The bench takes 75 to 95 s at each corner. Its step waveforms are in step_model.csv and step_transistors.csv, and the supply-rejection curves in psrr_VDDv_RANGE_LOADma.csv (for example psrr_1p8v_hi_20ma.csv), each with a header line.
+The bench took 106 to 110 s at each corner on this revision, with another run sharing the machine. Its step waveforms are in step_model.csv and step_transistors.csv, and the supply-rejection curves in psrr_VDDv_RANGE_LOADma.csv (for example psrr_1p8v_hi_20ma.csv), each with a header line.
 
 We checked the model's records once against the transistors by hand, with decks that are not kept (tt, high range, on the extracted core). A VIN step from 1.5 to 1.95 V and back with 1 us edges moved VOUT by +271 and -138 mV at 20 mA (model +251 and -123 mV) and by +293 and -190 mV at no load (model +262 and -182 mV). The supply rejection at 20 mA was 35.8, 34.5, 20.3, 2.1, 1.3 and 0.0 dB at 100 Hz, 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 34.6, 33.5, 19.6, 2.6, 1.6 and 0.2 dB from the model. The rejection is poor from 100 kHz to 1 MHz because the Miller capacitor holds the gate to VOUT, not to VIN, so a VIN move is a VSG move of the pass device until the loop answers.
 
@@ -249,6 +252,45 @@ The line steps (VIN 1.5 to 1.95 V and back in 1 us) at tt, from `signoff sim sig
 The model now comes within 6 % of the transistors in the high range except for the no-load step down (13 % low), and it is 9 to 19 % low in the low range, the largest gap at 5 mA up. The undershoot error of the same model run is 10.4 % (83.6 against 93.3 mV), as it was before the change. At slow_cold and fast_hot the bench gives 12.8 and 5.1 %.
 
 Two more changes came with the hold. The line returns from VIN = 1.95 V at the bias line's current alone, about 17 mV/us in the low range at slow_cold, so it had not settled within the 20 us before the next sweep window, and M4's fitted output conductance came out zero. The err decks now settle 60 us a window, and a zero or negative output conductance stops the bench. At fast_hot the no-load-to-20 mA line deck of the high range then found a false operating point with VOUT at -17 V, where the fitted negative DIBL, extrapolated to a VSD of 19 V, starved the pass device. The pass law now takes DIBL at VSD 1 V at most (a smooth limit), which is above any VSD in the fitted range or in normal operation.
+
+**The release path in the model.** The cells gained a release path: kick capacitors from VOUT into ota_t's mirror gate (1.8 pF) and into its tail reference (5.4 pF), M4B at 160 times ota_t's output diode, and MS between M4B's drain (pullup) and the gate. The model had none of it, so its release overshoot stayed near 255 mV while the transistors' fell to 120 to 166 mV. We probed the release at tt from 20 mA with a deck that is not kept. VOUT's rise turns ota_t on within about 90 ns, M4B then pulls pullup to within 10 mV of VIN, and from there on MS alone sets the pull-up, 20 to 60 uA while the gate climbs 0.43 V. The tail current rose from 1.8 to 9 uA. So the overshoot depends on how soon ota_t fires and on MS's law much more than on M4B's size.
+
+The model now has these as nodes, as in the cells:
+
+| node | what it is | parameters | fitted from |
+|---|---|---|---|
+| kick_t | ota_t's mirror gate, a deviation from vin, charged from VOUT, adding kick_t_gain times its rise to ota_t's drive | c_kick_t, kick_t_g, kick_t_c, kick_t_gain | passives, kick (AC above 2 MHz), release |
+| tail | the Xref diode on the ibn_ota line, charged from VOUT; M4B's limit is ota_t_limit times the diode's current over tail_line | c_kick_tail, c_tail, tail_line, tail_is, tail_vt, tail_n | passives, kick (AC), path |
+| pull_up | M4B's drain; MS to the gate is the pass law and gate capacitance at ms_segments of one segment | ms_segments | the widths in cells/err.spice and cells/pass.spice |
+
+pullup is a Verilog keyword, so the node is pull_up in the model. The release decks force VOUT up 150 mV in 100 ns with the gate held at 0.3 V, so MS passes whatever M4B gives, and fit kick_t_gain and ota_t_tau to M4B's current over its limit at the tail's measured current (fitting.fit_ota, which now serves both OTAs). At tt in the high range kick_t_gain is 9.4 and ota_t_tau 35 ns, against 134 ns from the delay deck's input step at the rest tail. The tail diode's slope factor comes out below one (0.87 and 0.77 at tt), because the diode runs from weak into strong inversion over the 10 uA added and the EKV law trades slope against threshold there. We use it only as a curve over the fitted range, where it is within 0.5 % at tt.
+
+`signoff sim signoff/succor.toml model --corner C`, before the change (model of d7b70e9) and on this revision:
+
+| corner | undershoot_err_pct, before / after | overshoot, model before / after | overshoot, transistors |
+|---|---|---|---|
+| tt | 8.9 / 8.9 % | 259.1 / 135.5 mV | 139.5 mV |
+| slow_cold | 11.6 / 11.6 % | 255.7 / 126.3 mV | 119.9 mV |
+| fast_hot | 5.0 / 5.1 % | 254.1 / 146.2 mV | 165.6 mV |
+
+The line steps at tt in mV, from the same runs and from `signoff sim signoff/succor.toml line --corner tt` (core extracted, as in the model bench's transistor runs):
+
+| case | model, before | model, after | transistors |
+|---|---|---|---|
+| high range, 0 mA, up | 113.5 | 126.8 | 128.7 |
+| high range, 0 mA, down | 120.8 | 119.1 | 119.2 |
+| high range, 20 mA, up | 102.1 | 120.1 | 117.1 |
+| high range, 20 mA, down | 98.1 | 98.1 | 119.1 |
+| low range, 0 mA, up | 161.1 | 156.7 | 173.8 |
+| low range, 0 mA, down | 139.6 | 137.3 | 161.3 |
+| low range, 5 mA, up | 109.5 | 142.7 | 169.2 |
+| low range, 5 mA, down | 126.6 | 126.5 | 143.9 |
+
+The upward steps now come within 3 % in the high range, where VOUT's rise fires the release path in both. The low range stays 10 to 16 % low in both directions, and so does the high range's step down at 20 mA, as before the change.
+
+We first took kick_t as a deviation from vss, as kick_ota is. Then the model's upward line steps at tt fell to 89.4, 75.8, 111.4 and 78.0 mV against 128.7, 117.1, 173.8 and 169.2 mV on the transistors, while the load release was already right (131.5 mV). ota_t's load is a PMOS diode from vin, so in the cell a rising supply turns the load on and keeps ota_t off (in the probe, vin - vbp stayed under 0.15 V through the step). In the model the kick fired ota_t on every supply rise. kick_t is now a deviation from vin, which gave the figures above.
+
+What the model still lacks shows at fast_hot, where its overshoot is 12 % low. In a DC probe at tt with ota_t fully driven (not kept), adding 1 uA to the 0.5 uA ibn_ota line raised M4B from 116 to 500 uA, 4.3 times for 3 times the line current, while the model scales the limit with the diode's current alone. And the model's ota_t lag is one constant from the 150 mV rise, while the cell's OTA speeds up as its tail current grows. We have not measured which of the two makes the gap at fast_hot.
 
 **DC sweeps of the whole regulator were slow.** A DC sweep of an OTA input with the bias cell, lvgc and the extracted core took about 150 Newton iterations a point (18 s for 121 points). The characterisation sweeps are now ramps of one slow transient, a window a sweep, 300 us each after 20 us of settling (models/fitting.py, Schedule), which take a few iterations a time point. Each deck runs in one to five seconds.
 
