@@ -179,7 +179,7 @@ def test_node_capacitance_fails_on_an_injected_current_or_missing_points():
 
 def test_mirror_widths_from_the_cells():
     assert characterise.cells_width("err", "XM4_") == 64 and characterise.cells_width("err", "XDP ") == 8
-    assert characterise.cells_width("err", "XMS ") / characterise.cells_width("pass", "xpass0") == pytest.approx(0.8)
+    assert characterise.cells_width("err", "XMS ") / characterise.cells_width("pass", "xpass0") == pytest.approx(0.6)
 
 
 def test_cell_width_fails_on_a_missing_device_or_width(tmp_path, monkeypatch):

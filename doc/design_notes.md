@@ -363,6 +363,8 @@ We first took kick_t as a deviation from vss, as kick_ota is. Then the model's u
 
 What the model still lacks shows at fast_hot, where its overshoot is 12 % low. In a DC probe at tt with ota_t fully driven (not kept), adding 1 uA to the 0.5 uA ibn_ota line raised M4B from 116 to 500 uA, 4.3 times for 3 times the line current, while the model scales the limit with the diode's current alone. And the model's ota_t lag is one constant from the 150 mV rise, while the cell's OTA speeds up as its tail current grows. We have not measured which of the two makes the gap at fast_hot.
 
+These figures were taken on the cells of d7b70e9 (MS 900 um, a 1.8 pF mirror kick). On the cells of a43f6bf (MS 675 um, 3.6 pF), which the model reads from cells/ and refits, the same bench gives an undershoot error of 9.1 / 11.5 / 5.1 % and an overshoot of 138.6 / 128.8 / 148.4 mV from the model against 140.4 / 118.6 / 164.8 mV on the transistors (tt / slow_cold / fast_hot).
+
 **DC sweeps of the whole regulator were slow.** A DC sweep of an OTA input with the bias cell, lvgc and the extracted core took about 150 Newton iterations a point (18 s for 121 points). The characterisation sweeps are now ramps of one slow transient, a window a sweep, 300 us each after 20 us of settling (models/fitting.py, Schedule), which take a few iterations a time point. Each deck runs in one to five seconds.
 
 **The high-pass returns to a moving level.** The first model tied each coupler's resistor to a fixed vcm, and the fitted kick gain and lag went to nonsense values. In the kick deck vcm_b follows VOUT by 0.35 and vcm_t by 0.64 between 100 kHz and 10 MHz, because the common-mode generators of bias have a source impedance near that of the couplers' resistors. The OTA sees hp less vcm, so ota_b gets about 0.62 of VOUT's fall. The model now has a common-mode node behind each resistor, with the conductance and capacitance that the kick deck's AC run gives.
