@@ -172,7 +172,7 @@ MS at 675 um and a 3.6 pF mirror kick gave, extracted, 106.8 / 116.5 / 117.7 mV 
 | 5.4 pF | 192.3 mV | 167.5 mV |
 | 10.8 pF | 196.0 mV | 162.3 mV |
 
-It helps the step up a little and the step down at 5 mA not at all, so it was not kept. The low range's err lines carry about a quarter of the high range's current, which we take to be why its gate follows the supply so much more slowly, but no run has shown that yet. line_lo is on signoff/pending with its best figure.
+It helps the step up a little and the step down at 5 mA not at all, so it was not kept. The release path costs the steps up something. The mirror kick holds ota_t's PMOS mirror gate to VOUT, so on a rising supply the load turns on harder and ota_t stays off, as the model's release decks also showed. Without the two mirror kick units the steps up at tt came down from 173.4 to 159.0 mV (no load) and from 168.1 to 119.8 mV (5 mA) in the low range, and in the high range from 127.6 to 121.2 mV (no load) and from 115.9 to 106.0 mV (20 mA). The steps down hardly moved (190.6 against 189.1 mV at 5 mA and slow_cold), so even without the kick line_lo would still miss, and the kick stays for the release. The low range's err lines carry about a quarter of the high range's current, which we take to be why its gate follows the supply so much more slowly, but no run has shown that yet. line_lo is on signoff/pending with its best figure.
 
 ## Error stage and loop
 
