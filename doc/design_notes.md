@@ -375,6 +375,8 @@ These figures were taken on the cells of d7b70e9 (MS 900 um, a 1.8 pF mirror kic
 
 The planted fault for the model (tests/faults/comp_coupling.patch) wires comp's sixteen coupling units to mid and vg, as if copied from the Miller units, so the Miller capacitor doubles and none is left into x. It is caught by undershoot_hi at every corner: `signoff sim signoff/succor.toml step_hi --corner C` on a copy with the patch gives 222.0, 192.1 and 253.6 mV at tt, slow_cold and fast_hot, against 180 mV. The bench `model` at tt on that copy gives a model undershoot of 224.2 mV (86.7 mV without the fault) against 222.0 mV on the transistors, so the model follows the fault within 1.0 %. The model's line steps and supply rejection move with it, for example the high-range line step down at no load from -181 to -281 mV, and the rejection at 10 kHz and 20 mA from 19.6 to 14.9 dB.
 
+Those figures are from the cells of revision 3. On the cells of 7787c37 (seven coupling units wired as Miller units) the CI run's fault check catches the patch by undershoot_hi with 215.4 to 263.5 mV, and `signoff sim signoff/succor.toml model --corner tt` on a patched copy gives a model undershoot of 209.5 mV (86.0 mV without the fault) against 237.7 mV on the transistors in the bench's own run, an error of 11.8 %. The model follows the fault less closely than on the old loop, as it follows the unpatched step less closely (9.1 % against 3.4 %).
+
 We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm_lv 27.0, 30.5 and 24.6 degrees), but it moved no printed model figure by more than 7 mV or 0.5 dB, because lvgc's gain is not what limits the supply rejection. A ten times larger nulling resistor in comp, which loop_cg caught (27.9 degrees at tt), took the transistors' undershoot to 142 mV while the model stayed at 87 mV. So the model does not reproduce a common-gate loop that has lost its margin. We have not found which of the transistors' poles near the new crossover (about 47 MHz) it lacks. Its undershoot holds only while the loop keeps its margin, which loop_cg and loop_lv check on the transistors.
 
 ## Range sequencer in the whole circuit
