@@ -65,14 +65,14 @@ def plot_steps(spec):
     benches = [("step_hi", "high range"), ("step_lo", "low range")]
     edges = [(15e-6, "step up"), (80e-6, "release")]
     for column, (bench, range_name) in enumerate(benches):
-        for row, (edge, edge_name) in enumerate(edges):
-            axis = axes[row, column]
-            for corner in CORNERS:
-                table = read_columns(os.path.join(spec, bench, corner, "vout.txt"), 2)
+        for corner in CORNERS:
+            table = read_columns(os.path.join(spec, bench, corner, "vout.txt"), 2)
+            for row, (edge, _) in enumerate(edges):
                 keep = (table[:, 0] > edge - 0.2e-6) & (table[:, 0] < edge + 3e-6)
-                axis.plot((table[keep, 0] - edge) * 1e6, table[keep, 1], label=corner, linewidth=1)
-            axis.set_title(f"{range_name}, {edge_name}", fontsize=9)
-            axis.grid(alpha=0.3)
+                axes[row, column].plot((table[keep, 0] - edge) * 1e6, table[keep, 1], label=corner, linewidth=1)
+        for row, (_, edge_name) in enumerate(edges):
+            axes[row, column].set_title(f"{range_name}, {edge_name}", fontsize=9)
+            axes[row, column].grid(alpha=0.3)
         axes[1, column].set_xlabel("time after the edge starts (us)")
     for row in range(2):
         axes[row, 0].set_ylabel("VOUT (V)")
