@@ -187,7 +187,7 @@ Revision 4 was reviewed by one reviewer who had only the specification and the p
      - minor
      - The capacitor from vin to the gate is not built. A 3 pF hold capacitor on the ibp_err line keeps M4's gate at its absolute level through a supply edge, so M4 pulls the gate up with VIN.
      - line at no load and full load in both ranges, both ways, at every corner (line_hi, line_lo); psrr at 1 kHz to 1 MHz (psrr_full_load, a stretch row).
-     - line_hi 129.5 / 149.8 / 124.6 mV (limit 180), met. line_lo 174.9 / 195.6 / 165.9 mV (limit 120), missed at every corner: it stands on signoff/pending as succor:spec:line_lo with three recorded attempts (doc/design_notes.md, Transient envelope), so succor.toml ends in SIGNOFF OPEN. At the crossings line_lo is 158.3 to 190.0 mV (crossing_line_lo). psrr_full_load, a stretch row, is 6.5 / 5.3 / 8.6 dB against 20 dB; at tt in the high range at 20 mA the rejection is 35.7 / 29.7 / 6.5 / 2.3 dB at 1 kHz / 10 kHz / 100 kHz / 1 MHz.
+     - line_hi 129.5 / 149.8 / 124.6 mV (limit 180), met. line_lo 174.9 / 195.6 / 165.9 mV (limit 120), missed at every corner: it stands on signoff/pending as succor:spec:line_lo with four recorded attempts (doc/design_notes.md, Transient envelope), so succor.toml ends in SIGNOFF OPEN. Schematic what-ifs there put the cause in the dynbias and ota_t mirror kick capacitors (99.7 / 100.7 mV at tt / slow_cold without both). At the crossings line_lo is 158.3 to 190.0 mV (crossing_line_lo). psrr_full_load, a stretch row, is 6.5 / 5.3 / 8.6 dB against 20 dB; at tt in the high range at 20 mA the rejection is 35.7 / 29.7 / 6.5 / 2.3 dB at 1 kHz / 10 kHz / 100 kHz / 1 MHz.
    * - R26
      - minor
      - Not yet built: there is no sleep range and no step_sl bench.

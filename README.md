@@ -65,7 +65,7 @@ Every figure below comes from `signoff run signoff/succor.toml` and `signoff run
 | flow_slack_slow, setup and hold, 5 % derate | at least 0 ns | 0.834 ns | | | met |
 | flow_slack_fast, setup and hold, 5 % derate | at least 0 ns | 0.202 ns | | | met |
 
-succor.toml ends in SIGNOFF OPEN, not SIGNOFF PASS, because the project row line_lo misses at every corner. It stands on signoff/pending as succor:spec:line_lo with its best figure (165.9 mV at fast_hot) and three recorded attempts in doc/design_notes.md (Transient envelope), so signoff prints it as open rather than failed. Every row of the specification and every other binding project row is met. The two stretch rows, undershoot_hi_stretch (102.6 mV at fast_hot against 100) and psrr_full_load (5.3 to 8.6 dB against 20), miss and are on signoff/pending too. core.toml ends in SIGNOFF PASS. The planted faults are caught in the same run: comp_coupling.patch by undershoot_hi (215.4 to 263.5 mV), replica_ratio.patch by vout_error (7.9 to 10.0 %), and ready_early.patch by logic_bench (449 mismatches).
+succor.toml ends in SIGNOFF OPEN, not SIGNOFF PASS, because the project row line_lo misses at every corner. It stands on signoff/pending as succor:spec:line_lo with its best figure (165.9 mV at fast_hot) and four recorded attempts in doc/design_notes.md (Transient envelope), so signoff prints it as open rather than failed. Schematic runs there trace it to the kick capacitors of dynbias and ota_t, which hold PMOS mirror gates on vin to VOUT, so a supply step acts on the transient path like a move of VOUT. Every row of the specification and every other binding project row is met. The two stretch rows, undershoot_hi_stretch (102.6 mV at fast_hot against 100) and psrr_full_load (5.3 to 8.6 dB against 20), miss and are on signoff/pending too. core.toml ends in SIGNOFF PASS. The planted faults are caught in the same run: comp_coupling.patch by undershoot_hi (215.4 to 263.5 mV), replica_ratio.patch by vout_error (7.9 to 10.0 %), and ready_early.patch by logic_bench (449 mismatches).
 
 iq runs the whole IP and averages each range once the sequencer has finished its steps and the range has settled, so rangectl's output buffers and the segment drivers are in the figure. Icarus draws no supply current, so the sequencer's own share is not, and the flow's report_power estimate stands for it (11.3 nA at tt in the same run). The specification binds iq at tt only. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, so that CI prints iq everywhere. The low range draws 1.6 uA more than in revision 3, because its err lines carry a quarter more current (ten ibn_err units instead of eight and five ibp_err units instead of four, so I is about 1.25 uA), for the gm of M1 on the low range's settling; the replica's current in doc/records.md went from 0.98 to 1.22 uA at tt. The same bench on the schematic gives 39.8 uA and 14.3 uA at tt (doc/records.md), as the extracted core should, because a capacitance-only extraction does not move a DC current. A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows are judged once, at tt, because they have no circuit corner: the logic bench runs Icarus, and the flow times its own slow and fast Liberty files (ss at 1.40 V and ff at 1.95 V, each at -40 and 100 C).
 
