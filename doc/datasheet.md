@@ -174,7 +174,7 @@ Every row of the specification is met in the CI run. core.toml ends in SIGNOFF P
 
 | item | best figure | against | why it stays open |
 |---|---|---|---|
-| line_lo (project row), every corner, extracted core | 165.9 mV at fast_hot; 195.6 mV at slow_cold (5 mA, VIN falling) | 120 mV | four recorded attempts (a hold capacitor of 1 to 4 pF on the ibp_err line, 3 pF kept; the dynbias kick removed; 5.4 or 10.8 pF from vin into x; a common-gate dynbias kick, which cost undershoot_lo 127 mV at fast_hot) did not reach it; schematic runs show that the dynbias and ota_t mirror kick capacitors, which hold PMOS gates on vin to VOUT, cause most of it |
+| line_lo (project row), every corner, extracted core | 165.9 mV at fast_hot; 195.6 mV at slow_cold (5 mA, VIN falling) | 120 mV | four recorded attempts (a hold capacitor of 1 to 4 pF on the ibp_err line, 3 pF kept; the dynbias kick removed; 5.4 or 10.8 pF from vin into x; a common-gate dynbias kick, which met it at tt and slow_cold on the schematic but raised undershoot_lo to 126.6 mV at fast_hot) did not reach it; schematic runs show that the dynbias and ota_t mirror kick capacitors, which hold PMOS gates on vin to VOUT, cause most of it |
 | undershoot_hi_stretch (stretch row) | 102.6 mV at fast_hot | 100 mV | the binding row keeps 43 % of margin; the faster loop and the release path cost 5 mV at fast_hot |
 | psrr_full_load (stretch row) | 8.6 dB at fast_hot, 5.3 dB at slow_cold | 20 dB at 100 kHz | the regulation's bandwidth is still near 100 kHz; 20 dB needs it near 1 MHz |
 | undershoot_lo's margin at the crossings ff_rc_high and ff_hot_low | 113.9 and 111.9 mV (schematic, `make crossings`), met | 108 mV, 10 % under the 120 mV limit | fast devices at 85 C and 1.5 V, outside the three corners; no attempt aimed at these crossings yet |

@@ -174,7 +174,7 @@ MS at 675 um and a 3.6 pF mirror kick gave, extracted, 106.8 / 116.5 / 117.7 mV 
 
 It helps the step up a little and the step down at 5 mA not at all, so it was not kept. The release path costs the steps up something. The mirror kick holds ota_t's PMOS mirror gate to VOUT, so on a rising supply the load turns on harder and ota_t stays off, as the model's release decks also showed. Without the two mirror kick units the steps up at tt came down from 173.4 to 159.0 mV (no load) and from 168.1 to 119.8 mV (5 mA) in the low range, and in the high range from 127.6 to 121.2 mV (no load) and from 115.9 to 106.0 mV (20 mA). The steps down hardly moved (190.6 against 189.1 mV at 5 mA and slow_cold), so even without the kick line_lo would still miss, and the kick stays for the release. line_lo is on signoff/pending with its best figure.
 
-**What moves VOUT on a supply step.** We reran the low-range cases of the line bench on the cells of 9f150a0 by hand with ngspice, from the run folders of `signoff sim signoff/succor.toml line --corner C --schematic`, with the internal nodes saved. The as-built copy gave 174.8 mV at tt (no load, VIN rising) and 189.1 mV at slow_cold (5 mA, VIN falling). Two kick capacitors cause most of it, because each holds a PMOS mirror gate to VOUT while the mirror's sources sit on vin. On a rising supply the dynbias kick raises MD2's VSG with VIN, so vdyn rose from 0.73 to 1.19 V during the edge and M2 pulled the pass gate down. In the first 0.2 us the gate fell by 5 mV while VIN rose by 0.1 V, and through the rest of the edge it stayed up to 0.63 V below VIN against 0.515 V at rest, so the pass device carried many times its no-load current and VOUT rose by 176 mV. On a falling supply the same capacitor turns MD2 off, and ota_t's mirror kick turns ota_t's load off, so M4B comes on. At slow_cold and 5 mA vbp was 0.62 to 0.65 V from 1 to 4 us after the edge, so M4B was on while the gate sat at 0.40 V, and VOUT stayed about 100 mV low for those 4 us. As a what-if, not a design, we took the kick capacitors out of copies of hpf, because the kicks are what hold the undershoot and the release:
+**What moves VOUT on a supply step.** The figures here come from `signoff sim signoff/succor.toml line --corner C --schematic` (and step_lo for the undershoot) on copies of the cells of 9f150a0, with only the low range's cases kept in the line deck. The node voltages come from the same run folders, rerun by hand with ngspice and the internal nodes saved. The as-built copy gave 174.8 mV at tt (no load, VIN rising) and 189.1 mV at slow_cold (5 mA, VIN falling). Two kick capacitors cause most of it, because each holds a PMOS mirror gate to VOUT while the mirror's sources sit on vin. On a rising supply the dynbias kick raises MD2's VSG with VIN, so vdyn rose from 0.73 to 1.19 V during the edge and M2 pulled the pass gate down. In the first 0.2 us the gate fell by 5 mV while VIN rose by 0.1 V, and through the rest of the edge it stayed up to 0.63 V below VIN against 0.515 V at rest, so the pass device carried many times its no-load current and VOUT rose by 176 mV. On a falling supply the same capacitor turns MD2 off, and ota_t's mirror kick turns ota_t's load off, so M4B comes on. At slow_cold and 5 mA vbp was 0.62 to 0.65 V from 1 to 4 us after the edge, so M4B was on while the gate sat at 0.40 V, and VOUT stayed about 100 mV low for those 4 us. As a what-if, not a design, we took the kick capacitors out of copies of hpf, because the kicks are what hold the undershoot and the release:
 
 | copy of hpf | line_lo, tt | line_lo, slow_cold |
 |---|---|---|
