@@ -15,9 +15,9 @@ DESIGN = "rtl/rangectl.sv"
 Testbench = namedtuple("Testbench", "top source figure count least zero")
 
 TESTBENCHES = (
-    Testbench("rangectl_tb", "rtl/rangectl_tb.sv", "failures", "checks", 9000, ("uncovered",)),
+    Testbench("rangectl_tb", "rtl/rangectl_tb.sv", "failures", "checks", 42000, ("uncovered",)),
     Testbench("rangectl_reset_tb", "rtl/rangectl_reset_tb.sv", "unknown_after_reset",
-              "bit_cycles", 7000, ()),
+              "bit_cycles", 12000, ()),
 )
 
 COMPILE_SECONDS = 60

@@ -46,7 +46,7 @@ module rangectl_reset_tb;
 endmodule
 
 // One sequencer from its own unknown start. MODE bit 0 runs the clock before reset and bit 1
-// drives rst_n and hi to random levels before reset; otherwise they stay unknown.
+// drives rst_n, hi and sleep to random levels before reset; otherwise they stay unknown.
 module rangectl_reset_trial #(
     parameter int PERIOD = 30518,
     parameter int SEED = 1,
@@ -57,13 +57,15 @@ module rangectl_reset_trial #(
     output bit done
 );
 
-    localparam int CLOCKS_AFTER = 40;
+    localparam int CLOCKS_AFTER = 60;
 
     logic       clk = 1'bx;
     logic       rst_n = 1'bx;
     logic       hi = 1'bx;
+    logic       sleep = 1'bx;
     logic [3:1] en;
     logic       bias_hi;
+    logic       awake;
     logic       ready;
     bit         clock_on = 1'b0;
     bit         checking = 1'b0;
@@ -85,13 +87,13 @@ module rangectl_reset_trial #(
 
     // unknown bits of every output
     task automatic inspect();
-        logic [4:0] seen;
+        logic [5:0] seen;
 
-        seen = {ready, en, bias_hi};
-        for (int i = 0; i < 5; i++)
+        seen = {ready, en, bias_hi, awake};
+        for (int i = 0; i < 6; i++)
             if (seen[i] !== 1'b0 && seen[i] !== 1'b1)
                 unknown++;
-        checked += 5;
+        checked += 6;
     endtask
 
     always @(posedge clk)
@@ -107,15 +109,17 @@ module rangectl_reset_trial #(
         return PERIOD / 16 + random_below(3 * PERIOD / 8);
     endfunction
 
-    task automatic toggle_hi_for(input int clocks);
+    task automatic toggle_pins_for(input int clocks);
         repeat (clocks) begin
             if (clock_on)
                 @(posedge clk);
             else
                 #(PERIOD / 2);
             #(offset());
-            if (random_below(2))
+            if (random_below(6) == 0)
                 hi = hi !== 1'b1;
+            if (random_below(12) == 0)
+                sleep = sleep !== 1'b1;
         end
     endtask
 
@@ -130,15 +134,18 @@ module rangectl_reset_trial #(
             #(offset());
             rst_n = random_below(2);
             hi    = random_below(2);
-            toggle_hi_for(1 + random_below(3));
+            sleep = random_below(2);
+            toggle_pins_for(1 + random_below(3));
         end else begin
             #(PERIOD / 2 + offset());
         end
 
-        // assert with hi unknown in every other trial
+        // assert with hi unknown in every other trial and sleep in every other pair
         rst_n = 1'b0;
         if (SEED % 2)
             hi = 1'bx;
+        if (SEED % 4 >= 2)
+            sleep = 1'bx;
         checking = 1'b1;
         #1 inspect();
 
@@ -147,21 +154,24 @@ module rangectl_reset_trial #(
             clock_on = 1'b1;
         end
         clocks_then_offset(1 + random_below(4));
-        hi = random_below(2);
+        hi    = random_below(2);
+        sleep = random_below(2);
         clocks_then_offset(random_below(2));
         rst_n = 1'b1;
-        toggle_hi_for(CLOCKS_AFTER);
+        toggle_pins_for(CLOCKS_AFTER);
 
-        // again in the middle of a run, with hi unknown while reset holds
+        // again in the middle of a run, with both pins unknown while reset holds
         clocks_then_offset(1);
         rst_n = 1'b0;
         hi    = 1'bx;
+        sleep = 1'bx;
         #1 inspect();
         clocks_then_offset(1 + random_below(3));
-        hi = random_below(2);
+        hi    = random_below(2);
+        sleep = random_below(2);
         clocks_then_offset(1);
         rst_n = 1'b1;
-        toggle_hi_for(CLOCKS_AFTER);
+        toggle_pins_for(CLOCKS_AFTER);
 
         checking = 1'b0;
         done     = 1'b1;

@@ -30,13 +30,13 @@ def slacks(**changes):
 # Captured report
 def test_captured_slack():
     setup, hold = report.parse_slack(STA_LOG)
-    assert setup == pytest.approx(0.9635, abs=1e-6)
-    assert hold == pytest.approx(1.1941, abs=1e-6)
+    assert setup == pytest.approx(1.8794, abs=1e-6)
+    assert hold == pytest.approx(1.2980, abs=1e-6)
 
 
 def test_negative_slack_keeps_its_sign():
-    text = STA_LOG.replace("worst slack min 1.1941", "worst slack min -0.0421")
-    assert report.parse_slack(text) == pytest.approx((0.9635, -0.0421))
+    text = STA_LOG.replace("worst slack min 1.2980", "worst slack min -0.0421")
+    assert report.parse_slack(text) == pytest.approx((1.8794, -0.0421))
 
 
 def test_captured_drc():
@@ -77,13 +77,13 @@ def test_missing_liberty_file():
     "text",
     [
         "",
-        STA_LOG.replace("worst slack min 1.1941\n", ""),
-        STA_LOG.replace("worst slack max 0.9635\n", ""),
-        STA_LOG.replace("worst slack max 0.9635", "worst slack max 0.96.35"),
-        STA_LOG.replace("worst slack max 0.9635", "worst slack max INF"),
-        STA_LOG.replace("worst slack max 0.9635", "worst slack max 1e+30"),
-        STA_LOG.replace("worst slack max 0.9635", "worst slack max  0.9635"),
-        STA_LOG.replace("worst slack min 1.1941", "worst slack min 1.1941\nworst slack min 0.9"),
+        STA_LOG.replace("worst slack min 1.2980\n", ""),
+        STA_LOG.replace("worst slack max 1.8794\n", ""),
+        STA_LOG.replace("worst slack max 1.8794", "worst slack max 1.87.94"),
+        STA_LOG.replace("worst slack max 1.8794", "worst slack max INF"),
+        STA_LOG.replace("worst slack max 1.8794", "worst slack max 1e+30"),
+        STA_LOG.replace("worst slack max 1.8794", "worst slack max  1.8794"),
+        STA_LOG.replace("worst slack min 1.2980", "worst slack min 1.2980\nworst slack min 0.9"),
         STA_LOG.replace(" time 1ns", " time 1ps"),
         STA_LOG.replace(" time 1ns\n", ""),
         STA_LOG.replace("check_setup end\n", ""),
@@ -124,19 +124,19 @@ POWER_LOG = case("flow_power.log")
 
 
 def test_captured_power():
-    assert report.parse_power(POWER_LOG) == pytest.approx(2.0242e-08, rel=1e-6)
+    assert report.parse_power(POWER_LOG) == pytest.approx(3.3332e-08, rel=1e-6)
 
 
 def test_power_total_must_be_its_parts():
-    text = POWER_LOG.replace("Total                1.6025e-08", "Total                3.2050e-08")
+    text = POWER_LOG.replace("Total                2.5535e-08", "Total                5.1070e-08")
     with pytest.raises(report.ReportError):
         report.parse_power(text)
 
 
 @pytest.mark.parametrize("old, new", [
     ("Power (Watts)", "Power (mW)"),
-    ("Total                1.6025e-08", "Total                1.6025e-08x"),
-    ("2.0242e-08 100.0%", "2.0242e-08"),
+    ("Total                2.5535e-08", "Total                2.5535e-08x"),
+    ("3.3332e-08 100.0%", "3.3332e-08"),
     ("Total ", "Sum "),
     ("[INFO ORD-0030]", "[ERROR ORD-0030]"),
 ])

@@ -15,15 +15,15 @@ def case(name):
 
 # known answers, captured from Icarus
 def test_passing_testbench_output():
-    assert logic.read_results(case("logic_tb_pass.log"), SEQUENCER) == (0, 9328)
+    assert logic.read_results(case("logic_tb_pass.log"), SEQUENCER) == (0, 44610)
 
 
 def test_failing_testbench_output():
-    assert logic.read_results(case("logic_tb_ready_early.log"), SEQUENCER) == (449, 9328)
+    assert logic.read_results(case("logic_tb_ready_early.log"), SEQUENCER) == (832, 44670)
 
 
 def test_passing_reset_output():
-    assert logic.read_results(case("logic_reset_pass.log"), RESET) == (0, 7105)
+    assert logic.read_results(case("logic_reset_pass.log"), RESET) == (0, 12360)
 
 
 def test_each_testbench_reads_its_own_figure():
@@ -39,12 +39,12 @@ FAILING = case("logic_tb_ready_early.log")
 
 
 @pytest.mark.parametrize("old, new", [
-    ("failures = 449\n", ""),
-    ("failures = 449", "failures = 449x"),
-    ("failures = 449", "failures = -449"),
-    ("failures = 449", "failures ="),
-    ("checks = 9328", "checks = 9.3e3"),
-    ("failures = 449\n", "failures = 449\nfailures = 0\n"),
+    ("failures = 832\n", ""),
+    ("failures = 832", "failures = 832x"),
+    ("failures = 832", "failures = -832"),
+    ("failures = 832", "failures ="),
+    ("checks = 44670", "checks = 4.5e4"),
+    ("failures = 832\n", "failures = 832\nfailures = 0\n"),
     ("uncovered = 0\n", ""),
 ], ids=["missing", "suffix", "negative", "empty", "float", "twice", "no_coverage"])
 def test_garbled_or_missing_lines_fail(old, new):
@@ -61,7 +61,7 @@ def test_empty_output_fails():
 @pytest.mark.parametrize("checks", [0, SEQUENCER.least - 1])
 def test_too_few_checks_fail(checks):
     with pytest.raises(logic.BenchError, match="checks"):
-        logic.read_results(FAILING.replace("checks = 9328", f"checks = {checks}"), SEQUENCER)
+        logic.read_results(FAILING.replace("checks = 44670", f"checks = {checks}"), SEQUENCER)
 
 
 def test_zero_bit_cycles_fail():
@@ -76,7 +76,7 @@ def test_uncovered_stimulus_fails():
 
 def test_more_failures_than_checks_fail():
     with pytest.raises(logic.BenchError, match="exceeds"):
-        logic.read_results("bit_cycles = 7105\nunknown_after_reset = 7106\n", RESET)
+        logic.read_results("bit_cycles = 12360\nunknown_after_reset = 12361\n", RESET)
 
 
 # the bench itself, with stand-ins for Icarus
@@ -102,7 +102,7 @@ def test_missing_simulator_prints_no_figure(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("iverilog, vvp", [
     ("echo 'syntax error'; exit 1", "exit 0"),
-    ("exit 0", "echo 'checks = 9328'; kill -SEGV $$"),
+    ("exit 0", "echo 'checks = 44670'; kill -SEGV $$"),
     ("exit 0", "echo 'failures = 0'"),
     ("exit 0", "exec /bin/sleep 5"),
 ], ids=["compile_error", "crash", "no_check_count", "hung"])
