@@ -19,7 +19,9 @@ xreset reset_source rst_n logic_feed
 vhi hi_source 0 pwl(0 0 10u {vdd} 100u {vdd} 100.001u 0 210u 0 210.001u {vdd}
 + 260u {vdd} 260.001u 0 400u 0 400.001u {vdd})
 xhi hi_source hi logic_feed
-xdut vin vout vref hi clk rst_n ready 0 succor
+vsleep sleep_source 0 0
+xsleep sleep_source sleep logic_feed
+xdut vin vout vref hi sleep clk rst_n ready 0 succor
 cload vout 0 100p
 
 * high range 0, 5, 20, 0 mA; low range 0, 1, 0, 5 mA; high 5 mA; low 5 mA; reset; low 0 mA; high 0 mA

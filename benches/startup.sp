@@ -13,7 +13,9 @@ vreset reset_source 0 pwl(0 0 12u 0 12.001u {vdd})
 xreset reset_source rst_n logic_feed
 vhi hi_source 0 pwl(0 0 10u {vdd})
 xhi hi_source hi logic_feed
-xdut vin vout vref hi clk rst_n ready 0 succor
+vsleep sleep_source 0 0
+xsleep sleep_source sleep logic_feed
+xdut vin vout vref hi sleep clk rst_n ready 0 succor
 cload vout 0 100p
 
 .control

@@ -29,24 +29,26 @@ xopen vin vout vref bias_hi en1 en2 en3 vss vg vg v1 v1 ldo_open
 .ends
 
 * the regulator with its range sequencer, which runs in Icarus through d_cosim
-.subckt succor vin vout vref hi clk rst_n ready vss
+.subckt succor vin vout vref hi sleep clk rst_n ready vss
 * pin loads of the sequencer's input cells
 chi_pin hi vss 2f
+csleep_pin sleep vss 2f
 cclk_pin clk vss 2f
 crst_pin rst_n vss 2f
 
 * sequencer; d_cosim lists a vector's bits from the top down
 * The pin bridges have one threshold: a band between in_low and in_high passes X, and Icarus
 * takes 0 to X and X to 1 as two rising clock edges.
-apins [hi clk rst_n] [hi_d clk_d rst_n_d] pin_in
-asequencer [hi_d rst_n_d clk_d] [ready_d bias_hi_d en3_d en2_d en1_d] rangectl_logic
-adrive [ready_d bias_hi_d en3_d en2_d en1_d] [ready_l bias_hi_l en3_l en2_l en1_l] logic_out
+apins [hi sleep clk rst_n] [hi_d sleep_d clk_d rst_n_d] pin_in
+asequencer [hi_d sleep_d rst_n_d clk_d] [ready_d awake_d bias_hi_d en3_d en2_d en1_d] rangectl_logic
+adrive [ready_d awake_d bias_hi_d en3_d en2_d en1_d] [ready_l awake_l bias_hi_l en3_l en2_l en1_l] logic_out
 .model pin_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n)
 .model rangectl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rangectl_cosim.vvp"]
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * output cells in the vin domain
 xready ready_l ready vin vss logic_buffer
+xawake awake_l awake vin vss logic_buffer
 xbias_hi bias_hi_l bias_hi vin vss logic_buffer
 xen1 en1_l en1 vin vss logic_buffer
 xen2 en2_l en2 vin vss logic_buffer
