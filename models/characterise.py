@@ -59,9 +59,8 @@ def run_deck(corner, name, text, outputs):
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     paths = [os.path.join(directory, output) for output in outputs]
-    for path in paths:
-        if os.path.exists(path):
-            os.remove(path)
+    for path in filter(os.path.exists, paths):
+        os.remove(path)
     deck_path = os.path.join(directory, f"{name}.sp")
     with open(deck_path, "w") as handle:
         handle.write(text)
@@ -158,17 +157,19 @@ PASS_VSG_AC = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 
 
 def characterise_pass(corner):
-    body, control = ["vgate g 0 0.9 ac 1"], []
+    body, control = ["vgate g 0 0.9"], []
     for name, level in (("hi", corner.vdd), ("lo", 0)):
         body += [f"vsource_{name} s_{name} 0 {corner.vdd}", f"vdrain_{name} d_{name} 0 {corner.vref}",
-                 f"ven_{name} en_{name} 0 {level}", f"xpass_{name} s_{name} d_{name} g en_{name} en_{name} en_{name} 0 pass"]
+                 f"ven_{name} en_{name} 0 {level}", f"lgate_{name} g g_{name} 1g", f"igate_{name} g_{name} 0 dc 0",
+                 f"xpass_{name} s_{name} d_{name} g_{name} en_{name} en_{name} en_{name} 0 pass"]
     for k, vsd in enumerate(PASS_VSD):
         control += [f"alter vdrain_{name} dc = {corner.vdd - vsd}" for name in RANGES]
         control += [f"dc vgate 0 {corner.vdd - 0.25} 0.01", f"wrdata iv_{k}.txt i(vsource_hi) i(vsource_lo)"]
-    control += [f"alter vdrain_{name} dc = {corner.vdd - 0.6}" for name in RANGES]
-    for k, vsg in enumerate(PASS_VSG_AC):
-        control += [f"alter vgate dc = {corner.vdd - vsg}", "ac lin 3 1e5 1e6",
-                    f"wrdata cg_{k}.txt i(vsource_hi) i(vdrain_hi) i(vsource_lo) i(vdrain_lo)"]
+    for drive in ("igate", "vdrain"):
+        control += [f"alter @{source}_{name}[acmag] = {int(source == drive)}" for source in ("igate", "vdrain")
+                    for name in RANGES]
+        for k, vsg in enumerate(PASS_VSG_AC):
+            control += [f"alter vgate dc = {corner.vdd - vsg}", "ac lin 3 1e5 1e6", f"wrdata {drive}_{k}.txt v(g_hi) v(g_lo)"]
     files = simulate(corner, "pass", "pass device I-V and gate capacitance", body, control)
 
     curves = [fitting.read_columns(path, 2) for path in files[:len(PASS_VSD)]]
@@ -186,18 +187,17 @@ def characterise_pass(corner):
     if low_rms > 0.2:
         raise FitError(f"pass: the one-segment law misses the low range by {low_rms:.3g} in ln(I)")
 
-    # gate capacitance where the pass device carries 0.1 to 20 mA (high) or 5 mA (low)
-    fitted = {}
+    # Gate capacitance at the last VSD where the pass device carries 0.1 to 20 mA (high) or 5 mA
+    # (low), each gate held through 1 GH. The capacitance to the drain is the gate's charge against
+    # the drain voltage, not the drain's charge against the gate, which is 3 to 30 times larger.
+    runs, fitted = [fitting.read_columns(path, 2, True) for path in files[len(PASS_VSD):]], {}
     for column, (name, top) in enumerate((("hi", 20e-3), ("lo", 5e-3))):
-        to_source, to_drain = [], []
-        for level, path in zip(PASS_VSG_AC, files[len(PASS_VSD):]):
-            if 0.1e-3 <= fitting.pass_current(level, 0.6, *law, corner.ut, RANGES[name]) <= 1.5 * top:
-                frequency, vectors = fitting.read_columns(path, 4, complex_values=True)
-                to_source.append(fitting.capacitance(frequency, vectors[2 * column]))
-                to_drain.append(fitting.capacitance(frequency, vectors[2 * column + 1]))
-        if not to_source:
+        split = [fitting.node_capacitance("pass gate", frequency, drawn[column], coupled[column])
+                 for level, (frequency, drawn), (_, coupled) in zip(PASS_VSG_AC, runs, runs[len(PASS_VSG_AC):])
+                 if 0.1e-3 <= fitting.pass_current(level, PASS_VSD[-1], *law, corner.ut, RANGES[name]) <= 1.5 * top]
+        if not split:
             raise FitError(f"pass: no gate capacitance point in the {name} range")
-        fitted[name] = dict(params, pass_cgs=float(np.mean(to_source)), pass_cgd=float(np.mean(to_drain)))
+        fitted[name] = dict(params, **dict(zip(("pass_cgs", "pass_cgd"), map(float, np.mean(split, axis=0)))))
     return fitted, {"pass_rms": rms, "pass_lo_rms": low_rms}
 
 

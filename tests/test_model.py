@@ -177,6 +177,24 @@ def test_node_capacitance_fails_on_an_injected_current_or_missing_points():
         fitting.node_capacitance("ibp_err", frequency[:0], drawn[:0], coupled[:0])
 
 
+def pass_gate(frequency, to_vin, to_drain):
+    """The pass gate's voltage, held through 1 GH, with 1 A drawn from it and with 1 V on the drain."""
+    s = 2j * np.pi * frequency
+    admittance = 1 / (s * 1e9) + s * (to_vin + to_drain)
+    return -1 / admittance, s * to_drain / admittance
+
+
+def test_pass_gate_split_takes_the_gate_charge_against_the_drain():
+    frequency = np.logspace(5, 6, 3)
+    for to_vin, to_drain in ((5.6e-12, 0.26e-12), (0.26e-12, 5.6e-12)):
+        split = fitting.node_capacitance("pass gate", frequency, *pass_gate(frequency, to_vin, to_drain))
+        assert split == pytest.approx((to_vin, to_drain), rel=1e-3)
+    drawn, coupled = pass_gate(frequency, 5.6e-12, 0.26e-12)
+    for garbled in ((drawn, -coupled), (coupled, drawn), (drawn, np.full(3, np.nan))):
+        with pytest.raises(FitError, match="pass gate"):
+            fitting.node_capacitance("pass gate", frequency, *garbled)
+
+
 def test_mirror_widths_from_the_cells():
     assert characterise.cells_width("err", "XM4_") == 64 and characterise.cells_width("err", "XDP ") == 8
     assert characterise.cells_width("err", "XMS ") / characterise.cells_width("pass", "xpass0") == pytest.approx(0.6)
