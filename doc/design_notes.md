@@ -292,7 +292,7 @@ The bench `model` (models/characterise.py) runs these decks at its corner, on th
 
 | deck | what it holds | parameters |
 |---|---|---|
-| pass | the pass cell with its gate and drain forced, both ranges | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC, where the device carries 0.1 to 20 mA) |
+| pass | the pass cell with its gate and drain forced, both ranges | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC with the gate held through 1 GH, a current drawn from it and the drain driven, where the device carries 0.1 to 20 mA) |
 | passives | comp and hpf with every port forced | c_miller, r_null, c_couple, c_hp_t, c_hp_b, c_kick_ota, c_kick_dyn, c_kick_t, c_kick_tail, r_hp_t, r_hp_b |
 | err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_lambda, load_current, m3_supply, cx, cg_err, and the ibp_err line (hold_line, hold_line_supply, xdp_is, xdp_vt, xdp_n, m4_ratio, c_hold, c_hold_vin) from a current drawn out of it and two AC runs |
 | path_hi, path_lo | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, a current drawn from dynbias's kick node, 0 to 10 uA added to the ibn_ota line | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, md1, md2_vdsat), md4_share, ota_t's tail diode (tail_line, tail_is, tail_vt, tail_n) |
@@ -376,6 +376,39 @@ We first took kick_t as a deviation from vss, as kick_ota is. Then the model's u
 What the model still lacks shows at fast_hot, where its overshoot is 12 % low. In a DC probe at tt with ota_t fully driven (not kept), adding 1 uA to the 0.5 uA ibn_ota line raised M4B from 116 to 500 uA, 4.3 times for 3 times the line current, while the model scales the limit with the diode's current alone. And the model's ota_t lag is one constant from the 150 mV rise, while the cell's OTA speeds up as its tail current grows. We have not measured which of the two makes the gap at fast_hot.
 
 These figures were taken on the cells of d7b70e9 (MS 900 um, a 1.8 pF mirror kick). On the cells of a43f6bf (MS 675 um, 3.6 pF), which the model reads from cells/ and refits, the same bench gives an undershoot error of 9.1 / 11.5 / 5.1 % and an overshoot of 138.6 / 128.8 / 148.4 mV from the model against 140.4 / 118.6 / 164.8 mV on the transistors (tt / slow_cold / fast_hot).
+
+**The pass gate's capacitance to VOUT.** The model's undershoot error at tt went from 3.4 % in the CI run of 06b6198 to 9.1 % in that of 7787c37. We ran `signoff sim signoff/succor.toml model --corner tt` in a worktree of each commit in between, each on its own cells:
+
+| commit | cells | model | transistors | error |
+|---|---|---|---|---|
+| 06b6198 | 29 pF of Miller and of coupling capacitance | 86.7 mV | 89.7 mV | 3.4 % |
+| 543b733 | 9.1 pF Miller, 12.7 pF coupling, ibp_err hold | 83.6 mV | 93.3 mV | 10.4 % |
+| 8df90f3 | the same, with the hold node in the model | 83.6 mV | 93.3 mV | 10.4 % |
+| 7787c37 | release path with MS | 86.0 mV | 94.6 mV | 9.1 % |
+
+543b733 changed only the capacitors' defaults in the model, so the smaller loop capacitors opened the gap, and the refits that followed moved it by about a point.
+
+The undershoot is made in the first 20 ns of the 200 ns edge, where VOUT falls about 90 mV before the pass current catches up (the load has reached only 2 mA by then). The gate follows VOUT through the Miller capacitor and the pass device's own capacitance to the drain, and the closer it follows, the sooner the pass current rises. We probed the step's nodes on the model and on the transistors with decks that are not kept. 10 ns into the edge VOUT had fallen 45 mV on both, but the model's gate had fallen 47 mV against 33 mV on the transistors, while x and vdyn moved much as on the transistors. The pass deck took pass_cgd from the drain current with the gate driven, which is the drain's charge against the gate voltage. What couples VOUT into the gate is the gate's charge against the drain voltage, and in saturation the two are far apart. At tt, VSD 0.6 V, high range:
+
+| pass current | gate's charge against the drain (Cgd) | drain's charge against the gate (Cdg) | gate in total (Cgg) |
+|---|---|---|---|
+| 0.1 mA | 0.30 pF | 0.94 pF | 4.78 pF |
+| 2.2 mA | 0.26 pF | 3.69 pF | 5.75 pF |
+| 29 mA | 0.24 pF | 7.60 pF | 6.35 pF |
+
+The old fit gave pass_cgs 1.49 pF and pass_cgd 4.77 pF, so the model tied the gate to VOUT with about 4.5 pF too much. Beside 29 pF of Miller capacitance that was 15 % more coupling and cost 1 mV of undershoot. Beside 9.1 pF it was 48 % more and cost 7 mV.
+
+The pass deck now holds each range's gate through 1 GH and measures it as a node, as the err decks measure the ibp_err hold, from its voltage with 1 A drawn from it and with 1 V on the drain (fitting.node_capacitance). pass_cgd is the capacitance to the drain and pass_cgs the rest, 0.26 and 5.61 pF in the high range at tt (0.065 and 1.36 pF in the low range). No equation changed. cells/pass.spice has not changed since 06b6198, so we put the same two values into the card of each run above and reran its step deck:
+
+| commit | model, old fit | model, new fit | transistors | error, new fit |
+|---|---|---|---|---|
+| 06b6198 | 86.7 mV | 87.1 mV | 89.7 mV | 2.9 % |
+| 543b733 | 83.6 mV | 90.2 mV | 93.3 mV | 3.3 % |
+| this revision (cells of 7787c37) | 86.0 mV | 92.3 mV | 94.6 mV | 2.4 % |
+
+The last row is the bench itself on this revision. The transistors' second dip about 40 ns into the edge now shows in the model too (1.114 against 1.109 V in the bench's step waveforms), where the model used to stay at 1.118 V. The release overshoot comes out 145.9 mV against 140.4 mV on the transistors (138.6 mV before). On a copy with tests/faults/comp_coupling.patch the model's undershoot is 242.9 mV against 237.7 mV, an error of 2.2 % (209.5 mV and 11.8 % before).
+
+The records move with the fit. The high range's supply rejection at 20 mA is now 34.5, 28.9, 6.9 and 2.6 dB at 1 kHz, 10 kHz, 100 kHz and 1 MHz, against 35.7, 29.7, 6.5 and 2.3 dB from psrr, which is closer at 10 and 100 kHz than before. The high range's line steps, however, came out about 20 mV smaller, 105.7 and -106.4 mV at no load and 100.6 and -93.3 mV at 20 mA, against 129.5, -119.3, 117.1 and -120.1 mV from line. The old fit had made up that amount by accident. The gate rises with VIN through the hold, and the 4.77 pF carried about 2 pC from it into VOUT, which is 21 mV on 100 pF. On the transistors the drain's own charge does part of this, with 1.5 to 1.7 pF from VOUT to vin and the drain's share of the channel charge as VSG moves. A model with both added (not kept) gave 108.3 mV for the no-load step up and 93.8 mV of undershoot, so they are not the rest of the gap, and we have not yet found what is. The low range's line steps moved by 2 mV at most.
 
 **DC sweeps of the whole regulator were slow.** A DC sweep of an OTA input with the bias cell, lvgc and the extracted core took about 150 Newton iterations a point (18 s for 121 points). The characterisation sweeps are now ramps of one slow transient, a window a sweep, 300 us each after 20 us of settling (models/fitting.py, Schedule), which take a few iterations a time point. Each deck runs in one to five seconds.
 
