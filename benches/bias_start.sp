@@ -7,7 +7,9 @@ xsupply supply vin supply_feed
 * bias_hi is a vin-level pin: high range while the supply comes up, then low from t_low to t_high
 vhi hi_source 0 pwl(0 0 {ramp} {vdd} {t_low} {vdd} {t_low + 1n} 0 {t_high} 0 {t_high + 1n} {vdd})
 xhi hi_source hi logic_feed
-xbias vin hi 0 ibn_lv ibn_ota ibp_ota ibn_dyn ibn_err ibp_err vcm_t vcm_b bias
+vawake awake_source 0 pwl(0 0 {ramp} {vdd})
+xawake awake_source awake logic_feed
+xbias vin awake hi 0 ibn_lv ibn_ota ibp_ota ibn_dyn ibn_err ibp_err vcm_t vcm_b bias
 
 * loads as in the cells that take each line: err's XDN and XDP, lvgc's XDT, dynbias's two units
 vsense ibn_err sense 0
@@ -87,6 +89,7 @@ set vbn_glitch = $&vbn_peak
 
 * and settled in each range
 alter vsupply dc = $vdd_value
+alter vawake dc = $vdd_value
 alter vhi dc = $vdd_value
 op
 let vcm_t_hi = v(vcm_t)

@@ -10,8 +10,10 @@ vreference reference 0 {vref}
 xreference reference vref reference_feed
 vhi hi_source 0 {vdd}
 xhi hi_source hi logic_feed
+vawake awake_source 0 {vdd}
+xawake awake_source awake logic_feed
 * the cells of ldo_open, the OTA line inputs turned off
-xbias vin hi 0 ibn_lv ibn_ota_open ibp_ota_open ibn_dyn ibn_err ibp_err vcm_t vcm_b bias
+xbias vin awake hi 0 ibn_lv ibn_ota_open ibp_ota_open ibn_dyn ibn_err ibp_err vcm_t vcm_b bias
 xlvgc vin vref v1 v1 ibn_lv 0 lvgc
 xerr vin vout vg_err x v1 vdyn vbn vbp ibn_err ibp_err 0 err
 xcomp vout vg_err x 0 comp

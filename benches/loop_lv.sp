@@ -8,7 +8,9 @@ vreference reference 0 {vref}
 xreference reference vref reference_feed
 vhi hi_source 0 {vdd}
 xhi hi_source hi logic_feed
-xdut vin vout vref hi hi hi hi 0 vg vg v1 fb ldo_open
+vawake awake_source 0 {vdd}
+xawake awake_source awake logic_feed
+xdut vin vout vref awake hi hi hi hi 0 vg vg v1 fb ldo_open
 cload vout 0 100p
 iload vout 0 dc 0
 

@@ -8,7 +8,9 @@ vreference reference 0 {vref}
 xreference reference vref reference_feed
 vhi hi_source 0 {vdd}
 xhi hi_source hi logic_feed
-xdut vin vout vref hi hi hi hi 0 ldo
+vawake awake_source 0 {vdd}
+xawake awake_source awake logic_feed
+xdut vin vout vref awake hi hi hi hi 0 ldo
 cload vout 0 100p
 
 * step at 15 us, bursts 20-0.1-20 mA with gaps of 20 ns, 100 ns, 500 ns and 2 us, release at 80 us

@@ -1,8 +1,8 @@
 * succor-rail regulator: the leaf cells joined, with the loop break points brought out
 
-.subckt ldo_open vin vout vref bias_hi en1 en2 en3 vss vg_err vg_pass v1 fb
+.subckt ldo_open vin vout vref awake bias_hi en1 en2 en3 vss vg_err vg_pass v1 fb
 * reference currents and common-mode levels
-xbias vin bias_hi vss ibn_lv ibn_ota ibp_ota ibn_dyn ibn_err ibp_err vcm_t vcm_b bias
+xbias vin awake bias_hi vss ibn_lv ibn_ota ibp_ota ibn_dyn ibn_err ibp_err vcm_t vcm_b bias
 
 * linking voltage and error stage
 xlvgc vin vref fb v1 ibn_lv vss lvgc
@@ -24,8 +24,8 @@ cwire_vout vout vss 0.5p
 cwire_vin vin vss 0.5p
 .ends
 
-.subckt ldo vin vout vref bias_hi en1 en2 en3 vss
-xopen vin vout vref bias_hi en1 en2 en3 vss vg vg v1 v1 ldo_open
+.subckt ldo vin vout vref awake bias_hi en1 en2 en3 vss
+xopen vin vout vref awake bias_hi en1 en2 en3 vss vg vg v1 v1 ldo_open
 .ends
 
 * the regulator with its range sequencer, which runs in Icarus through d_cosim
@@ -52,7 +52,8 @@ xen1 en1_l en1 vin vss logic_buffer
 xen2 en2_l en2 vin vss logic_buffer
 xen3 en3_l en3 vin vss logic_buffer
 
-xldo vin vout vref bias_hi en1 en2 en3 vss ldo
+* awake stays high until the sequencer drives it
+xldo vin vout vref vin bias_hi en1 en2 en3 vss ldo
 .ends
 
 * two inverters of minimum logic, so the sequencer's outputs swing to vin with real edges

@@ -117,7 +117,7 @@ def open_regulator(drop=(), rename=None):
 
 
 def supplies(corner, hi_level):
-    return [f"vsupply vin 0 {corner.vdd}", f"vbias_hi bias_hi 0 {hi_level}",
+    return [f"vsupply vin 0 {corner.vdd}", f"vawake awake 0 {corner.vdd}", f"vbias_hi bias_hi 0 {hi_level}",
             f"ven1 en1 0 {hi_level}", f"ven2 en2 0 {hi_level}", f"ven3 en3 0 {hi_level}",
             f"vreference vref 0 {corner.vref}"]
 
@@ -533,7 +533,7 @@ def run_step(corner, model):
     lines = step_lines()
     if model:
         lines = ["nreg vin vout vref 0 succor_hi" if line.startswith("xdut") else line
-                 for line in lines if not line.startswith(("vhi", "xhi"))]
+                 for line in lines if not line.startswith(("vhi", "xhi", "vawake", "xawake"))]
         body = [f".include {os.path.join(ROOT, 'benches', 'harness.spice')}", f".param vdd={corner.vdd}",
                 f".param vref={corner.vref}"] + lines
         name = "step_model"
