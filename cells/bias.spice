@@ -276,7 +276,8 @@ Xibn_ota_hi3 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29
 Xibn_ota_hi4 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi5 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi6 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-* a stack of four units, a quarter unit, the least that holds ota_t at rest (see the notes)
+* a stack of four units, a quarter unit. ota_t rests with its dead band at half of it too,
+* but its tail then moves further on an awake edge and vcm_t moved 6.0 mV at fast_hot.
 Xibn_ota_sleep1 ibn_ota_sleep_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit in a stack of four
 Xibn_ota_sleep2 ibn_ota_sleep_s2 pg ibn_ota_sleep_s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_sleep3 ibn_ota_sleep_s3 pg ibn_ota_sleep_s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -366,7 +367,7 @@ Xibp_err_hi12 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as
 Xibp_err_hi13 ibp_err_hi nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * ibp_ota line, 0.5 / 0.31 / 0.0078 uA
-Xibp_ota_sleep1 ibp_ota nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 2 on in every range, the least that holds ota_b at rest
+Xibp_ota_sleep1 ibp_ota nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 2 on in every range, a quarter unit in sleep as ibn_ota
 Xibp_ota_sleep2 ibp_ota nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibp_ota_lo1 ibp_ota_low nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 more while awake
 Xibp_ota_lo2 ibp_ota_low nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit

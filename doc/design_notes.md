@@ -400,3 +400,48 @@ We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm
 **ready_step's dip at slow_cold was the deck's own start-up.** ready_step gave 126 mV at slow_cold, against 81 mV for the same step in step_hi. The deck drew its 0.1 mA preload as a fixed current, which held VOUT below ground while the supply started from 0 V, and at slow_cold VOUT then climbs at about 20 mV/us. It was still at 0.98 V when hi rose at 60 us and reached VREF only near 75 us. The climb had pulled hp_b about 70 mV above vcm_b when the load arrived at 73 us, so ota_b's dead band was that much wider. The last segment's strong switch was not the cause: it closed at 72.3 us, 1.3 us after en3 joined and 0.7 us before ready rose. The preload is now a 12 kOhm resistor (0.1 mA at 1.2 V), so the deck starts like the startup bench. With the same ready timing the first ramp then gave 80.0 mV, within 0.5 % of the same ramp repeated 55 us later, which ready_step now also runs for the row ready_step_match.
 
 **ready waits a second clock.** Review finding R30 asked that ready rise one clock later, so that the last segment's strong switch has long closed when the load may arrive. rangectl now needs the range to hold for two clocks, so ready rises two clocks after the last step and a full change takes up to about 245 us at 32.768 kHz. In ready_step (2 us clock) ready rises 15 us after hi, and the ramp gave 89.4, 79.4 and 97.2 mV at tt, slow_cold and fast_hot, within 1 % of the settled repeat. With one clock (13 us) the same deck gave 89.2, 80.0 and 98.2 mV, so the second clock is margin at the fastest clock and not the cure for the old 126 mV, which came from the deck (above).
+
+## Sleep bias
+
+The bias cell takes a third range, sleep, through the pin `awake`, which is low only in sleep (bias_hi is then low too). The beta multiplier is now a quarter-current copy of the old 0.5 uA a branch core, and it runs in every range. It has a quarter of each side's width and four times the resistor, so pg and ng sit where the old core put them and a unit on pg still carries 31 nA. The common-mode branch (13 units, 0.4 uA) and each line's sleep group hang on pg, so no awake edge changes the current that sets vcm_t and vcm_b. The low- and high-range units sit on pg_awake, the diode of six copies of the core's right branch (nb and its resistor), which make up the rest of the old core's 1 uA. In sleep a drain switch takes the copies off pg_awake and a clamp holds pg_awake at vin, so every awake unit is off without a switch of its own. The copies take their gate from ng_awake, a copy of the core's left branch, so their switching charge stays out of the core.
+
+Each line at tt, from `signoff sim signoff/succor.toml bias_sleep --corner tt` on the cells of 7ccfbbe (bias and hpf schematic, the drawn OTAs and dynbias extracted):
+
+| line | sleep group | low-range group | high-range group | high / low / sleep (nA) |
+|---|---|---|---|---|
+| ibn_err | 1 unit on pg, always on | 9 units on pg_awake | 26 units | 1089 / 306 / 30.6 |
+| ibp_err | 4 NMOS units on nref, always on | 1 unit, awake switch | 13 units | 560 / 157 / 16.0 |
+| ibn_lv | two stacks of 3 units on pg, on in sleep | 3 units on pg_awake | 5 units | 243 / 91.7 / 23.0 |
+| ibn_ota | a stack of 4 units on pg, on in sleep | 10 units on pg_awake | 6 units | 486 / 305 / 8.9 |
+| ibp_ota | 2 NMOS units on nref, always on | 8 units, awake switch | 6 units | 498 / 312 / 8.1 |
+| ibn_dyn | a stack of 8 units on pg, on in sleep | 3 units on pg_awake | 9 units | 363 / 91.6 / 4.7 |
+
+The sink reference feeds nref from 16 units on pg_awake while awake and from 2 units on pg in sleep, so an NMOS unit on nref carries an eighth of 31 nA in sleep. err then runs at I = 4 x 30.6 nA = 0.12 uA with ibp_err at 0.52 of ibn_err. In the high and low ranges every line is within 0.6 % of the old cell at tt, slow_cold and fast_hot (largest 0.54 % at fast_hot), and vcm_t and vcm_b within 1.9 mV (a deck of the old and new cells side by side with bias_start's loads, operating points, schematic, not kept). The bias cell draws 0.77 uA in sleep at tt (0.60 at slow_cold, 1.01 at fast_hot), which counts the core, the sink reference, the common-mode branch and the PMOS lines.
+
+**A switched resistor alone does not quarter the core.** With the core's resistor taken from 172 to 688 kOhm the core current fell by 4.49 at tt, 4.27 at slow_cold and 4.83 at fast_hot (the old cell alone, operating points, schematic, not kept), because the NMOS pair runs in moderate inversion at 0.5 uA. A common-mode branch whose mirror width awake switches by four would then move vcm_b by up to 9 % of 0.12 V and vcm_t by more. So the core that feeds the common-mode branch runs at one current in every range, and awake switches a separate branch.
+
+**The quarter core needs the same current density, not the same W/L in stacks.** The first quarter core used a diode of four NMOS units in series. The lines of the awake branch then ran 6.7, 1.6 and 10.3 % high (tt, slow_cold, fast_hot) against the old cell, and 7.6, 5.3 and 9.6 % with the nb side stacked as well. Alone, and against the old core, the whole NMOS side at L = 16 ran 1.1, 1.7 and 0.8 % high, and a diode of w 1, l 8 with two old nb units ran 1.2, 1.4 and 0.5 % low (one deck of eight cores, operating points, schematic, not kept). The cell uses the second, whose nb units are the old units at their old density, and its resistor segments are 41.6 um long rather than 42, which puts the lines at -0.08, -0.30 and +0.54 % of the old cell.
+
+**Copies of the diode missed by the drain voltage.** The awake branch first copied the core's diode (six units on ng with their drains at pg_awake). At slow_cold pg_awake sits near 0.46 V against 0.66 V on ng, and the lines ran from -1.2 % (slow_cold) to +1.4 % (fast_hot). Copies of the right branch, nb with a sixth of the core's resistor, have their drains at the level of pg, as nb does, and match within the 0.6 % above.
+
+**The L = 16 core did not start in the iq bench.** With the whole NMOS side at L = 16 and 48 copies of nb on ng, ng carried 15 pF. `signoff sim signoff/succor.toml iq --corner tt` gave 0.11 uA in both ranges, because the start-up let go of sx before ng had come up and the core fell back to zero current. The w 1, l 8 core loads ng with about 1 pF, and the same run gives 39.86 and 14.45 uA.
+
+**The awake switch kicked the core.** With the copies switched in their sources, waking moved ng by 125 mV and vcm_t by 121 mV at tt (bias_sleep). Switched in their drains, ng still moved 56 mV and vcm_t 8.6 mV, from the copies' gate charge. With the copies on ng_awake the core no longer sees the switch, and vcm_t moved 4.3 mV. ng_awake costs 0.125 uA while awake. `signoff sim signoff/succor.toml iq --corner tt` gives 39.86 and 14.45 uA against 39.77 and 14.34 uA on the cells of 92044d5, 0.2 and 0.8 % more.
+
+**The quarter core settled slowly after power-up.** With the old 5 pF hold on pg, bias_start_fast was 11.9 us at tt. With 2.5 pF it was 7.0 us at tt but 10.1 us at slow_cold, where the awake inverters with 2 pF each held ng_awake down for several us. With 1 pF, as for bias_hi, slow_cold gives 8.7 us. A 1.25 pF hold on pg gave 13.2 us at slow_cold, and we have not traced why. The start-up also pulls pg_awake to vss with pg, and the clamp takes awake itself, so it lets go as vin comes up. bias_start on the cells of 7ccfbbe gives 7.0, 8.7 and 5.5 us for bias_start_fast at tt, slow_cold and fast_hot (4.6, 5.8 and 3.6 us on 92044d5), 0 us for bias_start_slow, and 1.089, 0.844 and 1.433 uA for bias_start_current.
+
+**Each OTA's tail kicks its common-mode level.** On an awake edge each OTA's tail current changes about forty times and its tail node moves by about 130 mV, and the pair's gate capacitance moves vcm_t and vcm_b. With every sleep group left on (so that no switch on pg moved) vcm_b still moved 6.4 mV at fast_hot, and without holds vcm_t moved 9.3 mV. With 5 pF on vcm_t and 2.5 pF on vcm_b (both to vss) the largest move is 4.8 mV:
+
+| corner | vcm_t, awake falls / rises | vcm_b, awake falls / rises |
+|---|---|---|
+| tt | 3.7 / 3.7 mV | 1.5 / 1.5 mV |
+| slow_cold | 2.9 / 3.0 mV | 1.0 / 1.2 mV |
+| fast_hot | 4.8 / 4.8 mV | 1.8 / 1.9 mV |
+
+Each figure is the largest move from the level before the edge until 50 us after it (bias_sleep on the cells of 7ccfbbe). Half of the least dead band is about 6 mV.
+
+**The sleep levels of the OTAs.** Each OTA's dead band comes from its mirror ratio, so it holds at the sleep tails. In sleep ota_t's dead band is 18.4, 15.5 and 22.8 mV and ota_b's 30.0, 27.3 and 32.2 mV at tt, slow_cold and fast_hot, with vbp 25 to 28 mV below vin and vbn 21 to 24 mV above vss at rest (bias_sleep). The sleep lines are a quarter unit for ibn_ota and ibp_ota (about 9 nA at tt, so about 45 nA in each OTA) and an eighth for ibn_dyn (4.7 nA, about 45 nA in dynbias). At half of the OTA lines (a copy of the run folders with ibn_ota on a stack of eight and one ibp_ota unit, not kept) both OTAs still rest with their dead bands (ota_t 19.0 and 25.7 mV, ota_b 27.8 and 31.0 mV at slow_cold and fast_hot), so the dead band sets no floor down to about 4 nA. But each tail then changes more on an awake edge, and vcm_t moved 6.0 mV at fast_hot against 4.8 mV, so the lines stay at a quarter unit.
+
+**DC sweeps do not converge in sleep.** The first bias_sleep deck found the sleep dead bands with DC sweeps, as bias_start does. In sleep the high-range drains float between two off devices, every point took dynamic gmin stepping, and the slow_cold run did not finish. The deck now ramps each OTA's offset by 60 mV in 200 us in a transient that starts in sleep, which also shows that the core starts from the supply ramp with awake low (the sleep ibn_err line within 0.3 % between 95 and 145 us at every corner).
+
+**The holds on vcm move the low-range transient.** The common-mode levels follow VOUT through the couplers' resistors, since their generators have a source impedance near that of the resistors (Model, above), and the holds take part of that away. `signoff sim signoff/succor.toml step_lo --corner tt` gives undershoot_lo 96.70 mV against 96.69 mV on 92044d5, but burst_lo 113.0 against 109.1 mV, overshoot_lo 103.6 against 107.0 mV, settle_lo 6.81 against 7.17 us and x_headroom_lo 180.1 against 185.4 mV. The same run on a copy without the two holds gives 96.71, 109.1, 107.0 mV, 7.17 us and 185.4 mV, the old figures. regulate gives an error of 4.12 mV and a range_glitch of 59.3 mV against 4.12 and 60.2 mV. Whether the transient path keeps the holds, or the OTA tails' kick on vcm is met another way, is still open.
