@@ -54,8 +54,7 @@ xen1 en1_l en1 vin vss logic_buffer
 xen2 en2_l en2 vin vss logic_buffer
 xen3 en3_l en3 vin vss logic_buffer
 
-* awake stays high until the sequencer drives it
-xldo vin vout vref vin bias_hi en1 en2 en3 vss ldo
+xldo vin vout vref awake bias_hi en1 en2 en3 vss ldo
 .ends
 
 * two inverters of minimum logic, so the sequencer's outputs swing to vin with real edges
