@@ -63,5 +63,20 @@ foreach load 0 50 1000 5000
   wrdata lo_{$load}ua.i.txt i(vprobe)
   destroy all
 end
+
+alter vawake dc = 0
+foreach load 0 5 50 500
+  let load_amps = $load * 1e-6
+  alter iload dc = $&load_amps
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 20 1 1g
+  wrdata sl_{$load}ua.v.txt v(vg_err) v(vg_pass)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 1 1g
+  wrdata sl_{$load}ua.i.txt i(vprobe)
+  destroy all
+end
 .endc
 .end

@@ -14,7 +14,9 @@ import numpy as np
 
 HIGH_LOADS_UA = (0, 100, 1000, 5000, 20000)
 LOW_LOADS_UA = (0, 50, 1000, 5000)
-CASES = tuple(f"hi_{load}ua" for load in HIGH_LOADS_UA) + tuple(f"lo_{load}ua" for load in LOW_LOADS_UA)
+SLEEP_LOADS_UA = (0, 5, 50, 500)
+CASES = (tuple(f"hi_{load}ua" for load in HIGH_LOADS_UA) + tuple(f"lo_{load}ua" for load in LOW_LOADS_UA)
+         + tuple(f"sl_{load}ua" for load in SLEEP_LOADS_UA))
 
 
 class MeasureError(Exception):
