@@ -20,10 +20,10 @@ xload_lv ibn_lv ibn_lv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 
 * the high-pass, the two OTAs and dynbias as in ldo_open, with VOUT held at VREF; offset_t
 * and offset_b move each OTA's sensing input away from its high-pass node
 vout_held vout_held 0 {vref}
-xhpf vout_held hp_t vcm_t hp_b vcm_b kick_ota kick_dyn kick_t ibn_ota 0 hpf
+xhpf vout_held hp_t vcm_t hp_b vcm_b kick_ota kick_dyn ibn_ota 0 hpf
 voffset_t sense_t hp_t 0
 voffset_b sense_b hp_b 0
-xota_t vin vcm_t sense_t vbp kick_t ibn_ota 0 ota_t
+xota_t vin vcm_t sense_t vbp ibn_ota 0 ota_t
 xota_b vin vcm_b sense_b vbn kick_ota ibp_ota 0 ota_b
 xdynbias vin vbn vdyn kick_dyn ibn_dyn 0 dynbias
 

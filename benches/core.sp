@@ -24,14 +24,13 @@ rcm_b cm_b_source vcm_b 100k
 rhp_b vcm_b hp_b 400k
 
 xerr vin vout vg x v1 vdyn vbn vbp ibn_err ibp_err 0 err
-xota_t vin vcm_t hp_t vbp kick_t ibn_ota 0 ota_t
+xota_t vin vcm_t hp_t vbp ibn_ota 0 ota_t
 xota_b vin vcm_b hp_b vbn kick_ota ibp_ota 0 ota_b
 xdynbias vin vbn vdyn kick_dyn ibn_dyn 0 dynbias
 
 * kick capacitors from VOUT, as in hpf
 ckick_ota vout kick_ota 0.8p
 ckick_dyn vout kick_dyn 1.8p
-ckick_t vout kick_t 3.6p
 ckick_tail vout ibn_ota 5.4p
 
 * pass device, all four segments on

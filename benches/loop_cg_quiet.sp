@@ -16,8 +16,8 @@ xlvgc vin vref v1 v1 ibn_lv 0 lvgc
 xerr vin vout vg_err x v1 vdyn vbn vbp ibn_err ibp_err 0 err
 xcomp vout vg_err x 0 comp
 xpass vin vout vg_pass hi hi hi 0 pass
-xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn kick_t 0 0 hpf
-xota_t vin vcm_t hp_t vbp kick_t 0 0 ota_t
+xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn 0 0 hpf
+xota_t vin vcm_t hp_t vbp 0 0 ota_t
 xota_b vin vcm_b hp_b vbn kick_ota vin 0 ota_b
 xdynbias vin vbn vdyn kick_dyn ibn_dyn 0 dynbias
 cwire_vg vg_pass 0 0.3p

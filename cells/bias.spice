@@ -153,8 +153,10 @@ Xibn_lv_hi3 ibn_lv_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29
 Xibn_lv_hi4 ibn_lv_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_lv_hi5 ibn_lv_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
-* ibn_ota line, 0.5 / 0.31 uA
-Xibn_ota_on1 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 always on
+* ibn_ota line, 0.5 / 0.25 uA
+* Eight units in the low range rather than ten, because ota_t's pull units take twice the
+* line at rest: with ten, iq_lo reached 20.0 uA at fast_hot.
+Xibn_ota_on1 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 always on
 Xibn_ota_on2 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_on3 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_on4 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -162,14 +164,14 @@ Xibn_ota_on5 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 
 Xibn_ota_on6 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_on7 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_on8 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_on9 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_on10 ibn_ota pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_hi1 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 6 more in the high range
+Xibn_ota_hi1 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 more in the high range
 Xibn_ota_hi2 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi3 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi4 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi5 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi6 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibn_ota_hi7 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibn_ota_hi8 ibn_ota_hi pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * ibn_dyn line, 0.375 / 0.094 uA
 Xibn_dyn_on1 ibn_dyn pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 always on

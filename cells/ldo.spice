@@ -13,8 +13,8 @@ xcomp vout vg_err x vss comp
 xpass vin vout vg_pass en1 en2 en3 vss pass
 
 * transient path
-xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn kick_t ibn_ota vss hpf
-xota_t vin vcm_t hp_t vbp kick_t ibn_ota vss ota_t
+xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn ibn_ota vss hpf
+xota_t vin vcm_t hp_t vbp ibn_ota vss ota_t
 xota_b vin vcm_b hp_b vbn kick_ota ibp_ota vss ota_b
 xdynbias vin vbn vdyn kick_dyn ibn_dyn vss dynbias
 

@@ -17,16 +17,19 @@ LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/
 # terminal on the group's body net.
 PLACEMENT = {
     "dynbias": [
-        ("n", [["dummy", "Xref1", "Xsink", "Xref2", "dummy"], ["Xmd4"], ["Xmd1"]]),
-        ("p", [["dummy"] + [f"Xmd2_{i}" for i in range(1, 9)] + ["Xmd3"]
-               + [f"Xmd2_{i}" for i in range(9, 17)] + ["dummy"]]),
+        ("n", [["dummy", "Xsink1", "Xref1", "Xsink2", "Xsink3", "Xref2", "Xsink4", "dummy"],
+               ["Xmd4_1", "Xmd4_2", "Xmd4_3", "Xmd4_4"], ["Xcg"], ["Xmd1"]]),
+        ("p", [["dummy", "Xmd2_1", "Xmd2_2", "Xmd3", "Xmd2_3", "Xmd2_4", "dummy"]]),
     ],
     "ota_t": [
-        ("n", [["dummy", "Xtail1", "Xtail2", "Xref", "Xtail3", "Xtail4", "dummy"]]),
+        ("n", [["dummy", "Xtail1", "Xpull1", "Xtail2", "Xref", "Xtail3", "Xpull2", "Xtail4", "dummy"]]),
         ("n", [["dummy", "Xpair_p", "Xpair_n", "Xpair_n", "Xpair_p",
                 "Xpair_n", "Xpair_p", "Xpair_p", "Xpair_n", "dummy"]]),
-        ("p", [["dummy", "Xload_o1", "Xload_d1", "Xload_o2", "Xload_o3", "Xload_d2", "Xload_o4",
-                "Xload_d3", "Xload_o5", "Xload_o6", "Xload_d4", "Xload_o7", "dummy", "Xdiode"]]),
+        ("p", [["dummy", "Xload_o1", "Xload_o2", "Xload_d1", "Xload_o3", "Xload_o4", "Xload_d2",
+                "Xload_o5", "Xload_o6", "Xload_o7", "Xload_d3", "Xload_o8", "Xload_o9", "Xload_d4",
+                "Xload_o10", "Xload_o11", "dummy", "Xdiode"]]),
+        ("p", [["Xhold1", "Xhold2", "Xhold3", "Xhold4", "Xhold5", "Xhold6"]]),
+        ("p", [["Xhold7", "Xhold8", "Xhold9", "Xhold10", "Xhold11", "Xhold12"]]),
     ],
     "ota_b": [
         ("n", [["dummy", "Xload_o1", "Xload_d1", "Xload_o2", "Xload_o3", "Xload_d2", "Xload_o4",

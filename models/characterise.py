@@ -202,24 +202,25 @@ def characterise_pass(corner):
 
 
 def characterise_passives(corner):
-    body = ["xcomp vout vg x 0 comp", "xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn kick_t kick_tail 0 hpf",
+    body = ["xcomp vout vg x 0 comp", "xhpf vout hp_t vcm_t hp_b vcm_b kick_ota kick_dyn kick_tail 0 hpf",
             f"vvout vout 0 {corner.vref} ac 1", "vvg vg 0 0.9", "vvx x 0 0.3"]
-    body += [f"v{net} {net} 0 0.6" for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn", "kick_t", "kick_tail")]
+    body += [f"v{net} {net} 0 0.6" for net in ("hp_t", "vcm_t", "hp_b", "vcm_b", "kick_ota", "kick_dyn", "kick_tail")]
     control = ["ac lin 3 8e6 10e6",
-               "wrdata passives_c.txt i(vvg) i(vvx) i(vhp_t) i(vhp_b) i(vkick_ota) i(vkick_dyn) i(vkick_t) i(vkick_tail)",
+               "wrdata passives_c.txt i(vvg) i(vvx) i(vhp_t) i(vhp_b) i(vkick_ota) i(vkick_dyn) i(vkick_tail)",
                "alter @vvout[acmag] = 0", "alter @vvcm_t[acmag] = 1", "alter @vvcm_b[acmag] = 1",
                "ac lin 3 1e3 1.2e3", "wrdata passives_r.txt i(vhp_t) i(vhp_b)"]
     capacitors, resistors = simulate(corner, "passives", "comp and hpf", body, control)
-    frequency, (miller, *coupled) = fitting.read_columns(capacitors, 8, True)
+    frequency, (miller, *coupled) = fitting.read_columns(capacitors, 7, True)
     impedance = 1 / miller[0]
     if impedance.imag >= 0:
         raise FitError("comp: Miller branch not capacitive")
     _, (r_t, r_b) = fitting.read_columns(resistors, 2, True)
     params = {"c_miller": -1 / (2 * math.pi * frequency[0] * impedance.imag), "r_null": abs(impedance.real),
               "r_hp_t": 1 / abs(r_t[0].real), "r_hp_b": 1 / abs(r_b[0].real)}
-    for key, admittance in zip(("c_couple", "c_hp_t", "c_hp_b", "c_kick_ota", "c_kick_dyn", "c_kick_t", "c_kick_tail"),
-                               coupled):
+    for key, admittance in zip(("c_couple", "c_hp_t", "c_hp_b", "c_kick_ota", "c_kick_dyn", "c_kick_tail"), coupled):
         params[key] = fitting.capacitance(frequency, admittance)
+    # ota_t's pull units sit on the kicked tail line, so the model's kick_t takes that kick
+    params["c_kick_t"] = params["c_kick_tail"]
     return params
 
 
@@ -380,7 +381,7 @@ def characterise_kick(corner, name, hi_level, params):
     body += ["ev1 v1 0 vout 0 1", "vvx x 0 0.3", "evg vg 0 x 0 1", "ivdyn 0 vdyn dc 0 ac 0"]
     control = ["tran 0.2n 1.5u 0 0.5n", f"wrdata {name}_kick_step.txt v(vout) i(vvx)",
                "alter @vvout[acmag] = 1", "ac dec 10 1e3 1e9",
-               f"wrdata {name}_kick_ac.txt v(hp_t) v(vcm_t) v(hp_b) v(vcm_b) v(kick_ota) v(kick_dyn) v(kick_t) v(ibn_ota)",
+               f"wrdata {name}_kick_ac.txt v(hp_t) v(vcm_t) v(hp_b) v(vcm_b) v(kick_ota) v(kick_dyn) v(ibn_ota)",
                "alter @vvout[acmag] = 0", "alter @ivdyn[acmag] = 1", "ac dec 5 1e7 1e9",
                f"wrdata {name}_kick_vdyn.txt v(vdyn)", "op", f"print v(vcm_t) v(vcm_b) > {name}_kick_op.txt"]
     files = simulate(corner, f"kick_{name}", f"high-passes and kick nodes, {name} range",
@@ -392,16 +393,16 @@ def characterise_kick(corner, name, hi_level, params):
 
     # Each coupler's resistor returns to a common-mode level of the bias cell, which follows
     # VOUT through it, so the OTA sees hp less vcm
-    frequency, (hp_t, cm_t, hp_b, cm_b, kick_ota, kick_dyn, kick_t, tail) = fitting.read_columns(files[1], 8, True)
+    frequency, (hp_t, cm_t, hp_b, cm_b, kick_ota, kick_dyn, tail) = fitting.read_columns(files[1], 7, True)
     band = frequency <= 1e8
     for tag, hp, cm in (("t", hp_t, cm_t), ("b", hp_b, cm_b)):
         coupler, report[f"coupler_{tag}_fit_{name}"] = fitting.fit_coupler(
             frequency[band], hp[band], cm[band], params[f"c_hp_{tag}"], params[f"r_hp_{tag}"])
         result.update({f"{key}_{tag}": value for key, value in coupler.items()})
-    # Each OTA's mirror gate also follows VOUT partly below 2 MHz through its pair, which the
-    # load step never reaches
+    # Each OTA's kicked node also follows VOUT partly below 2 MHz, which the load step never
+    # reaches. ota_t's is the tail line, which drives its pull units.
     fast = band & (frequency >= 2e6)
-    for kick, vector in (("kick_ota", kick_ota), ("kick_t", kick_t)):
+    for kick, vector in (("kick_ota", kick_ota), ("kick_t", tail)):
         _, gain, tau, report[f"{kick}_fit_{name}"] = fitting.fit_first_order(kick, frequency[fast], vector[fast],
                                                                               h0=0.0)
         result[f"{kick}_g"] = params[f"c_{kick}"] / (gain * tau)
@@ -436,8 +437,10 @@ def characterise_kick(corner, name, hi_level, params):
     tail = params["tail_is"] * fitting.ekv((np.interp(grid, time, reference) - params["tail_vt"])
                                            / params["tail_n"] / corner.ut)
     measured = (np.interp(grid, time, into_g) - into_g[0]) * params["tail_line"] / (params["ota_t_limit"] * tail)
+    # The model's linear kick gain and single lag follow the pull units and the mirror hold
+    # only to about 20 % rms, so this fit has a wider bound than ota_b's
     result["kick_t_gain"], result["ota_t_tau"], report[f"kick_t_rms_{name}"] = fitting.fit_ota(
-        "t", grid, np.interp(grid, time, vout), fitted, measured, params["ota_t_tau"])
+        "t", grid, np.interp(grid, time, vout), fitted, measured, params["ota_t_tau"], bound=0.25)
     return result, report
 
 
