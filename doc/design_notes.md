@@ -186,6 +186,113 @@ It helps the step up a little and the step down at 5 mA not at all, so it was no
 
 So line_lo needs both kicks to sense VOUT without VIN. The fourth attempt did that for dynbias. The kick capacitor drove the source of a common-gate NMOS (W 8, L 0.5, gate on the ibn line) between MD3's diode and Xsink, so a fall of VOUT still raises MD3's current while the diode node follows vin. line_lo came to 117.9 mV at tt and 116.7 mV at slow_cold, but at fast_hot undershoot_lo rose from 101.9 to 126.6 mV and burst_lo from 107.5 to 149.0 mV. Today the kick capacitor also loads MD2's gate, which slows MD4's pull on it. Without that load MD4 took the light diode node down within a few ns, vdyn reached 1.57 V, and the two transient OTAs then fired in turn, with VOUT between 1.06 and 1.33 V for 200 ns. A 0.8 or 1.2 pF kick gave 127.8 and 127.1 mV. A capacitor from the diode node to vin of 0.3, 0.6 or 1.8 pF gave 133.5, 161.5 and 186.1 mV (with 1.8 pF line_lo was 115.2 mV at tt). None was kept. What remains is a kick port for dynbias and ota_t that senses VOUT alone and still damps MD4's pull, which is a redesign of the transient path and not a size.
 
+## Kick ports, revision 5
+
+Every kick capacitor now lands on a node that is held against vss, so a supply step no longer acts on the transient path like a move of VOUT. The figures below are tt / slow_cold / fast_hot where three are given. A figure marked schematic comes from `signoff sim signoff/succor.toml BENCH --corner C --schematic` on a copy of the cells with the change named, and one marked extracted from the same command without `--schematic`, the core drawn by layout/core.py. The copies are not kept.
+
+| kick | capacitor | node | held by | after a rise of VOUT | after a fall of VOUT |
+|---|---|---|---|---|---|
+| kick_ota | 0.8 pF | ota_b's NMOS mirror gate | ota_b's mirror diode | returns through the diode | returns at the pair's current |
+| kick_dyn | 1.8 pF | source of Xcg in dynbias | the ibn_dyn line, through Xcg's gate | returns at the four sinks (twice the line) | returns through Xcg, which is on |
+| kick_tail | 5.4 pF | ota_t's tail line (ibn_ota) | ota_t's Xref diode | returns through Xref | returns at the line's current |
+
+In dynbias the kick drives the source of Xcg, a common-gate lvt NMOS between MD3's diode and four sink units. A fall of VOUT pulls that source down, Xcg carries more, and MD3 and MD2 (4x) mirror it into vdyn. MD4 now pulls the same node, so the 1.8 pF slows its pull on vdyn as the kick capacitor on MD3's gate used to. MD3 and MD2 are small units (W 0.5, L 0.5) at twice the line, because Xcg must charge MD3's diode node with its own current.
+
+ota_t has no kicked node of its own any more. Two pull units on its output, with their gates on the kicked tail line, sink from out as soon as VOUT rises. At rest they take twice the line, so the mirror went from 7:4 to 11:4, which leaves the same 1.5 times the line of excess current as before. A MOS capacitor of 1200 um2 holds the mirror gate to vin, so the load keeps its rest current while the kicked tail and the pull units raise the current on the other side. A supply step moves that gate with vin.
+
+Two changes outside the kick ports came with it. The top coupler went from 520 to 260 kOhm (306 kHz), and the low range's ibn_ota line from ten to eight units (0.25 uA). Both are explained below.
+
+**The common-gate port of attempt 4, with MD4 on the kick node.** The first try kept attempt 4's Xcg (W 8, L 0.5, one sink unit, MD2 at 16 units) and moved MD4's drain from MD3's diode node to the kick node. line_lo came to 113.8 / 103.3 mV (schematic, tt and slow_cold), but at fast_hot undershoot_lo was 123.4 mV and burst_lo 165.2 mV (schematic, as built 101.9 and 107.5 mV). The kick now has to reach vdyn through MD3's diode node, which Xcg charges with its own current, 47 nA at rest in the low range. 40 ns into the edge vdyn had not moved (0.699 V against 0.763 V as built). The kick node sat 80 to 130 mV above vss, so MD4 ran in triode and did little.
+
+**A faster diode node.** We ran MD3 at a higher current and cut MD2's ratio, so that vdyn's rest current stays at eight times the line. At fast_hot, schematic:
+
+| sinks / MD2 units, Xcg | undershoot_lo | burst_lo |
+|---|---|---|
+| 1 / 16, W 8 L 0.5 | 123.4 mV | 165.2 mV |
+| 2 / 8, W 8 L 0.5 | 108.8 mV | 144.4 mV |
+| 4 / 4, W 8 L 0.5 | 105.8 mV | 115.1 mV |
+| 8 / 2, W 8 L 0.5 | 116.9 mV | 124.6 mV |
+| 4 / 4, W 2 L 0.5 | 114.6 mV | 132.6 mV |
+| 4 / 4, W 16 L 0.5 | 106.0 mV | 115.4 mV |
+| 4 / 4, W 8 L 0.25 | 103.6 mV | 112.8 mV |
+| 4 / 4, W 8 L 0.15 | 95.4 mV | 102.0 mV |
+
+A larger kick capacitor (2.4 or 3.6 pF) took 1 to 2 mV off the undershoot and added up to 9 mV to the burst, and two or three MD4 units changed nothing while MD4 was in triode. With four sinks and Xcg at W 8, L 0.15, step_hi at fast_hot gave 121.1 mV against 95.9 mV as built (schematic). vdyn rose to 1.34 V with the edge but fell back to 1.05 V within 200 ns while VOUT stayed low, because nothing held it. As built, MD4 held the kick node down through the whole recovery. With one, two and three MD4 units on MD3's diode node, undershoot_hi came to 107.5, 100.5 and 93.8 mV and undershoot_lo to 91.0, 90.7 and 90.5 mV (schematic, fast_hot).
+
+**ota_t without its mirror kick.** Taking the 3.6 pF mirror kick out raised the overshoot to 224.4 / 157.4 mV (high / low range, fast_hot, schematic, as built 172.2 / 110.2 mV). We then tried pull units (tail units, W 1, L 2, gate on ibn_ota) on ota_t's output, and a MOS capacitor from the mirror gate to vin:
+
+| pull units, mirror | hold | overshoot_hi | overshoot_lo |
+|---|---|---|---|
+| 1, 9:4 | none | 194.9 mV | 140.9 mV |
+| 1, 7:4 (a third of the excess) | none | 166.6 mV | 103.7 mV, settle_lo 8.5 us |
+| 2, 11:4 | none | 179.5 mV | 119.4 mV |
+| 2, 12:4 | none | 188.0 mV | 137.7 mV |
+| 4, 18:4 | none | 180.5 mV | 122.3 mV |
+| 2, 11:4, tail kick 9 pF | none | 174.6 mV | 116.1 mV |
+| none, 7:4 | 400 um2 | 200.8 mV | 137.7 mV |
+| 2, 11:4 | 400 um2 | 167.9 mV | 96.2 mV |
+| 2, 12:4 | 400 um2 | 172.4 mV | 110.0 mV |
+| 2, 13:4 | 400 um2 | 172.7 mV | 122.4 mV |
+
+The pull units alone grow with the same tail line as the pair, so the mirror's excess grows with them, and they fire ota_t only where the tail leaves saturation. The hold keeps the mirror at its rest current for tens of ns, which lets the pull units and the right side win. With 2 units, 11:4 and the 400 um2 hold, the schematic gave line_lo 94.6 / 103.5 / 96.4 mV and line_hi 74.6 / 69.8 / 81.3 mV, and `signoff sim signoff/succor.toml vout_err --corner slow_cold --schematic --samples 40` gave a worst sample of 1.14 %.
+
+**MD3's diode node on the extracted core.** That design (MD4 at three units on MD3's diode node, MD2 and MD3 at W 1, L 1) gave, extracted, burst_lo 122.4 mV at tt against 102.7 mV on the schematic. We reran the extracted deck by hand with the schematic dynbias put back, which gave 102.5 mV, and with the schematic dynbias plus the 22 fF of wiring that Magic puts on MD3's diode node, which gave 120.3 mV. So the diode node's wiring was the loss. In the same hand-run deck, one of the four sinks moved onto the diode node as a keep-alive gave 121.8 mV, a fifth sink 115.2 mV, and Xcg as lvt alone 121.9 mV. Then, extracted:
+
+| variant | undershoot_lo | burst_lo |
+|---|---|---|
+| MD2 and MD3 at W 0.5, L 0.5 | 96.2 / 93.4 / 99.9 mV | 115.8 / 121.9 / 106.0 mV |
+| the same, 8 sinks and two MD3 units | 99.7 / 97.6 / 104.8 mV | 116.2 / 116.9 / 111.4 mV |
+| small units, MD4 at four units on the kick node, Xcg lvt (kept) | 95.1 / 90.1 / 104.5 mV | 108.5 / 113.5 / 110.3 mV |
+| the same, MD4 at six units | 105.0 mV (fast_hot) | 110.8 mV (fast_hot), 114.2 mV (slow_cold) |
+| the same, kick capacitor 2.4 pF | 103.6 mV (fast_hot) | 115.4 mV (slow_cold) |
+
+With two MD3 units, vdyn rang after the 2 us burst, because MD4 on the light diode node had nothing to slow it. The lvt Xcg lifts the kick node to 160, 90 and 260 mV above vss at rest (low range), so MD4 stays in saturation on it.
+
+**iq_lo at fast_hot.** The pull units took iq_lo to 20.005 uA at fast_hot (extracted), against the 20 uA row and 18.97 uA as built. Each pull unit costs about 0.45 uA there. One unit with a 9:4 mirror gave overshoot_lo 124.6 mV at fast_hot, three units at L 4 with a 10:4 mirror 120.5 mV (iq_lo 19.77 uA), and a larger hold on one unit 119.4 mV (800 um2) and 117.3 mV (1200 um2). An lvt device from out to ota_t's tail node, gate on ibn_ota, which is off at rest, gave 129.4 mV (W 16) and 134.8 mV (W 4), because it takes its current from the same tail as the pair. Eight units on the low range's ibn_ota line instead of ten cut every current of ota_t by a fifth and gave iq_lo 19.44 uA and overshoot_lo 115.6 mV (extracted, fast_hot).
+
+**ready_step at slow_cold.** The same extracted run gave ready_step 123.2 mV at slow_cold, 41.8 % over the repeat. VOUT was at 1.06 V when the load arrived. In the deck's start-up VOUT climbs slowly, the climb reads as slope times RC at ota_t's input, and ota_t held M4B on and slowed the climb to about 8 mV/us. As built it climbed at 10 to 14 mV/us and reached VREF at 66 us. A 12:4 mirror brought VOUT to VREF only just before the load (127.0 mV, with hp_b still 47 mV above vcm_b). The top coupler at 260 kOhm fixed it (86.9 mV, 0.14 % over the repeat), at 390 kOhm it did not (129.2 mV). With 260 kOhm, overshoot_lo was 120.5 mV at fast_hot with the 400 um2 hold, 114.7 mV with 800 um2 and 112.4 mV with 1200 um2, which we kept.
+
+**line_lo at slow_cold.** The worst case left is the no-load step down at slow_cold, 119.1 mV extracted. As the supply falls the gate lags vin, the pass device's VSG shrinks and VOUT sags until ota_b fires, about 1.2 us after the edge starts. No kick acts in it, and the schematic what-if without both kicks gave 100.7 mV in the same case. The faster coupler and the larger hold cost about 3 mV here (116.2 mV with 520 kOhm and 400 um2). Moving the sinks to L 8 and Xcg to two units, which lift the kick node for MD4, left it at 119.1 and 118.4 mV.
+
+**Figures on the extracted core.** Each from `signoff sim signoff/succor.toml BENCH --corner C` on the cells of this revision, after `make gds rtl`:
+
+| row | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| line_lo | 106.3 mV | 119.1 mV | 104.2 mV | 120 |
+| line_hi | 90.9 mV | 88.6 mV | 92.4 mV | 180 |
+| undershoot_lo | 95.1 mV | 90.1 mV | 104.5 mV | 108 (10 % margin) |
+| overshoot_lo | 102.8 mV | 92.3 mV | 112.4 mV | 120 |
+| burst_lo | 110.4 mV | 114.2 mV | 113.5 mV | 120 |
+| settle_lo | 5.69 us | 5.33 us | 5.31 us | 8 |
+| x_headroom_lo | 201.4 mV | 103.1 mV | 260.8 mV | 0 |
+| undershoot_hi | 91.2 mV | 85.0 mV | 102.7 mV | 162 (10 % margin) |
+| overshoot_hi | 132.6 mV | 111.9 mV | 155.5 mV | 180 |
+| burst_hi | 95.6 mV | 90.4 mV | 101.6 mV | 180 |
+| settle_hi | 2.33 us | 1.95 us | 2.27 us | 4 |
+| x_headroom_hi | 286.3 mV | 175.1 mV | 403.7 mV | 0 |
+| pm_cg | 50.5 deg | 48.5 deg | 54.6 deg | 45 |
+| pm_lv | 75.4 deg | 75.3 deg | 75.2 deg | 45 |
+| function (regulate) | 4.14 mV | 3.40 mV | 9.30 mV | 36 |
+| range_glitch | 82.4 mV | 85.4 mV | 88.5 mV | 120 |
+| startup | 11.3 us | 18.4 us | 6.5 us | 50 |
+| ready_step | 91.2 mV | 86.2 mV | 98.2 mV | 180 |
+| ready_step_excess_pct | -0.18 % | -0.77 % | -0.82 % | 10 |
+| iq_hi / iq_lo | 41.2 / 14.7 uA | 31.4 / 11.2 uA | 54.6 / 19.4 uA | 60 / 20 |
+| bias_start_fast | 4.58 us | 6.55 us | 3.59 us | 10 |
+| bias_start_current | 1.09 uA | 0.84 uA | 1.44 uA | 0.5 (least) |
+| psrr_full_load (stretch) | 11.8 dB | 11.1 dB | 13.7 dB | 20 (least) |
+
+bias_start_slow is 0 us at every corner. dropout is 108.3 mV at slow_cold, against 88.7 mV on the cells of 92044d5 (both extracted), well inside the 200 mV row. We reran the extracted dropout deck by hand. With the old dynbias put back it stayed at 108.4 mV, and with the pull units and the four added output units taken out of the extracted ota_t it came back to 88.6 mV, so the pull units and the 11:4 mirror cost it, not dynbias. `signoff sim signoff/succor.toml vout_err --corner slow_cold --samples 40` gives a worst sample of 1.19 % (sample 33), so the narrower input dead band of the 11:4 mirror with the pull units moves no sample. `signoff run signoff/core.toml` ends in SIGNOFF PASS (DRC, LVS, core_function and the planted layout fault), and comp_coupling.patch is still caught by undershoot_hi (247.1 mV at tt, extracted).
+
+**Sleep.** Each kicked node returns through a device that a supply step leaves on: after a rise of VOUT the kick node of dynbias returns at its four sinks and the tail line at its line current, and after a fall each returns through its own diode or through Xcg. At sleep currents these returns are as slow as the line, which step_sl must still show, but none of them waits on a PMOS whose source is vin.
+
+**The model.** models/characterise.py needed three changes to run on these cells. hpf lost its kick_t port, so the passives deck no longer forces it. The model's kick_t node now takes the tail kick (c_kick_t is set to the measured c_kick_tail, and its conductance and capacitance come from the tail line's response in the kick deck), so kick_t_gain stands for ota_t's pull units. And the ota_t release fit has a bound of 0.25 in place of 0.15, because the model's linear kick gain and single lag follow the pull units and the hold only to 0.155 to 0.206 rms (tt, slow_cold and fast_hot, both ranges). The model no longer describes the circuit in these points:
+- kick_t is a node referred to vin, charged from VOUT, so the model's ota_t still turns off on a rising supply and on on a falling one, which the pull units on the vss-referenced tail line do not;
+- dynbias is still MD3 as a diode on the kick node with the kick capacitor, so the model's dynbias still senses VOUT against vin, where the cell has Xcg, and MD4 now pulls Xcg's source rather than MD3's diode;
+- the pull units' exponential law and the mirror hold are a linear gain and one lag in the model.
+
+So the model's line records overstate the low range's supply steps (127.3 and 123.7 mV at no load, up and down, against 93.0 and 106.3 mV on the transistors at tt). `signoff sim signoff/succor.toml model --corner tt` gives undershoot_err_pct 2.97 % (88.5 mV model, 91.2 mV transistors) and an overshoot of 146.4 mV against 131.5 mV, and at slow_cold and fast_hot 11.6 % (75.2 against 85.0 mV) and 4.5 % (107.5 against 102.8 mV).
+
 ## Error stage and loop
 
 **No-load phase margin.** At no load the pass device carries only M1's current, so its gm was 3.4 (high) and 2.0 (low) times that of M1, and loop_cg gave 45 and 37 degrees at tt with 20 pF. M1 cannot go further into strong inversion without taking vset below ML7's headroom at slow_cold. A minimum load of 3I from vout (repeated units of the err mirror, so it scales with the range) and 29 pF of Miller capacitance give 72 and 64 degrees at no load and 52 degrees at 20 mA (tt).
