@@ -259,8 +259,10 @@ Xibn_lv_sleep_b1 ibn_lv_sleep_b_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad
 Xibn_lv_sleep_b2 ibn_lv_sleep_b_s2 pg ibn_lv_sleep_b_s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_lv_sleep_b3 ibn_lv_sleep pg ibn_lv_sleep_b_s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
-* ibn_ota line, 0.5 / 0.31 / 0.0078 uA
-Xibn_ota_lo1 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 while awake
+* ibn_ota line, 0.5 / 0.25 / 0.0078 uA
+* Eight units in the low range rather than ten, because ota_t's pull units take twice the
+* line at rest: with ten, iq_lo reached 20.0 uA at fast_hot.
+Xibn_ota_lo1 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 while awake
 Xibn_ota_lo2 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_lo3 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_lo4 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -268,14 +270,14 @@ Xibn_ota_lo5 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as
 Xibn_ota_lo6 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_lo7 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_lo8 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_lo9 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_lo10 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_hi1 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 6 more in the high range
+Xibn_ota_hi1 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 more in the high range
 Xibn_ota_hi2 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi3 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi4 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi5 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi6 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibn_ota_hi7 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibn_ota_hi8 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 * a stack of four units, a quarter unit. ota_t rests with its dead band at half of it too,
 * but its tail then moves further on an awake edge and vcm_t moved 6.0 mV at fast_hot.
 Xibn_ota_sleep1 ibn_ota_sleep_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit in a stack of four
