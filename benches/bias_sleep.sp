@@ -155,6 +155,8 @@ meas tran vbp_rest find v(vbp) at=149u
 meas tran vin_rest find v(vin) at=149u
 let vbp_fired = vbp_rest - 0.1
 let input_t = v(sense_t) - v(vcm_t)
+* an output that never leaves its rest within the 60 mV sweep keeps the 1 V start value
+let deadband_t = 1
 meas tran deadband_t find input_t when v(vbp)=vbp_fired cross=1 from=150u to=350u
 let deadband_t_sleep_mv = deadband_t * 1000
 let vbp_rest_sleep_mv = (vin_rest - vbp_rest) * 1000
@@ -163,6 +165,7 @@ echo "vbp_rest_sleep_mv = $&vbp_rest_sleep_mv"
 meas tran vbn_rest find v(vbn) at=399u
 let vbn_fired = vbn_rest + 0.1
 let input_b = v(vcm_b) - v(sense_b)
+let deadband_b = 1
 meas tran deadband_b find input_b when v(vbn)=vbn_fired cross=1 from=400u to=600u
 let deadband_b_sleep_mv = deadband_b * 1000
 let vbn_rest_sleep_mv = vbn_rest * 1000
