@@ -259,7 +259,7 @@ Xibn_lv_sleep_b1 ibn_lv_sleep_b_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad
 Xibn_lv_sleep_b2 ibn_lv_sleep_b_s2 pg ibn_lv_sleep_b_s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_lv_sleep_b3 ibn_lv_sleep pg ibn_lv_sleep_b_s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
-* ibn_ota line, 0.5 / 0.25 / 0.0078 uA
+* ibn_ota line, 0.5 / 0.25 / 0.016 uA
 * Eight units in the low range rather than ten, because ota_t's pull units take twice the
 * line at rest: with ten, iq_lo reached 20.0 uA at fast_hot.
 Xibn_ota_lo1 ibn_ota pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 while awake
@@ -278,14 +278,13 @@ Xibn_ota_hi5 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29
 Xibn_ota_hi6 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi7 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_ota_hi8 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-* a stack of four units, a quarter unit. ota_t rests with its dead band at half of it too,
-* but its tail then moves further on an awake edge and vcm_t moved 6.0 mV at fast_hot.
-Xibn_ota_sleep1 ibn_ota_sleep_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit in a stack of four
-Xibn_ota_sleep2 ibn_ota_sleep_s2 pg ibn_ota_sleep_s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_sleep3 ibn_ota_sleep_s3 pg ibn_ota_sleep_s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_ota_sleep4 ibn_ota_sleep pg ibn_ota_sleep_s3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+* a stack of two units, half a unit. The pull units' drain on vbp grows with this line, so
+* the sleep release needs it: a quarter unit left 200 mV of overshoot_sleep at tt, half a
+* unit 187 mV (extracted), and each doubling costs about 60 nA more of iq_sleep.
+Xibn_ota_sleep1 ibn_ota_sleep_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit in a stack of two
+Xibn_ota_sleep2 ibn_ota_sleep pg ibn_ota_sleep_s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
-* ibn_dyn line, 0.375 / 0.094 / 0.0039 uA
+* ibn_dyn line, 0.375 / 0.094 / 0.010 uA
 Xibn_dyn_lo1 ibn_dyn pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 while awake
 Xibn_dyn_lo2 ibn_dyn pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_dyn_lo3 ibn_dyn pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -298,15 +297,12 @@ Xibn_dyn_hi6 ibn_dyn_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29
 Xibn_dyn_hi7 ibn_dyn_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_dyn_hi8 ibn_dyn_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_dyn_hi9 ibn_dyn_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-* a stack of eight units, an eighth of a unit, for dynbias near 40 nA in sleep
-Xibn_dyn_sleep1 ibn_dyn_sleep_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit in a stack of eight
+* a stack of three units, a third of a unit, for dynbias near 0.11 uA in sleep
+* Xcg's rest current sets how far the kick node must fall before vdyn moves: an eighth of a
+* unit left 165 mV of undershoot_sleep at tt, a third 140 mV and a half 134 mV (extracted).
+Xibn_dyn_sleep1 ibn_dyn_sleep_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit in a stack of three
 Xibn_dyn_sleep2 ibn_dyn_sleep_s2 pg ibn_dyn_sleep_s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_dyn_sleep3 ibn_dyn_sleep_s3 pg ibn_dyn_sleep_s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_dyn_sleep4 ibn_dyn_sleep_s4 pg ibn_dyn_sleep_s3 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_dyn_sleep5 ibn_dyn_sleep_s5 pg ibn_dyn_sleep_s4 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_dyn_sleep6 ibn_dyn_sleep_s6 pg ibn_dyn_sleep_s5 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_dyn_sleep7 ibn_dyn_sleep_s7 pg ibn_dyn_sleep_s6 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xibn_dyn_sleep8 ibn_dyn_sleep pg ibn_dyn_sleep_s7 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xibn_dyn_sleep3 ibn_dyn_sleep pg ibn_dyn_sleep_s2 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * sink reference, 0.5 uA awake, 0.0625 uA in sleep
 * The ibp_err line sets M4 against the ibn_err line, and M1 carries the difference, so their

@@ -585,3 +585,51 @@ Each figure is the largest move from the level before the edge until 50 us after
 **DC sweeps do not converge in sleep.** The first bias_sleep deck found the sleep dead bands with DC sweeps, as bias_start does. In sleep the high-range drains float between two off devices, every point took dynamic gmin stepping, and the slow_cold run did not finish. The deck now ramps each OTA's offset by 60 mV in 200 us in a transient that starts in sleep, which also shows that the core starts from the supply ramp with awake low (the sleep ibn_err line within 0.3 % between 95 and 145 us at every corner).
 
 **The holds on vcm move the low-range transient.** The common-mode levels follow VOUT through the couplers' resistors, since their generators have a source impedance near that of the resistors (Model, above), and the holds take part of that away. `signoff sim signoff/succor.toml step_lo --corner tt` gives undershoot_lo 96.70 mV against 96.69 mV on 92044d5, but burst_lo 113.0 against 109.1 mV, overshoot_lo 103.6 against 107.0 mV, settle_lo 6.81 against 7.17 us and x_headroom_lo 180.1 against 185.4 mV. The same run on a copy without the two holds gives 96.71, 109.1, 107.0 mV, 7.17 us and 185.4 mV, the old figures. regulate gives an error of 4.12 mV and a range_glitch of 59.3 mV against 4.12 and 60.2 mV. Whether the transient path keeps the holds, or the OTA tails' kick on vcm is met another way, is still open.
+
+## Sleep transient
+
+The sleep range now runs ibn_ota at half a unit (about 16 nA, twice the old level) and ibn_dyn at a third of a unit (about 10 nA, 2.2 times), both on pg and switched in by awake_on as before. No other cell changed, so the high and low ranges are as they were. iq_sleep is 1.94 uA at tt against 1.79 uA before, which leaves 64 nA under the 2 uA row. The transient rows of sleep still miss at every corner (table below), and the rest of this section explains why the bias lines alone cannot close them.
+
+**What sets the sleep edges.** We saved every node of the transient path in a copy of the run folder of `signoff sim signoff/succor.toml step_sl --corner tt` (extracted core, cells of ff6252f, not kept). To carry 0.5 mA, segment 0 needs about 245 mV more VSG than at 0.01 mA (vg fell from 1.257 to 1.011 V), and VOUT fell 165 mV before the gate got there. The Miller and coupling capacitors drag the gate down with VOUT, but dynbias adds nothing for the first 100 ns: the kick node must fall about 100 mV before Xcg, resting at twice a 4.7 nA line, carries enough to move MD3's diode node. vdyn was 0.555 V at 100 ns and 0.757 V at 150 ns, just after VOUT's least value. Once the gate has reached its new level, VOUT can only climb back as fast as the error stage recharges Cm + Cc (21.8 pF) at about I = 0.12 uA, about 8 mV/us. So VOUT was still 57 mV low when the load was released 5 us after the step, and the overshoot row measures from there (VOUT peaked at 1.338 V after both releases, 140 mV above its rest level). On the release, vbp only fell once the kicked tail line was 120 mV up, because the pull units rest at twice an 8.9 nA line, and M4B came on about 100 ns after the edge had ended.
+
+**line_sleep is the same slow recovery.** On the rising supply at 0.5 mA (tt, the same kind of copy of the line run), the pass device's drain conductance lifted VOUT 33 mV in 0.5 us. ota_t fired, M4B stayed on for about 1.5 us while vbp came back at the sleep tail, and VOUT fell to 1.06 V. At 8 mV/us it was still 70 mV low when the supply fell 50 us later, and the fall took it to 0.93 V, 197 mV below the level before that edge.
+
+**Attempt 1: each sleep line alone.** Each figure comes from such a copy, with only the bias cell's sleep group changed, at tt on the extracted core. iq is the supply current before the first step less the 10 uA load.
+
+| sleep lines (ibn_dyn, ibn_ota, ibp_ota) | undershoot_sleep | overshoot_sleep (5 us / 50 us) | x_headroom_sleep | iq |
+|---|---|---|---|---|
+| 1/8, 1/4, 2 units (as built) | 165.3 mV | 200.0 / 162.4 mV | 51.9 mV | 1.80 uA |
+| 1/2, 1/4, 2 units | 134.4 mV | 201.6 / 162.9 mV | 113.1 mV | 1.93 uA |
+| 1/8, 1 unit, 2 units | 166.6 mV | 169.0 / 144.4 mV | 54.9 mV | 1.97 uA |
+| 1/8, 1/4, 4 units | 165.3 mV | 196.8 / 162.7 mV | 39.9 mV | 1.86 uA |
+
+ibn_dyn buys the undershoot and ibn_ota the overshoot, about 30 mV each for four times the line, while a larger ota_b tail buys nothing. ibn_ota at four times costs about 0.17 uA and ibn_dyn about 0.13 uA, so the two together would put iq_sleep near 2.1 uA.
+
+**Attempt 2: both lines within the iq row.**
+
+| sleep lines (ibn_dyn, ibn_ota, ibp_ota) | undershoot_sleep | overshoot_sleep (5 us / 50 us) | x_headroom_sleep | iq |
+|---|---|---|---|---|
+| 1/2, 1/2, 2 units | 134.4 mV | 187.7 / 153.8 mV | 113.1 mV | 1.98 uA |
+| 1/3, 1/2, 2 units (kept) | 140.3 mV | 187.3 / 153.1 mV | 102.8 mV | 1.93 uA |
+
+We kept a third of a unit on ibn_dyn rather than a half, because the half leaves under 20 nA of the iq row at tt and gains only 6 mV.
+
+**Attempt 3: current from ota_b into ibn_ota.** With ibp_ota at one unit instead of two (about 20 nA less iq, to be spent on ibn_ota), the 5 us overshoot rose from 187.7 to 198.8 mV (1/2, 1/2, 1 unit). ota_b holds M3B on while VOUT recovers from the step, so a weaker ota_b leaves VOUT lower when the release comes. ibp_ota stays at two units.
+
+**Figures on the extracted core.** Each from `signoff sim signoff/succor.toml BENCH --corner C` on the cells of this section (`--samples 40` for vout_err_sl), after `make gds rtl model`:
+
+| row | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| undershoot_sleep | 140.3 mV | 129.4 mV | 159.6 mV | 120 |
+| overshoot_sleep | 187.3 mV | 171.9 mV | 198.1 mV | 120 |
+| x_headroom_sleep | 102.8 mV | 28.3 mV | 171.6 mV | 0 |
+| line_sleep | 193.4 mV | 187.5 mV | 204.3 mV | 120 |
+| sleep_glitch | 144.1 mV | 109.8 mV | 145.8 mV | 120 |
+| wake | 91.6 mV | 131.4 mV | 98.2 mV | 180 |
+| vcm_awake | 2.11 mV | 1.66 mV | 2.74 mV | 6 |
+| pm_cg | 50.6 deg | 48.5 deg | 54.6 deg | 45 |
+| iq_sleep | 1.936 uA | | | 2 |
+
+Before this change the same runs gave undershoot_sleep 165.3 and 182.1 mV, overshoot_sleep 200.0 and 213.5 mV (tt and fast_hot), line_sleep 197.7 mV and sleep_glitch 143.4 mV (tt). The iq run also gives iq_hi 41.25 and iq_lo 14.80 uA at tt, as before, because every sleep group is off while awake. The larger sleep tails change less on an awake edge, so vcm_t and vcm_b move less than the 4.8 mV recorded in Sleep bias.
+
+**What is left.** The sleep lines cannot close these rows inside 2 uA. Each edge needs several uA of gate current within about 100 ns, and the dynbias and ota_t kicks start from rest currents of tens of nA, so they act only once VOUT has moved about 100 mV. The slow climb back after a step or a supply edge is set by I / (Cm + Cc), which no transient-path current changes. We see two ways forward. The first is a share of current that only sleep pays for, placed in the kicked devices themselves (Xcg's sinks and ota_t's pull units) rather than in the whole line, which needs an awake port on dynbias and ota_t. The second is to free iq elsewhere in sleep, where the common-mode branch (0.4 uA) is the largest item and could run at half the current with twice the string.
