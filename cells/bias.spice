@@ -284,7 +284,7 @@ Xibn_ota_hi8 ibn_ota_hi pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29
 Xibn_ota_sleep1 ibn_ota_sleep_s1 pg vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit in a stack of two
 Xibn_ota_sleep2 ibn_ota_sleep pg ibn_ota_sleep_s1 vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
-* ibn_dyn line, 0.375 / 0.094 / 0.010 uA
+* ibn_dyn line, 0.375 / 0.094 / 0.012 uA
 Xibn_dyn_lo1 ibn_dyn pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 while awake
 Xibn_dyn_lo2 ibn_dyn pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xibn_dyn_lo3 ibn_dyn pg_awake vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit

@@ -588,7 +588,7 @@ Each figure is the largest move from the level before the edge until 50 us after
 
 ## Sleep transient
 
-The sleep range now runs ibn_ota at half a unit (about 16 nA, twice the old level) and ibn_dyn at a third of a unit (about 10 nA, 2.2 times), both on pg and switched in by awake_on as before. No other cell changed, so the high and low ranges are as they were. iq_sleep is 1.94 uA at tt against 1.79 uA before, which leaves 64 nA under the 2 uA row. The transient rows of sleep still miss at every corner (table below), and the rest of this section explains why the bias lines alone cannot close them.
+The sleep range now runs ibn_ota at half a unit (about 16 nA, twice the old level) and ibn_dyn at a third of a unit (11.5 nA, 2.4 times; bias_sleep at tt gives 16.5 nA for ibn_ota), both on pg and switched in by awake_on as before. No other cell changed, so the high and low ranges are as they were. iq_sleep is 1.94 uA at tt against 1.79 uA before, which leaves 64 nA under the 2 uA row. The transient rows of sleep still miss at every corner (table below), and the rest of this section explains why the bias lines alone cannot close them.
 
 **What sets the sleep edges.** We saved every node of the transient path in a copy of the run folder of `signoff sim signoff/succor.toml step_sl --corner tt` (extracted core, cells of ff6252f, not kept). To carry 0.5 mA, segment 0 needs about 245 mV more VSG than at 0.01 mA (vg fell from 1.257 to 1.011 V), and VOUT fell 165 mV before the gate got there. The Miller and coupling capacitors drag the gate down with VOUT, but dynbias adds nothing for the first 100 ns: the kick node must fall about 100 mV before Xcg, resting at twice a 4.7 nA line, carries enough to move MD3's diode node. vdyn was 0.555 V at 100 ns and 0.757 V at 150 ns, just after VOUT's least value. Once the gate has reached its new level, VOUT can only climb back as fast as the error stage recharges Cm + Cc (21.8 pF) at about I = 0.12 uA, about 8 mV/us. So VOUT was still 57 mV low when the load was released 5 us after the step, and the overshoot row measures from there (VOUT peaked at 1.338 V after both releases, 140 mV above its rest level). On the release, vbp only fell once the kicked tail line was 120 mV up, because the pull units rest at twice an 8.9 nA line, and M4B came on about 100 ns after the edge had ended.
 
@@ -628,8 +628,10 @@ We kept a third of a unit on ibn_dyn rather than a half, because the half leaves
 | wake | 91.6 mV | 131.4 mV | 98.2 mV | 180 |
 | vcm_awake | 2.11 mV | 1.66 mV | 2.74 mV | 6 |
 | pm_cg | 50.6 deg | 48.5 deg | 54.6 deg | 45 |
+| pm_lv | 54.1 deg | 53.6 deg | 65.0 deg | 45 |
+| vout_error_sleep (40 samples) | | 1.62 % | 1.99 % | 3 |
 | iq_sleep | 1.936 uA | | | 2 |
 
-Before this change the same runs gave undershoot_sleep 165.3 and 182.1 mV, overshoot_sleep 200.0 and 213.5 mV (tt and fast_hot), line_sleep 197.7 mV and sleep_glitch 143.4 mV (tt). The iq run also gives iq_hi 41.25 and iq_lo 14.80 uA at tt, as before, because every sleep group is off while awake. The larger sleep tails change less on an awake edge, so vcm_t and vcm_b move less than the 4.8 mV recorded in Sleep bias.
+Before this change the same runs gave undershoot_sleep 165.3 and 182.1 mV, overshoot_sleep 200.0 and 213.5 mV (tt and fast_hot), line_sleep 197.7 mV and sleep_glitch 143.4 mV (tt). The iq run also gives iq_hi 41.25 and iq_lo 14.80 uA at tt, as before, because every sleep group is off while awake. The larger sleep tails change less on an awake edge, so vcm_t and vcm_b move less than the 4.8 mV recorded in Sleep bias. `signoff sim signoff/succor.toml model --corner tt` still gives a model_agreement of 12.5 %.
 
 **What is left.** The sleep lines cannot close these rows inside 2 uA. Each edge needs several uA of gate current within about 100 ns, and the dynbias and ota_t kicks start from rest currents of tens of nA, so they act only once VOUT has moved about 100 mV. The slow climb back after a step or a supply edge is set by I / (Cm + Cc), which no transient-path current changes. We see two ways forward. The first is a share of current that only sleep pays for, placed in the kicked devices themselves (Xcg's sinks and ota_t's pull units) rather than in the whole line, which needs an awake port on dynbias and ota_t. The second is to free iq elsewhere in sleep, where the common-mode branch (0.4 uA) is the largest item and could run at half the current with twice the string.
