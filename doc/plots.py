@@ -80,6 +80,25 @@ def plot_steps(spec):
     save(figure, "step_response.png")
 
 
+# sleep range: the step 50 us after a release, and its own release, every corner
+
+def plot_sleep_step(spec):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    edges = [(75e-6, "0.01 to 0.5 mA"), (125e-6, "0.5 to 0.01 mA")]
+    for corner in CORNERS:
+        table = read_columns(os.path.join(spec, "step_sl", corner, "vout_sl.txt"), 2)
+        for axis, (edge, _) in zip(axes, edges):
+            keep = (table[:, 0] > edge - 1e-6) & (table[:, 0] < edge + 40e-6)
+            axis.plot((table[keep, 0] - edge) * 1e6, table[keep, 1], label=corner, linewidth=1)
+    for axis, (_, title) in zip(axes, edges):
+        axis.set_title(f"sleep range, {title}", fontsize=9)
+        axis.set_xlabel("time after the edge starts (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[1].legend(fontsize=8)
+    save(figure, "step_sleep.png")
+
+
 # loop gain of both loops at no load and full load, typical corner
 
 def plot_loops(spec):
@@ -150,6 +169,7 @@ def main(spec):
     if not os.path.isdir(spec):
         raise PlotError(f"no run folder {spec}")
     plot_steps(spec)
+    plot_sleep_step(spec)
     plot_loops(spec)
     plot_supply(spec)
 

@@ -541,6 +541,10 @@ We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm
 
 **ready waits a second clock.** Review finding R30 asked that ready rise one clock later, so that the last segment's strong switch has long closed when the load may arrive. rangectl now needs the range to hold for two clocks, so ready rises two clocks after the last step and a full change takes up to about 245 us at 32.768 kHz. In ready_step (2 us clock) ready rises 15 us after hi, and the ramp gave 89.4, 79.4 and 97.2 mV at tt, slow_cold and fast_hot, within 1 % of the settled repeat. With one clock (13 us) the same deck gave 89.2, 80.0 and 98.2 mV, so the second clock is margin at the fastest clock and not the cure for the old 126 mV, which came from the deck (above).
 
+**ready pulsed for no time on a step of awake.** With the sleep range added, the single step between the low range and sleep came on the same clock edge on which the two flops that count ready's held clocks fell, and Icarus showed ready high for zero time. rangectl now clears those flops one clock earlier, as soon as a new request enters the first flop of a synchroniser, and the testbench (rtl/rangectl_tb.sv) fails any ready pulse shorter than 1 ns. The logic bench gives 0 failures in 44,610 checks and the reset test 0 unknown bit-cycles in 12,360 (`make logic` on the RTL of 6d9137b); ready_early.patch gives 832 failures.
+
+**The sleep loop outlasts a clock.** The sleep loop needs about 30 us to recover from a bias step (review finding R34), while the sequencer accepts a clock from 2 us. rangectl therefore holds the code for AWAKE_HOLD clocks (16, which is 32 us at 2 us) after each step between the low range and sleep, either way, and ready rises AWAKE_HOLD + 1 clocks after such a step. Sleep to high with ready takes 23 to 24 clocks, 48 us at the 2 us clock of the wake bench (47.0 us at tt) and about 730 us at 32.768 kHz. A reset is not held: after a reset taken in sleep, awake can fall again 8 clocks later.
+
 ## Sleep bias
 
 The bias cell takes a third range, sleep, through the pin `awake`, which is low only in sleep (bias_hi is then low too). The beta multiplier is now a quarter-current copy of the old 0.5 uA a branch core, and it runs in every range. It has a quarter of each side's width and four times the resistor, so pg and ng sit where the old core put them and a unit on pg still carries 31 nA. The common-mode branch (13 units, 0.4 uA) and each line's sleep group hang on pg, so no awake edge changes the current that sets vcm_t and vcm_b. The low- and high-range units sit on pg_awake, the diode of six copies of the core's right branch (nb and its resistor), which make up the rest of the old core's 1 uA. In sleep a drain switch takes the copies off pg_awake and a clamp holds pg_awake at vin, so every awake unit is off without a switch of its own. The copies take their gate from ng_awake, a copy of the core's left branch, so their switching charge stays out of the core.
