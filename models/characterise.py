@@ -21,7 +21,11 @@ from models.fitting import FitError  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "succor.osdi")
 SOURCE = os.path.join(ROOT, "models", "succor.va")
-RANGES = {"hi": 4, "lo": 1}
+# pass segments joined, and the levels of awake and of bias_hi and en1..en3 in each range
+RANGES = {"hi": 4, "lo": 1, "sl": 1}
+LEVELS = {"hi": (1, 1), "lo": (1, 0), "sl": (0, 0)}
+# the ranges whose pass cells differ, and those with line and supply rejection records
+PASS_RANGES = RECORD_RANGES = ("hi", "lo")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -115,9 +119,10 @@ def open_regulator(drop=(), rename=None):
     return body
 
 
-def supplies(corner, hi_level):
-    return [f"vsupply vin 0 {corner.vdd}", f"vawake awake 0 {corner.vdd}", f"vbias_hi bias_hi 0 {hi_level}",
-            f"ven1 en1 0 {hi_level}", f"ven2 en2 0 {hi_level}", f"ven3 en3 0 {hi_level}",
+def supplies(corner, name):
+    awake, level = (corner.vdd * share for share in LEVELS[name])
+    return [f"vsupply vin 0 {corner.vdd}", f"vawake awake 0 {awake}", f"vbias_hi bias_hi 0 {level}",
+            f"ven1 en1 0 {level}", f"ven2 en2 0 {level}", f"ven3 en3 0 {level}",
             f"vreference vref 0 {corner.vref}"]
 
 
@@ -152,6 +157,14 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.5, 1.95
 # sees while the hold keeps its gate through a supply step
 HOLD_DRAW = 10e-6
 
+# current drawn from dynbias's kick node and added to ota_t's tail line, about what a kick
+# takes in each range; 10 uA on a sleep line ran the mirror far into strong inversion
+PATH_DRAW = {"hi": 10e-6, "lo": 10e-6, "sl": 2e-6}
+
+# rms bound of the OTA lag fits, relative to the peak share. In sleep each OTA slews through its
+# first 50 to 100 ns, which one lag follows only to about 0.2.
+LAG_BOUND = {"hi": 0.15, "lo": 0.15, "sl": 0.3}
+
 PASS_VSD = (0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6)
 PASS_VSG_AC = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 
@@ -163,11 +176,11 @@ def characterise_pass(corner):
                  f"ven_{name} en_{name} 0 {level}", f"lgate_{name} g g_{name} 1g", f"igate_{name} g_{name} 0 dc 0",
                  f"xpass_{name} s_{name} d_{name} g_{name} en_{name} en_{name} en_{name} 0 pass"]
     for k, vsd in enumerate(PASS_VSD):
-        control += [f"alter vdrain_{name} dc = {corner.vdd - vsd}" for name in RANGES]
+        control += [f"alter vdrain_{name} dc = {corner.vdd - vsd}" for name in PASS_RANGES]
         control += [f"dc vgate 0 {corner.vdd - 0.25} 0.01", f"wrdata iv_{k}.txt i(vsource_hi) i(vsource_lo)"]
     for drive in ("igate", "vdrain"):
         control += [f"alter @{source}_{name}[acmag] = {int(source == drive)}" for source in ("igate", "vdrain")
-                    for name in RANGES]
+                    for name in PASS_RANGES]
         for k, vsg in enumerate(PASS_VSG_AC):
             control += [f"alter vgate dc = {corner.vdd - vsg}", "ac lin 3 1e5 1e6", f"wrdata {drive}_{k}.txt v(g_hi) v(g_lo)"]
     files = simulate(corner, "pass", "pass device I-V and gate capacitance", body, control)
@@ -175,7 +188,7 @@ def characterise_pass(corner):
     curves = [fitting.read_columns(path, 2) for path in files[:len(PASS_VSD)]]
     vsg = corner.vdd - np.concatenate([gate for gate, _ in curves])
     vsd = np.concatenate([np.full(gate.size, drain) for (gate, _), drain in zip(curves, PASS_VSD)])
-    current = {name: -np.concatenate([columns[k] for _, columns in curves]) for k, name in enumerate(RANGES)}
+    current = {name: -np.concatenate([columns[k] for _, columns in curves]) for k, name in enumerate(PASS_RANGES)}
 
     # the law of one segment, fitted in the high range and checked in the low range
     window = (current["hi"] > 20e-6) & (current["hi"] < 60e-3) & (vsd >= 0.1)
@@ -219,12 +232,10 @@ def characterise_passives(corner):
               "r_hp_t": 1 / abs(r_t[0].real), "r_hp_b": 1 / abs(r_b[0].real)}
     for key, admittance in zip(("c_couple", "c_hp_t", "c_hp_b", "c_kick_ota", "c_kick_dyn", "c_kick_tail"), coupled):
         params[key] = fitting.capacitance(frequency, admittance)
-    # ota_t's pull units sit on the kicked tail line, so the model's kick_t takes that kick
-    params["c_kick_t"] = params["c_kick_tail"]
     return params
 
 
-def characterise_err(corner, name, hi_level):
+def characterise_err(corner, name):
     low = corner.vref - 0.4
     # The hold on the ibp_err line returns from VIN = 1.95 V at the bias line's current alone,
     # 17 mV/us in the low range at slow_cold, so each window settles for 60 us
@@ -233,14 +244,16 @@ def characterise_err(corner, name, hi_level):
     # vg follows x, so that M2 carries nothing, until vvg lifts it 0.6 V above x
     schedule.add("m1", "vvout", low, corner.vref + 0.15)
     schedule.add("m2", "vvdyn", 0.6, 1.6, vvg=0.6)
+    # M4's output conductance, M2 off, ahead of the supply ramps: in sleep the bias lines still
+    # drift after a supply ramp when the next window starts, by more than the conductance shows
+    schedule.add("m4_out", "vvg", 0.3, 1.0, vvdyn=0.0)
     # the bias lines over the supply range: M3 at a fixed x, then M4 at a fixed VSD with M2 off
     schedule.add("m3_supply", "vsupply", SUPPLY_LOW, SUPPLY_HIGH)
-    schedule.add("m4_out", "vvg", 0.3, 1.0, vvdyn=0.0)
     schedule.add("m4_supply", "vsupply", SUPPLY_LOW, SUPPLY_HIGH, vvdyn=0.0,
                  together={"vvg": (0.6 + SUPPLY_LOW - corner.vdd, 0.6 + SUPPLY_HIGH - corner.vdd)})
     # XDP and M4 against a current drawn from the ibp_err line, M2 off
     schedule.add("hold", "ihold", 0.0, HOLD_DRAW, vvdyn=0.0)
-    body = supplies(corner, hi_level)[1:] + open_regulator(drop=("xpass", "xcomp", "xhpf", "xlvgc"))
+    body = supplies(corner, name)[1:] + open_regulator(drop=("xpass", "xcomp", "xhpf", "xlvgc"))
     body += ["evg vg_follow 0 x 0 1", f"vv1 v1 0 {corner.vref}", "vvbn vbn 0 0",
              f"vvbp vbp 0 {corner.vdd}", "ehp_t hp_t 0 vcm_t 0 1", "ehp_b hp_b 0 vcm_b 0 1"]
     sources = {"vvout": f"vvout vout 0 dc {corner.vref} PWL_", "vvg": "vvg vg vg_follow dc 0.9 PWL_",
@@ -286,7 +299,9 @@ def characterise_err(corner, name, hi_level):
     if not slopes["m4_out"] < 0:
         raise FitError(f"m4: current rises with VSD falling ({slopes['m4_out']:.3g} A/V)")
     units = cells_width("err", "XM4_") / cells_width("err", "XDP ")
-    ratio, mirror_rms = fitting.fit_mirror("m4", into_g_hold, into_g_hold[0] / units + drawn, units)
+    # The first tenth of the ramp is left out, because in sleep the hold lags it there
+    beyond = drawn >= 0.1 * HOLD_DRAW
+    ratio, mirror_rms = fitting.fit_mirror("m4", into_g_hold[beyond], into_g_hold[0] / units + drawn[beyond], units)
     line, xdp_is = into_g_hold[0] / ratio, m4_is / ratio
     frequency, (driven,) = fitting.read_columns(drawn_path, 1, True)
     _, (coupled,) = fitting.read_columns(supply_path, 1, True)
@@ -298,21 +313,27 @@ def characterise_err(corner, name, hi_level):
                     f"m4_rms_{name}": m4_rms}
 
 
-def characterise_path(corner, name, hi_level):
+def characterise_path(corner, name):
     schedule = fitting.Schedule({"vdb": 0.0, "vdt": 0.0, "ikd": 0.0, "ikt": 0.0, "vvx": 0.3})
     schedule.add("ota_b", "vdb", -0.05, 0.25)
     schedule.add("ota_t", "vdt", -0.05, 0.25)
-    schedule.add("dynbias", "ikd", 0.0, 10e-6)
-    schedule.add("tail", "ikt", 0.0, 10e-6)
+    schedule.add("dynbias", "ikd", 0.0, PATH_DRAW[name])
+    schedule.add("tail", "ikt", 0.0, PATH_DRAW[name])
     schedule.add("sink", "vvx", 0.01, 0.5)
     schedule.add("boost", "vvx", 0.01, 0.5, vdb=0.25)
-    common = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
+    common = supplies(corner, name) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
     common += [f"vvout vout 0 {corner.vref - 0.4}", "evg vg 0 x 0 1", "et ht_ref 0 vcm_t 0 1", "eb hb_ref 0 vcm_b 0 1"]
     sources = {"vdb": "vdb hb_ref hp_b dc 0 PWL_", "vdt": "vdt hp_t ht_ref dc 0 PWL_",
                "ikd": "ikd kick_dyn 0 dc 0 PWL_", "ikt": "ikt 0 ibn_ota dc 0 PWL_", "vvx": "vvx x 0 dc 0.3 PWL_"}
-    time, (into_x, into_g, kick, vdyn, vin, tail), _ = sweep(
+    # a unit AC current into the kick node and into the tail line, for the diode nodes behind them
+    control = []
+    for source, probes in (("ikd", "v(kick_dyn) v(xdynbias.diode)"), ("ikt", "v(ibn_ota) v(xota_t.mirror)")):
+        control += [f"alter @{source}[acmag] = 1", "ac dec 10 1e4 1e9", f"wrdata {name}_{source}_ac.txt {probes}",
+                    f"alter @{source}[acmag] = 0"]
+    time, (into_x, into_g, kick, diode, vdyn, vin, tail, mirror), (kick_ac, tail_ac) = sweep(
         corner, schedule, f"path_{name}", f"boost paths, dynbias and ota_t's tail, {name} range", common, sources,
-        ["i(vvx)", "i(evg)", "v(kick_dyn)", "v(vdyn)", "v(vin)", "v(ibn_ota)"])
+        ["i(vvx)", "i(evg)", "v(kick_dyn)", "v(xdynbias.diode)", "v(vdyn)", "v(vin)", "v(ibn_ota)",
+         "v(xota_t.mirror)"], control)
     params, report = {}, {}
 
     # M3B saturation against x, so that the limit is that of a saturated M3B
@@ -332,22 +353,46 @@ def characterise_path(corner, name, hi_level):
                        f"ota_{tag}_slope": fit["slope"], f"ota_{tag}_offset": 0.0})
         report[f"dead_band_{tag}_mv_{name}"] = 1e3 * fitting.dead_band(fit["ratio"], fit["slope"])
 
-    # dynbias: the kick node's diode and the vdyn diode, from a current drawn out of the kick node
-    drawn, kick_d, vdyn_d, vin_d = schedule.window("dynbias", time, kick, vdyn, vin)
+    # dynbias, from a current drawn out of the kick node: MD3's diode with the sinks' current, Xcg
+    # from the kick node into it (its gate on the ibn_dyn line, so only its pinch-off is seen), and
+    # the vdyn diode
+    drawn, kick_d, diode_d, vdyn_d, vin_d = schedule.window("dynbias", time, kick, diode, vdyn, vin)
     sink, md3_is, md3_vt, md3_n, report[f"md3_rms_{name}"] = fitting.fit_diode_with_sink(
-        vin_d - kick_d, drawn, corner.ut)
+        vin_d - diode_d, drawn, corner.ut)
+    # Xcg and the mirror diode are fitted over the top nine tenths of the draw, where a kick takes
+    # them. In sleep the kick node's sinks reverse below vss, and the mirror lags the ramp's start.
+    (cg_is, cg_threshold, _), report[f"xcg_rms_{name}"] = fitting.fit_mos(
+        "xcg", 0.0, kick_d, diode_d, sink + drawn, corner.ut, thresholds=(-0.4, -0.2, 0.0), slope=1.0,
+        floor=0.1 * drawn.max())
     ratio = cells_width("dynbias", "Xmd2_") / cells_width("dynbias", "Xmd3")
     mirrored = ratio * (sink + drawn)
     saturated = vin_d - vdyn_d > 0.35
     (md1_is, md1_vt, md1_n), report[f"md1_rms_{name}"] = fitting.fit_mos(
         "md1", vdyn_d[saturated], 0.0, vdyn_d[saturated], mirrored[saturated], corner.ut, slope=MD1_SLOPE)
     params.update({"md1_is": md1_is, "md1_vt": md1_vt, "md1_n": md1_n, "md_sink": sink, "md3_is": md3_is,
-                   "md3_vt": md3_vt, "md3_n": md3_n, "md_ratio": ratio})
+                   "md3_vt": md3_vt, "md3_n": md3_n, "md_ratio": ratio, "cg_is": cg_is, "cg_pinch": -cg_threshold})
 
-    # ota_t's tail reference, the Xref diode on the ibn_ota line, from a current added to the line
-    added, reference = schedule.window("tail", time, tail)
+    # ota_t's tail line (the Xref diode on ibn_ota) from a current added to it, and the mirror
+    # diode from the pair's left side, half of the tail units' current with the pair balanced
+    added, reference, mirror_t, vin_t = schedule.window("tail", time, tail, mirror, vin)
     line, tail_is, tail_vt, tail_n, report[f"tail_rms_{name}"] = fitting.fit_diode_with_sink(reference, added, corner.ut)
-    params.update({"tail_line": line, "tail_is": tail_is, "tail_vt": tail_vt, "tail_n": tail_n})
+    units = cells_width("ota_t", "Xtail") / cells_width("ota_t", "Xref ")
+    (mirror_is, mirror_vt, mirror_n), report[f"mirror_rms_{name}"] = fitting.fit_mos(
+        "ota_t mirror", vin_t - mirror_t, 0.0, vin_t - mirror_t, units * (line + added) / 2, corner.ut,
+        thresholds=(0.4, 0.6, 0.8), floor=units * (line + 0.1 * added.max()) / 2)
+    params.update({"tail_line": line, "tail_is": tail_is, "tail_vt": tail_vt, "tail_n": tail_n, "tail_units": units,
+                   "ota_t_pull": cells_width("ota_t", "Xpull") / cells_width("ota_t", "Xtail"),
+                   "mirror_is": mirror_is, "mirror_vt": mirror_vt, "mirror_n": mirror_n})
+
+    # Each diode node's capacitance to vin is its pole against the node that drives it, times the
+    # diode's conductance at rest. A fall of the kick node and a rise of the tail line raise the VSG.
+    for key, path, sign, law in (("c_diode", kick_ac, 1, (md3_is, md3_vt, md3_n, vin_d[0] - diode_d[0])),
+                                 ("c_mirror", tail_ac, -1, (mirror_is, mirror_vt, mirror_n, vin_t[0] - mirror_t[0]))):
+        frequency, (driving, node) = fitting.read_columns(path, 2, True)
+        band = frequency <= 1e8
+        _, _, tau, report[f"{key}_fit_{name}"] = fitting.fit_first_order(key, frequency[band],
+                                                                         sign * (node / driving)[band], h_inf=0.0)
+        params[key] = tau * fitting.diode_conductance(*law, corner.ut)
 
     # MD2 leaves saturation as vdyn nears vin
     share = md1_is * fitting.ekv((vdyn_d - md1_vt) / md1_n / corner.ut) / mirrored
@@ -373,11 +418,11 @@ def characterise_path(corner, name, hi_level):
     return params, report
 
 
-def characterise_kick(corner, name, hi_level, params):
+def characterise_kick(corner, name, params):
     """The hpf nodes and kick nodes against a VOUT fall and a VOUT rise, with M1 held at its rest
     current."""
     vref = corner.vref
-    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xlvgc"))
+    body = supplies(corner, name) + open_regulator(drop=("xpass", "xcomp", "xlvgc"))
     body += ["ev1 v1 0 vout 0 1", "vvx x 0 0.3", "evg vg 0 x 0 1", "ivdyn 0 vdyn dc 0 ac 0"]
     control = ["tran 0.2n 1.5u 0 0.5n", f"wrdata {name}_kick_step.txt v(vout) i(vvx)",
                "alter @vvout[acmag] = 1", "ac dec 10 1e3 1e9",
@@ -388,7 +433,8 @@ def characterise_kick(corner, name, hi_level, params):
                      body + [f"vvout vout 0 dc {vref} ac 0 pwl(0 {vref} 100n {vref} 150n {vref - 0.1})"], control)
     (release,) = simulate(corner, f"release_{name}", f"ota_t and M4B against a VOUT rise, {name} range",
                           body + [f"vvout vout 0 dc {vref} pwl(0 {vref} 100n {vref} 200n {vref + 0.15})"],
-                          ["tran 0.2n 1u 0 0.5n", f"wrdata {name}_release.txt v(vout) i(evg) v(ibn_ota)"])
+                          ["tran 0.2n 1u 0 0.5n", f"wrdata {name}_release.txt v(vout) i(evg) v(ibn_ota) "
+                           "v(xota_t.mirror) v(hp_t) v(vcm_t)"])
     result, report = {}, {}
 
     # Each coupler's resistor returns to a common-mode level of the bias cell, which follows
@@ -399,14 +445,13 @@ def characterise_kick(corner, name, hi_level, params):
         coupler, report[f"coupler_{tag}_fit_{name}"] = fitting.fit_coupler(
             frequency[band], hp[band], cm[band], params[f"c_hp_{tag}"], params[f"r_hp_{tag}"])
         result.update({f"{key}_{tag}": value for key, value in coupler.items()})
-    # Each OTA's kicked node also follows VOUT partly below 2 MHz, which the load step never
-    # reaches. ota_t's is the tail line, which drives its pull units.
+    # ota_b's kicked mirror gate also follows VOUT partly below 2 MHz, which the load step never
+    # reaches
     fast = band & (frequency >= 2e6)
-    for kick, vector in (("kick_ota", kick_ota), ("kick_t", tail)):
-        _, gain, tau, report[f"{kick}_fit_{name}"] = fitting.fit_first_order(kick, frequency[fast], vector[fast],
-                                                                              h0=0.0)
-        result[f"{kick}_g"] = params[f"c_{kick}"] / (gain * tau)
-        result[f"{kick}_c"] = max(params[f"c_{kick}"] / gain - params[f"c_{kick}"], 0.0)
+    _, gain, tau, report[f"kick_ota_fit_{name}"] = fitting.fit_first_order("kick_ota", frequency[fast],
+                                                                           kick_ota[fast], h0=0.0)
+    result["kick_ota_g"] = params["c_kick_ota"] / (gain * tau)
+    result["kick_ota_c"] = max(params["c_kick_ota"] / gain - params["c_kick_ota"], 0.0)
     # dynbias's kick node and ota_t's tail reference, each against its own capacitance
     for key, coupling, vector in (("c_kick_node", "c_kick_dyn", kick_dyn), ("c_tail", "c_kick_tail", tail)):
         _, gain, _, report[f"{key}_fit_{name}"] = fitting.fit_first_order(key, frequency[band], vector[band], h0=0.0)
@@ -428,24 +473,26 @@ def characterise_kick(corner, name, hi_level, params):
     at_x = 1 - math.exp(-0.3 / params["m3b_vdsat"])
     measured = -(np.interp(grid, time, into_x) - into_x[0]) / (params["ota_b_limit"] * at_x)
     result["kick_ota_gain"], result["ota_b_tau"], report[f"kick_ota_rms_{name}"] = fitting.fit_ota(
-        "b", grid, np.interp(grid, time, vout), fitted, measured, params["ota_b_tau"])
+        grid, np.interp(grid, time, vout), fitted, measured, params["ota_b_tau"], bound=LAG_BOUND[name])
 
-    # the same for ota_t from the M4B current that the rise draws, over its limit as the tail
-    # reference raises it
-    time, (vout, into_g, reference) = fitting.read_columns(release, 3)
+    # ota_t's lag from the M4B current that the rise draws, with its drive taken from the pair
+    # input, the tail line and the mirror gate as they move in the same run
+    time, (vout, into_g, reference, mirror, hp_t, cm_t) = fitting.read_columns(release, 6)
     grid = np.arange(0, time[-1], 0.5e-9)
-    tail = params["tail_is"] * fitting.ekv((np.interp(grid, time, reference) - params["tail_vt"])
-                                           / params["tail_n"] / corner.ut)
-    measured = (np.interp(grid, time, into_g) - into_g[0]) * params["tail_line"] / (params["ota_t_limit"] * tail)
-    # The model's linear kick gain and single lag follow the pull units and the mirror hold
-    # only to about 20 % rms, so this fit has a wider bound than ota_b's
-    result["kick_t_gain"], result["ota_t_tau"], report[f"kick_t_rms_{name}"] = fitting.fit_ota(
-        "t", grid, np.interp(grid, time, vout), fitted, measured, params["ota_t_tau"], bound=0.25)
+    line = params["tail_is"] * fitting.ekv((np.interp(grid, time, reference) - params["tail_vt"])
+                                           / params["tail_n"] / corner.ut) / params["tail_line"]
+    held = params["mirror_is"] * fitting.ekv((corner.vdd - np.interp(grid, time, mirror) - params["mirror_vt"])
+                                             / params["mirror_n"] / corner.ut) / (params["tail_units"] * params["tail_line"])
+    drive = fitting.ota_t_drive(np.interp(grid, time, hp_t - cm_t), line, held, params["ota_t_ratio"],
+                                params["ota_t_slope"], params["ota_t_pull"])
+    measured = (np.interp(grid, time, into_g) - into_g[0]) / params["ota_t_limit"]
+    result["ota_t_tau"], report[f"ota_t_lag_rms_{name}"] = fitting.fit_lag(
+        "ota_t", grid, drive, measured, params["ota_t_tau"], params["ota_t_round"], bound=LAG_BOUND[name])
     return result, report
 
 
-def characterise_lvgc(corner, name, hi_level):
-    body = supplies(corner, hi_level) + open_regulator(drop=("xpass", "xcomp", "xhpf"), rename={"fb": "fb"})
+def characterise_lvgc(corner, name):
+    body = supplies(corner, name) + open_regulator(drop=("xpass", "xcomp", "xhpf"), rename={"fb": "fb"})
     body += [f"vvout vout 0 {corner.vref}", "vvg vg 0 0.9", "ehp_t hp_t 0 vcm_t 0 1", "ehp_b hp_b 0 vcm_b 0 1",
              "lbreak v1 fb 1g", "cbreak fb fb_ac 1", "vfb_ac fb_ac 0 dc 0 ac 1"]
     control = ["ac dec 10 10 1e8", f"wrdata {name}_lvgc_gain.txt v(v1) v(fb)",
@@ -486,32 +533,43 @@ def characterise(corner):
     params = {name: {"segments": segments, "ms_segments": ms_segments, "ota_b_round": 0.02, "ota_t_round": 0.02}
               for name, segments in RANGES.items()}
     pass_params, report = characterise_pass(corner)
+    pass_params["sl"] = pass_params["lo"]
     passives = characterise_passives(corner)
-    for name, level in (("hi", corner.vdd), ("lo", 0)):
-        values = params[name]
+    for name, values in params.items():
         values.update(pass_params[name], **passives)
         for step in (characterise_err, characterise_path, characterise_lvgc):
-            fitted, notes = step(corner, name, level)
+            fitted, notes = step(corner, name)
             values.update(fitted)
             report.update(notes)
-        fitted, notes = characterise_kick(corner, name, level, values)
+        fitted, notes = characterise_kick(corner, name, values)
         values.update(fitted)
         report.update(notes)
     return params, report
 
 
-# the load step and its release, on the model and on the transistors
+# load steps, on the model and on the transistors
 
-STEP_DECK = os.path.join(ROOT, "benches", "step_hi.sp")
-STEP_RISE = "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m"
-STEP_RELEASE = "80u 20m 80.2u 0.1m)"
-STEP_LOAD = f"{STEP_RISE} {STEP_RELEASE}"
+class Step:
+    """A load step taken from a bench deck: the load cut after its first release, the range pins
+    that the model drops, and the step and release times."""
+
+    def __init__(self, deck, rise, release, pins, start, end, stop):
+        self.deck, self.rise, self.release, self.pins = os.path.join(ROOT, "benches", deck), rise, release, pins
+        self.load = f"{rise} {release.rstrip(')')})"
+        self.start, self.end, self.stop = start, end, stop
+
+
+STEPS = {"hi": Step("step_hi.sp", "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m", "80u 20m 80.2u 0.1m)",
+                    ("vhi", "xhi", "vawake", "xawake"), 15e-6, 80e-6, 85e-6),
+         "sl": Step("step_sl.sp", "iload vout 0 pwl(0 0.01m 20u 0.01m 20.2u 0.5m", "25u 0.5m 25.2u 0.01m",
+                    ("vrange", "xrange"), 20e-6, 25e-6, 30e-6)}
 STEP_DROPPED = ("ecopy_gate", "ecopy_drain", "xcopy")
 
 
-def step_lines(path=STEP_DECK):
-    """The sources, load and first sampling mark of benches/step_hi.sp, with its load cut to the
-    step at 15 us and the release at 80 us."""
+def step_lines(step, path=None):
+    """The sources, load and first sampling mark of the step's deck, with its load cut after the
+    first release."""
+    path = path or step.deck
     with open(path) as handle:
         netlist = handle.read().split("\n.control")[0]
     lines, load = [], ""
@@ -524,34 +582,33 @@ def step_lines(path=STEP_DECK):
             load = " ".join(words)
         elif name not in STEP_DROPPED and not (name.startswith("vmark") and name != "vmark1"):
             lines.append(statement)
-    if not load.startswith(STEP_RISE + " ") or not load.endswith(" " + STEP_RELEASE):
-        raise FitError(f"{path}: the load no longer steps as {STEP_LOAD}")
+    if not load.startswith(step.rise + " ") or f" {step.release}" not in load:
+        raise FitError(f"{path}: the load no longer steps as {step.load}")
     if not any(line.startswith("xdut") for line in lines):
         raise FitError(f"{path}: no xdut line")
-    return lines + [STEP_LOAD]
+    return lines + [step.load]
 
 
-def run_step(corner, model):
-    """VOUT's undershoot on the 0.1 to 20 mA step and its overshoot on the release (V)."""
-    lines = step_lines()
+def run_step(corner, model, name="hi"):
+    """VOUT's undershoot on a range's load step and its overshoot on the release (V)."""
+    step = STEPS[name]
+    lines = step_lines(step)
+    tag = f"step{'' if name == 'hi' else '_' + name}_{'model' if model else 'transistors'}"
     if model:
-        lines = ["nreg vin vout vref 0 succor_hi" if line.startswith("xdut") else line
-                 for line in lines if not line.startswith(("vhi", "xhi", "vawake", "xawake"))]
+        lines = [f"nreg vin vout vref 0 succor_{name}" if line.startswith("xdut") else line
+                 for line in lines if not line.startswith(step.pins)]
         body = [f".include {os.path.join(ROOT, 'benches', 'harness.spice')}", f".param vdd={corner.vdd}",
                 f".param vref={corner.vref}"] + lines
-        name = "step_model"
     else:
         body = [f".include {os.path.join(ROOT, 'cells', 'ldo.spice')}",
                 f".include {os.path.join(ROOT, 'benches', 'harness.spice')}"] + lines
-        name = "step_transistors"
-    control = ["tran 2n 85u 0 20n", f"wrdata {name}.txt v(vout)"]
-    (path,) = simulate(corner, name, f"0.1 to 20 mA load step and release, high range, {name[5:]}", body,
-                       control, model=model)
+    control = [f"tran 2n {step.stop:.6g} 0 20n", f"wrdata {tag}.txt v(vout)"]
+    (path,) = simulate(corner, tag, f"load step and release, {name} range", body, control, model=model)
     time, (vout,) = fitting.read_columns(path, 1)
-    np.savetxt(os.path.join(corner.directory, f"{name}.csv"), np.column_stack([time, vout]), fmt=["%.6e", "%.6f"],
+    np.savetxt(os.path.join(corner.directory, f"{tag}.csv"), np.column_stack([time, vout]), fmt=["%.6e", "%.6f"],
                delimiter=",", header="time_s,vout_v", comments="")
-    return (fitting.undershoot(time, vout, 14.99e-6, 15e-6, 20e-6),
-            fitting.overshoot(time, vout, 79.99e-6, 80e-6, 85e-6))
+    return (fitting.undershoot(time, vout, step.start - 10e-9, step.start, step.end),
+            fitting.overshoot(time, vout, step.end - 10e-9, step.end, step.stop))
 
 
 # records from the model: line steps and supply rejection
@@ -627,11 +684,13 @@ def main():
         say("undershoot_err_pct", fitting.error_pct(model_under, transistors_under))
         say("overshoot_model_mv", model_over)
         say("overshoot_transistors_mv", transistors_over)
+        say("undershoot_sleep_model_mv", 1e3 * run_step(corner, True, "sl")[0])
+        say("undershoot_sleep_transistors_mv", 1e3 * run_step(corner, False, "sl")[0])
 
-        for name in RANGES:
+        for name in RECORD_RANGES:
             for (load, direction), move in line_steps(corner, name).items():
                 say(f"line_{direction}_{name}_{load}ma_mv", 1e3 * move)
-        for name in RANGES:
+        for name in RECORD_RANGES:
             for load, (frequency, rejection) in supply_rejection(corner, name).items():
                 for label, point in PSRR_POINTS.items():
                     say(f"psrr_{name}_{load}ma_{label}_db", fitting.at_frequency(frequency, rejection, point))

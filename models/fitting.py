@@ -78,6 +78,12 @@ def ekv(u):
     return np.logaddexp(0, np.asarray(u, dtype=float) / 2) ** 2
 
 
+def diode_conductance(specific, threshold, slope, vsg, ut):
+    """d/dVSG of the EKV diode law specific ekv((VSG - threshold) / slope / ut)."""
+    half = (vsg - threshold) / slope / ut / 2
+    return specific / (slope * ut) * np.logaddexp(0, half) * special.expit(half)
+
+
 def positive(z, width):
     return width * np.logaddexp(0, np.asarray(z, dtype=float) / width)
 
@@ -320,18 +326,15 @@ def fit_coupler(frequency, hp, cm, c_hp, r_hp, bound=0.08):
 
 # the OTAs' response to a VOUT move, as in models/succor.va
 
-KICKS = {"b": "kick_ota", "t": "kick_t"}
-
-
-def ota_inputs(time, vout, params, tag):
-    """The pair input and kicked mirror gate of ota_b or ota_t (`tag`) against time, from rest,
-    for a VOUT waveform, each signed so that it drives the OTA up: the coupler with its
-    common-mode node, and the kick node."""
-    r, g, kick = params[f"r_hp_{tag}"], params[f"g_cm_{tag}"], KICKS[tag]
-    capacitance_matrix = np.diag([params[f"c_hp_{tag}"] + params[f"c_node_{tag}"], params[f"c_cm_{tag}"],
-                                  params[f"c_{kick}"] + params[f"{kick}_c"]])
-    conductance = np.array([[1 / r, -1 / r, 0], [-1 / r, 1 / r + g, 0], [0, 0, params[f"{kick}_g"]]])
-    coupling = np.array([params[f"c_hp_{tag}"], 0, params[f"c_{kick}"]])
+def ota_inputs(time, vout, params):
+    """ota_b's pair input and kicked mirror gate against time, from rest, for a VOUT waveform,
+    each signed so that it drives the OTA up: the coupler with its common-mode node, and the
+    kick node."""
+    r, g = params["r_hp_b"], params["g_cm_b"]
+    capacitance_matrix = np.diag([params["c_hp_b"] + params["c_node_b"], params["c_cm_b"],
+                                  params["c_kick_ota"] + params["kick_ota_c"]])
+    conductance = np.array([[1 / r, -1 / r, 0], [-1 / r, 1 / r + g, 0], [0, 0, params["kick_ota_g"]]])
+    coupling = np.array([params["c_hp_b"], 0, params["c_kick_ota"]])
 
     # Backward Euler, because c_cm can fit to almost nothing and leave the system too stiff
     # for lsim's matrix exponential
@@ -342,31 +345,54 @@ def ota_inputs(time, vout, params, tag):
         states[k] = np.linalg.solve(capacitance_matrix / step + conductance,
                                     (capacitance_matrix @ states[k - 1] + coupling * (vout[k] - vout[k - 1])) / step)
     hp, cm, kick = states.T
-    sign = 1 if tag == "t" else -1
-    return sign * (hp - cm), sign * kick
+    return cm - hp, -kick
 
 
-def ota_share(time, pair, kick, params, tag, kick_gain, tau):
-    """The OTA's share of its limit: the static transfer of the pair and kicked mirror, through the
-    output lag."""
-    drive = ((1 + params[f"ota_{tag}_ratio"]) * special.expit((pair - params[f"ota_{tag}_offset"])
-                                                              / params[f"ota_{tag}_slope"])
-             - params[f"ota_{tag}_ratio"] + kick_gain * kick)
-    _, share, _ = signal.lsim(([1.0], [tau, 1.0]), positive(drive, params[f"ota_{tag}_round"]), time)
+def lag(time, drive, tau, rounding=0.02):
+    """A drive rounded at zero, through a first-order lag."""
+    _, share, _ = signal.lsim(([1.0], [tau, 1.0]), positive(drive, rounding), time)
     return share
 
 
-def fit_ota(tag, time, vout, params, measured, tau, bound=0.15):
-    """Kick gain and output lag of an OTA from its measured share of the limit, starting from the
+def ota_share(time, pair, kick, params, kick_gain, tau):
+    """ota_b's share of its limit: the static transfer of the pair and kicked mirror, through the
+    output lag."""
+    drive = ((1 + params["ota_b_ratio"]) * special.expit((pair - params["ota_b_offset"]) / params["ota_b_slope"])
+             - params["ota_b_ratio"] + kick_gain * kick)
+    return lag(time, drive, tau, params["ota_b_round"])
+
+
+def fit_ota(time, vout, params, measured, tau, bound=0.15):
+    """ota_b's kick gain and output lag from its measured share of the limit, starting from the
     lag `tau`; rms error relative to the peak share."""
-    pair, kick = ota_inputs(time, vout, params, tag)
+    pair, kick = ota_inputs(time, vout, params)
     peak = max(float(np.max(measured)), 1e-9)
 
     def residual(p):
-        return (ota_share(time, pair, kick, params, tag, p[0], np.exp(p[1])) - measured) / peak
+        return (ota_share(time, pair, kick, params, p[0], np.exp(p[1])) - measured) / peak
 
-    (gain, log_tau), rms = solve(f"ota_{tag}", residual, [[10.0, math.log(tau)]], bound, accept=lambda p: p[0] >= 0)
+    (gain, log_tau), rms = solve("ota_b", residual, [[10.0, math.log(tau)]], bound, accept=lambda p: p[0] >= 0)
     return gain, math.exp(log_tau), rms
+
+
+def ota_t_drive(pair, line, held, ratio, slope, pull, offset=0.0):
+    """ota_t's output as a share of its limit: the right side and the pull units, on a tail line
+    at `line` times its rest current, against a mirror diode that carries `held` times the rest
+    tail. At rest (held = line (1 - right)) it is the DC transfer of boost_transfer."""
+    right = special.expit((np.asarray(pair, dtype=float) - offset) / slope)
+    return (line * (right + pull) - (ratio * (1 + pull) + pull) * held) / (1 + pull)
+
+
+def fit_lag(name, time, drive, measured, tau, rounding=0.02, bound=0.15):
+    """Output lag of a drive from its measured share of the limit, starting from `tau`; rms error
+    relative to the peak share."""
+    peak = max(float(np.max(measured)), 1e-9)
+
+    def residual(p):
+        return (lag(time, drive, np.exp(p[0]), rounding) - measured) / peak
+
+    (log_tau,), rms = solve(name, residual, [[math.log(tau)]], bound)
+    return math.exp(log_tau), rms
 
 
 # figures from waveforms

@@ -78,7 +78,7 @@ def main(argv=None):
         agreement.append([name] + [f"{figures[key]:.1f}" for key in
                                    ("undershoot_model_mv", "undershoot_transistors_mv", "undershoot_err_pct")])
         corner = records_corner(name, directory)
-        for range_name in characterise.RANGES:
+        for range_name in characterise.RECORD_RANGES:
             for supply in PSRR_SUPPLIES:
                 curves = characterise.supply_rejection(corner, range_name, PSRR_LOADS[range_name], supply)
                 for load, (frequency, rejection) in curves.items():

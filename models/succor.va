@@ -10,10 +10,10 @@ module succor(vin, vout, vref, vss);
     electrical g, mid, x, v1, hold;
     // lvgc pole and supply low-pass states
     electrical lvgc_pole, lvgc_supply;
-    // high-pass outputs hp_t and hp_b, their common-mode levels, kick nodes of ota_b, ota_t and
-    // dynbias, ota_t's tail reference (the ibn_ota line), vdyn, and the M4B drain (pullup in err,
-    // which is a Verilog keyword)
-    electrical hp_t, hp_b, cm_t, cm_b, kick_ota, kick_t, kick_dyn, tail, vdyn, pull_up;
+    // high-pass outputs hp_t and hp_b, their common-mode levels, ota_b's kicked mirror gate,
+    // ota_t's kicked tail line (ibn_ota) and held mirror gate, dynbias's kick node (Xcg's source)
+    // and MD3's diode node, vdyn, and the M4B drain (pullup in err, which is a Verilog keyword)
+    electrical hp_t, hp_b, cm_t, cm_b, kick_ota, tail, mirror, kick_dyn, diode, vdyn, pull_up;
     // boost states, each the OTA output current as a share of its limit
     electrical boost_t, boost_b;
 
@@ -97,27 +97,33 @@ module succor(vin, vout, vref, vss);
     parameter real ota_t_tau = 10e-9 from (0:inf);
     parameter real ota_t_round = 0.02 from (0:1);
 
-    // release path: ota_t's kicked mirror gate, its kicked tail reference (the Xref diode on the
-    // ibn_ota line), and MS, a copy of the pass device between M4B and the gate
-    parameter real c_kick_t = 1.8e-12 from [0:inf);
-    parameter real kick_t_g = 30e-6 from (0:inf);
-    parameter real kick_t_c = 0.3e-12 from [0:inf);
-    parameter real kick_t_gain = 1 from [0:inf);
+    // release path: ota_t's kicked tail line (the Xref diode on ibn_ota), its tail and pull
+    // units as multiples of Xref, the mirror diode with its hold to vin, and MS, a copy of the
+    // pass device between M4B and the gate
     parameter real c_kick_tail = 5.4e-12 from [0:inf);
     parameter real c_tail = 0.3e-12 from [0:inf);
     parameter real tail_line = 0.5e-6 from (0:inf);
     parameter real tail_is = 0.3e-6 from (0:inf);
     parameter real tail_vt = 0.5;
     parameter real tail_n = 1.3 from (0.5:5);
+    parameter real tail_units = 4 from (0:inf);
+    parameter real ota_t_pull = 0.5 from [0:inf);
+    parameter real mirror_is = 0.5e-6 from (0:inf);
+    parameter real mirror_vt = 0.6;
+    parameter real mirror_n = 1.3 from (0.5:5);
+    parameter real c_mirror = 10e-12 from [0:inf);
     parameter real ms_segments = 0.8 from [0:inf);
 
-    // dynbias: MD3 diode on the kick node, MD2 mirror into the MD1 diode
+    // dynbias: Xcg from the kick node into MD3's diode, MD2 mirror into the MD1 diode
+    parameter real cg_is = 1e-6 from (0:inf);
+    parameter real cg_pinch = 0.2;
+    parameter real c_diode = 20e-15 from [0:inf);
     parameter real md3_is = 0.2e-6 from (0:inf);
     parameter real md3_vt = 0.5;
     parameter real md3_n = 1.3 from (0.5:5);
     parameter real md2_vdsat = 0.1 from (0:inf);
     parameter real md_sink = 0.2e-6 from [0:inf);
-    parameter real md_ratio = 16 from [0:inf);
+    parameter real md_ratio = 4 from [0:inf);
     parameter real md1_is = 1e-6 from (0:inf);
     parameter real md1_vt = 0.6;
     parameter real md1_n = 1.3 from (0.5:5);
@@ -139,8 +145,8 @@ module succor(vin, vout, vref, vss);
     real ut;
     real vp;
     real i_m1, i_m2, i_m3, i_m4, i_xdp, i_load, i_m3b, i_m4b, i_tail, i_md4, supply_step, shift, line_ml7;
-    real drive_b, drive_t, target_b, target_t;
-    real i_md3, i_md1;
+    real drive_b, drive_t, target_b, target_t, right_t, i_mirror;
+    real i_cg, i_md3, i_md1;
 
     // EKV interpolation ln(1 + e^(u/2))^2, weak to strong inversion
     analog function real ekv;
@@ -295,38 +301,46 @@ module succor(vin, vout, vref, vss);
         I(x, vss) <+ i_m3b;
         i_md4 = md4_share * ota_b_limit * V(boost_b, vss);
 
-        // ota_t mirror gate, kicked from vout. Its load is a PMOS diode, so the node is a deviation
-        // from vin, and a rising supply turns the load on rather than off, as in the cell.
-        I(vout, kick_t) <+ ddt(c_kick_t * V(vout, kick_t));
-        I(kick_t, vin) <+ kick_t_g * V(kick_t, vin) + ddt(kick_t_c * V(kick_t, vin));
-
-        // ota_t tail reference: the ibn_ota line into the Xref diode, kicked from vout
+        // ota_t tail line: the ibn_ota line into the Xref diode, kicked from vout
         i_tail = tail_is * ekv((V(tail, vss) - tail_vt) / tail_n / ut);
         I(tail, vss) <+ i_tail - tail_line;
         I(vout, tail) <+ ddt(c_kick_tail * V(vout, tail));
         I(tail, vss) <+ ddt(c_tail * V(tail, vss));
 
-        // ota_t output diode current as a share of its limit: pair, built-in offset, kick
-        drive_t = (1 + ota_t_ratio) * logistic((V(hp_t, cm_t) - ota_t_offset) / ota_t_slope)
-            - ota_t_ratio + kick_t_gain * V(kick_t, vin);
+        // ota_t mirror diode, fed by the pair's left side and held to vin
+        right_t = logistic((V(hp_t, cm_t) - ota_t_offset) / ota_t_slope);
+        i_mirror = mirror_is * ekv((V(vin, mirror) - mirror_vt) / mirror_n / ut);
+        I(vin, mirror) <+ i_mirror;
+        I(mirror, vss) <+ tail_units * i_tail * (1 - right_t);
+        I(vin, mirror) <+ ddt(c_mirror * V(vin, mirror));
+
+        // ota_t output diode current as a share of its limit: the right side and the pull units,
+        // both on the tail line, against the held mirror. The mirror's gain is what leaves the
+        // fitted rest excess (ota_t_ratio) at the rest line.
+        drive_t = (i_tail / tail_line * (right_t + ota_t_pull)
+            - (ota_t_ratio * (1 + ota_t_pull) + ota_t_pull) * i_mirror / (tail_units * tail_line))
+            / (1 + ota_t_pull);
         target_t = positive(drive_t, ota_t_round);
         I(boost_t, vss) <+ V(boost_t, vss) - target_t;
         I(boost_t, vss) <+ ddt(ota_t_tau * V(boost_t, vss));
 
-        // M4B into pull_up, its limit raised with the tail current
-        i_m4b = ota_t_limit * i_tail / tail_line * V(boost_t, vss) * saturation(V(vin, pull_up), sink_vdsat);
+        // M4B into pull_up
+        i_m4b = ota_t_limit * V(boost_t, vss) * saturation(V(vin, pull_up), sink_vdsat);
         I(vin, pull_up) <+ i_m4b;
 
         // MS, diode-connected from pull_up to the gate: the pass law and gate capacitance at its width
         I(pull_up, g) <+ ms_segments * pass_segment(V(pull_up, g), V(pull_up, g), ut);
         I(pull_up, g) <+ ddt(ms_segments / segments * (pass_cgs + pass_cgd) * V(pull_up, g));
 
-        // dynbias: MD3 diode on the kick node, sink and MD4 below it
-        i_md3 = md3_is * ekv((V(vin, kick_dyn) - md3_vt) / md3_n / ut);
-        I(vin, kick_dyn) <+ i_md3;
+        // dynbias: kick node with the sinks and MD4, Xcg from it into MD3's diode node
         I(kick_dyn, vss) <+ md_sink + i_md4;
         I(vout, kick_dyn) <+ ddt(c_kick_dyn * V(vout, kick_dyn));
-        I(vin, kick_dyn) <+ ddt(c_kick_node * V(vin, kick_dyn));
+        I(kick_dyn, vss) <+ ddt(c_kick_node * V(kick_dyn, vss));
+        i_cg = cg_is * (ekv((cg_pinch - V(kick_dyn, vss)) / ut) - ekv((cg_pinch - V(diode, vss)) / ut));
+        I(diode, kick_dyn) <+ i_cg;
+        i_md3 = md3_is * ekv((V(vin, diode) - md3_vt) / md3_n / ut);
+        I(vin, diode) <+ i_md3;
+        I(vin, diode) <+ ddt(c_diode * V(vin, diode));
 
         // MD2 mirrors MD3 into the MD1 diode, which sets vdyn
         i_md1 = md1_is * ekv((V(vdyn, vss) - md1_vt) / md1_n / ut);

@@ -271,13 +271,13 @@ def test_kick_speeds_ota_b_and_a_rise_does_not_fire_it():
               "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
     time = np.arange(0, 1e-6, 0.5e-9)
     fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
-    inputs = fitting.ota_inputs(time, fall, params, "b")
-    plain = fitting.ota_share(time, *inputs, params, "b", 0.0, 20e-9)
-    kicked = fitting.ota_share(time, *inputs, params, "b", 10.0, 20e-9)
+    inputs = fitting.ota_inputs(time, fall, params)
+    plain = fitting.ota_share(time, *inputs, params, 0.0, 20e-9)
+    kicked = fitting.ota_share(time, *inputs, params, 10.0, 20e-9)
     assert plain.max() > 0.1
     assert kicked[time < 200e-9].max() > plain[time < 200e-9].max()
     rise = 2.4 - fall
-    assert fitting.ota_share(time, *fitting.ota_inputs(time, rise, params, "b"), params, "b", 10.0, 20e-9).max() < 0.01
+    assert fitting.ota_share(time, *fitting.ota_inputs(time, rise, params), params, 10.0, 20e-9).max() < 0.01
 
 
 def test_ota_b_fit_recovers_kick_gain_and_lag():
@@ -286,44 +286,61 @@ def test_ota_b_fit_recovers_kick_gain_and_lag():
               "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
     time = np.arange(0, 1e-6, 0.5e-9)
     fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
-    measured = fitting.ota_share(time, *fitting.ota_inputs(time, fall, params, "b"), params, "b", 5.0, 25e-9)
-    gain, tau, rms = fitting.fit_ota("b", time, fall, params, measured, 50e-9)
+    measured = fitting.ota_share(time, *fitting.ota_inputs(time, fall, params), params, 5.0, 25e-9)
+    gain, tau, rms = fitting.fit_ota(time, fall, params, measured, 50e-9)
     assert rms < 1e-3
     assert abs(gain / 5.0 - 1) < 0.02 and abs(tau / 25e-9 - 1) < 0.02
 
 
-OTA_T = {"c_hp_t": 2e-12, "c_node_t": 0.1e-12, "r_hp_t": 520e3, "g_cm_t": 2e-6, "c_cm_t": 1e-30,
-         "c_kick_t": 1.8e-12, "kick_t_c": 0.15e-12, "kick_t_g": 2e-5, "ota_t_ratio": 1.6,
-         "ota_t_slope": 0.05, "ota_t_offset": 0.0, "ota_t_round": 0.02}
+def test_ota_t_drive_at_rest_is_the_dc_transfer():
+    pair = np.linspace(-0.05, 0.25, 31)
+    right = 1 / (1 + np.exp(-pair / 0.05))
+    for line in (0.5, 1.0, 3.0):
+        drive = fitting.ota_t_drive(pair, line, line * (1 - right), 1.5, 0.05, 0.5)
+        assert drive == pytest.approx(line * (2.5 * right - 1.5), abs=1e-12)
 
 
-def test_ota_t_fires_on_a_rise_through_its_kick_and_not_on_a_fall():
+def test_ota_t_fires_on_a_kicked_tail_against_the_held_mirror():
+    # 11:4 mirror with two pull units against four tail units: ratio (2.75 - 0.5) / 1.5 = 1.5
+    assert fitting.ota_t_drive(0.0, 1.0, 0.5, 1.5, 0.05, 0.5) == pytest.approx(-0.25)
+    assert fitting.ota_t_drive(0.0, 3.0, 0.5, 1.5, 0.05, 0.5) == pytest.approx((3.0 - 1.375) / 1.5)
+    # without the pull units the same kick drives less, and a falling line never fires
+    assert fitting.ota_t_drive(0.0, 3.0, 0.5, 1.5, 0.05, 0.0) == pytest.approx(0.75)
+    assert fitting.ota_t_drive(0.0, 0.5, 0.5, 1.5, 0.05, 0.5) < -0.25
+
+
+def test_lag_recovered_and_fails_on_bad_input():
     time = np.arange(0, 1e-6, 0.5e-9)
-    rise = 1.2 + 0.15 * np.clip((time - 100e-9) / 100e-9, 0, 1)
-    pair, kick = fitting.ota_inputs(time, rise, OTA_T, "t")
-    # the kick node charges from 1.8 pF at 1.5 V/us into 20 uS and 1.95 pF for the 100 ns ramp
-    lag = (OTA_T["c_kick_t"] + OTA_T["kick_t_c"]) / OTA_T["kick_t_g"]
-    peak = OTA_T["c_kick_t"] * 1.5e6 / OTA_T["kick_t_g"] * (1 - math.exp(-100e-9 / lag))
-    assert kick.max() == pytest.approx(peak, rel=0.01) and pair.max() > 0.05
-    plain = fitting.ota_share(time, pair, kick, OTA_T, "t", 0.0, 30e-9)
-    kicked = fitting.ota_share(time, pair, kick, OTA_T, "t", 10.0, 30e-9)
-    assert kicked.max() > 0.5 and kicked[time < 200e-9].max() > 2 * plain[time < 200e-9].max()
-    fall = 2.4 - rise
-    assert fitting.ota_share(time, *fitting.ota_inputs(time, fall, OTA_T, "t"), OTA_T, "t", 10.0, 30e-9).max() < 0.01
+    drive = np.where(time > 100e-9, 0.8, -0.2)
+    measured = fitting.lag(time, drive, 35e-9)
+    tau, rms = fitting.fit_lag("ota_t", time, drive, measured, 100e-9)
+    assert abs(tau / 35e-9 - 1) < 0.02 and rms < 1e-3
+    assert fitting.lag(time, drive, 70e-9)[time < 140e-9].max() < 0.7 * measured[time < 140e-9].max()
+    for garbled in (2 * measured, -measured, np.full(time.size, np.nan)):
+        with pytest.raises(FitError, match="ota_t"):
+            fitting.fit_lag("ota_t", time, drive, garbled, 100e-9)
 
 
-def test_ota_t_fit_recovers_kick_gain_and_lag_and_fails_on_bad_input():
-    time = np.arange(0, 1e-6, 0.5e-9)
-    rise = 1.2 + 0.15 * np.clip((time - 100e-9) / 100e-9, 0, 1)
-    measured = fitting.ota_share(time, *fitting.ota_inputs(time, rise, OTA_T, "t"), OTA_T, "t", 8.0, 35e-9)
-    gain, tau, rms = fitting.fit_ota("t", time, rise, OTA_T, measured, 100e-9)
-    assert rms < 1e-3
-    assert abs(gain / 8.0 - 1) < 0.02 and abs(tau / 35e-9 - 1) < 0.02
-    with pytest.raises(KeyError):
-        fitting.fit_ota("t", time, rise, {key: value for key, value in OTA_T.items() if key != "kick_t_g"},
-                        measured, 100e-9)
-    with pytest.raises(FitError, match="ota_t"):
-        fitting.fit_ota("t", time, rise, OTA_T, np.full(time.size, np.nan), 100e-9)
+def test_diode_conductance_is_the_slope_of_the_law():
+    vsg = np.array([0.4, 0.7, 1.0])
+    law = (0.5e-6, 0.65, 1.3)
+    current = lambda v: law[0] * fitting.ekv((v - law[1]) / law[2] / UT)
+    slope = (current(vsg + 1e-6) - current(vsg - 1e-6)) / 2e-6
+    assert fitting.diode_conductance(*law, vsg, UT) == pytest.approx(slope, rel=1e-4)
+    # weak inversion: I / (n UT)
+    assert fitting.diode_conductance(*law, 0.4, UT) == pytest.approx(current(0.4) / (1.3 * UT), rel=0.02)
+
+
+def test_common_gate_pinch_off_recovered_from_its_source():
+    kick = np.linspace(0.0, 0.3, 60)
+    current = fitting.mos_current(0.25, kick, 1.2, 5e-6, UT)
+    (specific, threshold, slope), rms = fitting.fit_mos("xcg", 0.0, kick, 1.2, current, UT,
+                                                        thresholds=(-0.4, -0.2, 0.0), slope=1.0)
+    assert rms < 0.01 and slope == 1.0
+    assert abs(-threshold - 0.25) < 0.005 and abs(specific / 5e-6 - 1) < 0.05
+    # a current that rises with the source is no common-gate device
+    with pytest.raises(FitError, match="xcg"):
+        fitting.fit_mos("xcg", 0.0, kick, 1.2, current[::-1], UT, thresholds=(-0.4, -0.2, 0.0), slope=1.0)
 
 
 # small-signal fits
@@ -477,24 +494,49 @@ def test_open_regulator_drops_and_joins():
     assert any(" vg " in f" {line} " for line in body)
 
 
-def test_step_lines_follow_the_step_bench():
-    lines = characterise.step_lines()
+@pytest.mark.parametrize("name, load", [
+    ("hi", "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m 80u 20m 80.2u 0.1m)"),
+    ("sl", "iload vout 0 pwl(0 0.01m 20u 0.01m 20.2u 0.5m 25u 0.5m 25.2u 0.01m)")])
+def test_step_lines_follow_the_step_bench(name, load):
+    lines = characterise.step_lines(characterise.STEPS[name])
     assert any(line.startswith("xdut") for line in lines)
-    assert "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m 80u 20m 80.2u 0.1m)" in lines
-    assert [line for line in lines if line.startswith("iload")] == [characterise.STEP_LOAD]
+    assert [line for line in lines if line.startswith("iload")] == [load]
     assert not any(line.startswith(("vmark2", "xcopy", "+")) for line in lines)
 
 
-def test_step_lines_fail_when_the_bench_moves_its_edges(tmp_path):
-    with open(characterise.STEP_DECK) as handle:
+def test_sleep_step_windows_are_those_of_step_sl():
+    step = characterise.STEPS["sl"]
+    with open(step.deck) as handle:
         text = handle.read()
-    for old, new in (("80u 20m 80.2u 0.1m)", "85u 20m 85.2u 0.1m)"), ("15u 0.1m 15.2u 20m", "20u 0.1m 20.2u 20m"),
-                     ("iload vout", "* iload vout")):
+    assert "meas tran vb1 find v(vout) at=19.99u" in text and "meas tran vm1 min v(vout) from=20u to=25u" in text
+    assert (step.start, step.end) == (20e-6, 25e-6)
+    assert any(line.startswith("xdut vin vout vref range range") for line in characterise.step_lines(step))
+
+
+@pytest.mark.parametrize("name, edits", [
+    ("hi", (("80u 20m 80.2u 0.1m)", "85u 20m 85.2u 0.1m)"), ("15u 0.1m 15.2u 20m", "20u 0.1m 20.2u 20m"))),
+    ("sl", (("25u 0.5m 25.2u 0.01m", "30u 0.5m 30.2u 0.01m"), ("20.2u 0.5m", "20.2u 1m")))])
+def test_step_lines_fail_when_the_bench_moves_its_edges(tmp_path, name, edits):
+    step = characterise.STEPS[name]
+    with open(step.deck) as handle:
+        text = handle.read()
+    for old, new in edits + (("iload vout", "* iload vout"),):
         assert old in text
-        moved = tmp_path / "step_hi.sp"
+        moved = tmp_path / "step.sp"
         moved.write_text(text.replace(old, new))
         with pytest.raises(FitError, match="load"):
-            characterise.step_lines(str(moved))
+            characterise.step_lines(step, str(moved))
+
+
+def test_range_levels():
+    corner = characterise.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "unused", "SIGNOFF_HEADER": "unused",
+                                  "SIGNOFF_NETLIST": "unused", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    levels = {name: {line.split()[0]: float(line.split()[-1]) for line in characterise.supplies(corner, name)}
+              for name in ("hi", "lo", "sl")}
+    assert [levels[name]["vawake"] for name in ("hi", "lo", "sl")] == [1.8, 1.8, 0.0]
+    assert [levels[name][pin] for name in ("hi", "lo", "sl") for pin in ("vbias_hi", "ven3")] == [1.8, 1.8, 0, 0, 0, 0]
+    with pytest.raises(KeyError):
+        characterise.supplies(corner, "sleep")
 
 
 def test_records_table_keeps_rows_in_order():
