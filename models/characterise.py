@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Characterise the succor blocks at one corner, fit the model, and compare its load step with
 the transistors'. Run by signoff as the command bench `model`."""
+import collections
 import math
 import os
 import re
@@ -21,10 +22,14 @@ from models.fitting import FitError  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "succor.osdi")
 SOURCE = os.path.join(ROOT, "models", "succor.va")
-# pass segments joined, and the levels of awake and of bias_hi and en1..en3 in each range
-RANGES = {"hi": 4, "lo": 1, "sl": 1}
-LEVELS = {"hi": (1, 1), "lo": (1, 0), "sl": (0, 0)}
-# the ranges whose pass cells differ, and those with line and supply rejection records
+# Each range's pass segments, awake and bias_hi (en1..en3) levels over VDD, the current that
+# the path deck draws from dynbias's kick node and adds to ota_t's tail line, the kick deck's
+# length and the rms bound of the OTA lag fits. 10 uA on a sleep line ran ota_t's mirror far
+# into strong inversion, and in sleep both OTAs slew for up to 1 us before they answer, which
+# one lag follows only to 0.2 (ota_t) and 0.3 (ota_b).
+Range = collections.namedtuple("Range", "segments awake level draw kick_stop lag_bound")
+RANGES = {"hi": Range(4, 1, 1, 10e-6, 1.5e-6, 0.15), "lo": Range(1, 1, 0, 10e-6, 1.5e-6, 0.15),
+          "sl": Range(1, 0, 0, 2e-6, 4e-6, 0.4)}
 PASS_RANGES = RECORD_RANGES = ("hi", "lo")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -120,7 +125,7 @@ def open_regulator(drop=(), rename=None):
 
 
 def supplies(corner, name):
-    awake, level = (corner.vdd * share for share in LEVELS[name])
+    awake, level = corner.vdd * RANGES[name].awake, corner.vdd * RANGES[name].level
     return [f"vsupply vin 0 {corner.vdd}", f"vawake awake 0 {awake}", f"vbias_hi bias_hi 0 {level}",
             f"ven1 en1 0 {level}", f"ven2 en2 0 {level}", f"ven3 en3 0 {level}",
             f"vreference vref 0 {corner.vref}"]
@@ -157,19 +162,12 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.5, 1.95
 # sees while the hold keeps its gate through a supply step
 HOLD_DRAW = 10e-6
 
-# current drawn from dynbias's kick node and added to ota_t's tail line, about what a kick
-# takes in each range; 10 uA on a sleep line ran the mirror far into strong inversion
-PATH_DRAW = {"hi": 10e-6, "lo": 10e-6, "sl": 2e-6}
-
-# rms bound of the OTA lag fits, relative to the peak share. In sleep each OTA slews through its
-# first 50 to 100 ns, which one lag follows only to about 0.2.
-LAG_BOUND = {"hi": 0.15, "lo": 0.15, "sl": 0.3}
-
 PASS_VSD = (0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6)
 PASS_VSG_AC = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 
 
 def characterise_pass(corner):
+    segments = {name: RANGES[name].segments for name in PASS_RANGES}
     body, control = ["vgate g 0 0.9"], []
     for name, level in (("hi", corner.vdd), ("lo", 0)):
         body += [f"vsource_{name} s_{name} 0 {corner.vdd}", f"vdrain_{name} d_{name} 0 {corner.vref}",
@@ -192,10 +190,10 @@ def characterise_pass(corner):
 
     # the law of one segment, fitted in the high range and checked in the low range
     window = (current["hi"] > 20e-6) & (current["hi"] < 60e-3) & (vsd >= 0.1)
-    params, rms = fitting.fit_pass(vsg[window], vsd[window], current["hi"][window] / RANGES["hi"], corner.ut)
+    params, rms = fitting.fit_pass(vsg[window], vsd[window], current["hi"][window] / segments["hi"], corner.ut)
     law = [params[key] for key in fitting.PASS_LAW]
     window = (current["lo"] > 20e-6) & (current["lo"] < 15e-3) & (vsd >= 0.1)
-    model = fitting.pass_current(vsg[window], vsd[window], *law, corner.ut, RANGES["lo"])
+    model = fitting.pass_current(vsg[window], vsd[window], *law, corner.ut, segments["lo"])
     low_rms = float(np.sqrt(np.mean(np.log(model / current["lo"][window]) ** 2)))
     if low_rms > 0.2:
         raise FitError(f"pass: the one-segment law misses the low range by {low_rms:.3g} in ln(I)")
@@ -207,7 +205,7 @@ def characterise_pass(corner):
     for column, (name, top) in enumerate((("hi", 20e-3), ("lo", 5e-3))):
         split = [fitting.node_capacitance("pass gate", frequency, drawn[column], coupled[column])
                  for level, (frequency, drawn), (_, coupled) in zip(PASS_VSG_AC, runs, runs[len(PASS_VSG_AC):])
-                 if 0.1e-3 <= fitting.pass_current(level, PASS_VSD[-1], *law, corner.ut, RANGES[name]) <= 1.5 * top]
+                 if 0.1e-3 <= fitting.pass_current(level, PASS_VSD[-1], *law, corner.ut, segments[name]) <= 1.5 * top]
         if not split:
             raise FitError(f"pass: no gate capacitance point in the {name} range")
         fitted[name] = dict(params, **dict(zip(("pass_cgs", "pass_cgd"), map(float, np.mean(split, axis=0)))))
@@ -317,8 +315,8 @@ def characterise_path(corner, name):
     schedule = fitting.Schedule({"vdb": 0.0, "vdt": 0.0, "ikd": 0.0, "ikt": 0.0, "vvx": 0.3})
     schedule.add("ota_b", "vdb", -0.05, 0.25)
     schedule.add("ota_t", "vdt", -0.05, 0.25)
-    schedule.add("dynbias", "ikd", 0.0, PATH_DRAW[name])
-    schedule.add("tail", "ikt", 0.0, PATH_DRAW[name])
+    schedule.add("dynbias", "ikd", 0.0, RANGES[name].draw)
+    schedule.add("tail", "ikt", 0.0, RANGES[name].draw)
     schedule.add("sink", "vvx", 0.01, 0.5)
     schedule.add("boost", "vvx", 0.01, 0.5, vdb=0.25)
     common = supplies(corner, name) + open_regulator(drop=("xpass", "xcomp", "xhpf"))
@@ -359,8 +357,8 @@ def characterise_path(corner, name):
     drawn, kick_d, diode_d, vdyn_d, vin_d = schedule.window("dynbias", time, kick, diode, vdyn, vin)
     sink, md3_is, md3_vt, md3_n, report[f"md3_rms_{name}"] = fitting.fit_diode_with_sink(
         vin_d - diode_d, drawn, corner.ut)
-    # Xcg and the mirror diode are fitted over the top nine tenths of the draw, where a kick takes
-    # them. In sleep the kick node's sinks reverse below vss, and the mirror lags the ramp's start.
+    # Xcg is fitted over the top nine tenths of the draw, where a kick takes it, because in sleep
+    # the sinks reverse once the kick node falls below vss
     (cg_is, cg_threshold, _), report[f"xcg_rms_{name}"] = fitting.fit_mos(
         "xcg", 0.0, kick_d, diode_d, sink + drawn, corner.ut, thresholds=(-0.4, -0.2, 0.0), slope=1.0,
         floor=0.1 * drawn.max())
@@ -373,13 +371,14 @@ def characterise_path(corner, name):
                    "md3_vt": md3_vt, "md3_n": md3_n, "md_ratio": ratio, "cg_is": cg_is, "cg_pinch": -cg_threshold})
 
     # ota_t's tail line (the Xref diode on ibn_ota) from a current added to it, and the mirror
-    # diode from the pair's left side, half of the tail units' current with the pair balanced
+    # diode from the pair's left side, half of the tail units' current with the pair balanced. The
+    # first hundredth of the ramp is left out, where the mirror lags it in sleep.
     added, reference, mirror_t, vin_t = schedule.window("tail", time, tail, mirror, vin)
     line, tail_is, tail_vt, tail_n, report[f"tail_rms_{name}"] = fitting.fit_diode_with_sink(reference, added, corner.ut)
     units = cells_width("ota_t", "Xtail") / cells_width("ota_t", "Xref ")
     (mirror_is, mirror_vt, mirror_n), report[f"mirror_rms_{name}"] = fitting.fit_mos(
         "ota_t mirror", vin_t - mirror_t, 0.0, vin_t - mirror_t, units * (line + added) / 2, corner.ut,
-        thresholds=(0.4, 0.6, 0.8), floor=units * (line + 0.1 * added.max()) / 2)
+        thresholds=(0.4, 0.6, 0.8), floor=units * (line + 0.01 * added.max()) / 2)
     params.update({"tail_line": line, "tail_is": tail_is, "tail_vt": tail_vt, "tail_n": tail_n, "tail_units": units,
                    "ota_t_pull": cells_width("ota_t", "Xpull") / cells_width("ota_t", "Xtail"),
                    "mirror_is": mirror_is, "mirror_vt": mirror_vt, "mirror_n": mirror_n})
@@ -406,15 +405,6 @@ def characterise_path(corner, name):
     params["md4_share"] = float(np.median((needed - sink) / (boosts["b"][on] / at_x)))
     if not params["md4_share"] > 0:
         raise FitError("dynbias: vdyn does not follow the ota_b boost")
-
-    # boost delays from 80 mV input steps
-    body = common + ["vvx x 0 0.3", "vdt hp_t ht_ref dc 0 pwl(0 0 100n 0 101n 0.08)",
-                     "vdb hb_ref hp_b dc 0 pwl(0 0 100n 0 101n 0.08)"]
-    (path,) = simulate(corner, f"delay_{name}", f"boost delays, {name} range", body,
-                       ["tran 0.2n 1u 0 0.5n", f"wrdata {name}_delay.txt i(vvx) i(evg)"])
-    time, (step_x, step_g) = fitting.read_columns(path, 2)
-    params["ota_b_tau"] = fitting.lag_time_constant(time, -step_x, 100e-9)
-    params["ota_t_tau"] = fitting.lag_time_constant(time, step_g, 100e-9)
     return params, report
 
 
@@ -424,7 +414,7 @@ def characterise_kick(corner, name, params):
     vref = corner.vref
     body = supplies(corner, name) + open_regulator(drop=("xpass", "xcomp", "xlvgc"))
     body += ["ev1 v1 0 vout 0 1", "vvx x 0 0.3", "evg vg 0 x 0 1", "ivdyn 0 vdyn dc 0 ac 0"]
-    control = ["tran 0.2n 1.5u 0 0.5n", f"wrdata {name}_kick_step.txt v(vout) i(vvx)",
+    control = [f"tran 0.2n {RANGES[name].kick_stop:.6g} 0 0.5n", f"wrdata {name}_kick_step.txt v(vout) i(vvx)",
                "alter @vvout[acmag] = 1", "ac dec 10 1e3 1e9",
                f"wrdata {name}_kick_ac.txt v(hp_t) v(vcm_t) v(hp_b) v(vcm_b) v(kick_ota) v(kick_dyn) v(ibn_ota)",
                "alter @vvout[acmag] = 0", "alter @ivdyn[acmag] = 1", "ac dec 5 1e7 1e9",
@@ -466,14 +456,17 @@ def characterise_kick(corner, name, params):
     result.update({key: float(value) for key, value in levels.items()})
     fitted = dict(params, **result)
 
-    # kick gain into ota_b and its output lag, fitted to the M3B current that the fall draws,
-    # from the lag of the input step
+    # kick gain into ota_b and its output lag, fitted to the M3B current that the fall draws, from
+    # the current's own half time over ln 2. In sleep ota_b answers only after about 1 us, which
+    # no single lag follows, so the lag is held there.
     time, (vout, into_x) = fitting.read_columns(files[0], 2)
     grid = np.arange(0, time[-1], 0.5e-9)
     at_x = 1 - math.exp(-0.3 / params["m3b_vdsat"])
     measured = -(np.interp(grid, time, into_x) - into_x[0]) / (params["ota_b_limit"] * at_x)
-    result["kick_ota_gain"], result["ota_b_tau"], report[f"kick_ota_rms_{name}"] = fitting.fit_ota(
-        grid, np.interp(grid, time, vout), fitted, measured, params["ota_b_tau"], bound=LAG_BOUND[name])
+    pair, kick = fitting.ota_inputs(grid, np.interp(grid, time, vout), fitted)
+    result["kick_ota_gain"], result["ota_b_tau"], report[f"kick_ota_rms_{name}"] = fitting.fit_lag(
+        "ota_b", grid, fitting.ota_b_drive(pair, fitted), measured, fitting.lag_time_constant(grid, measured, 100e-9),
+        params["ota_b_round"], RANGES[name].lag_bound, kick, hold_tau=name == "sl")
 
     # ota_t's lag from the M4B current that the rise draws, with its drive taken from the pair
     # input, the tail line and the mirror gate as they move in the same run
@@ -481,13 +474,14 @@ def characterise_kick(corner, name, params):
     grid = np.arange(0, time[-1], 0.5e-9)
     line = params["tail_is"] * fitting.ekv((np.interp(grid, time, reference) - params["tail_vt"])
                                            / params["tail_n"] / corner.ut) / params["tail_line"]
-    held = params["mirror_is"] * fitting.ekv((corner.vdd - np.interp(grid, time, mirror) - params["mirror_vt"])
-                                             / params["mirror_n"] / corner.ut) / (params["tail_units"] * params["tail_line"])
+    held = params["mirror_is"] / (params["tail_units"] * params["tail_line"]) * fitting.ekv(
+        (corner.vdd - np.interp(grid, time, mirror) - params["mirror_vt"]) / params["mirror_n"] / corner.ut)
     drive = fitting.ota_t_drive(np.interp(grid, time, hp_t - cm_t), line, held, params["ota_t_ratio"],
                                 params["ota_t_slope"], params["ota_t_pull"])
     measured = (np.interp(grid, time, into_g) - into_g[0]) / params["ota_t_limit"]
-    result["ota_t_tau"], report[f"ota_t_lag_rms_{name}"] = fitting.fit_lag(
-        "ota_t", grid, drive, measured, params["ota_t_tau"], params["ota_t_round"], bound=LAG_BOUND[name])
+    _, result["ota_t_tau"], report[f"ota_t_lag_rms_{name}"] = fitting.fit_lag(
+        "ota_t", grid, drive, measured, fitting.lag_time_constant(grid, measured, 100e-9), params["ota_t_round"],
+        RANGES[name].lag_bound)
     return result, report
 
 
@@ -530,8 +524,8 @@ def write_parameters(corner, params):
 def characterise(corner):
     # MS is a copy of the pass device's fingers, so its law is the pass law at its width
     ms_segments = cells_width("err", "XMS ") / cells_width("pass", "xpass0")
-    params = {name: {"segments": segments, "ms_segments": ms_segments, "ota_b_round": 0.02, "ota_t_round": 0.02}
-              for name, segments in RANGES.items()}
+    params = {name: {"segments": kind.segments, "ms_segments": ms_segments, "ota_b_round": 0.02,
+                     "ota_t_round": 0.02} for name, kind in RANGES.items()}
     pass_params, report = characterise_pass(corner)
     pass_params["sl"] = pass_params["lo"]
     passives = characterise_passives(corner)
@@ -549,17 +543,10 @@ def characterise(corner):
 
 # load steps, on the model and on the transistors
 
-class Step:
-    """A load step taken from a bench deck: the load cut after its first release, the range pins
-    that the model drops, and the step and release times."""
-
-    def __init__(self, deck, rise, release, pins, start, end, stop):
-        self.deck, self.rise, self.release, self.pins = os.path.join(ROOT, "benches", deck), rise, release, pins
-        self.load = f"{rise} {release.rstrip(')')})"
-        self.start, self.end, self.stop = start, end, stop
-
-
-STEPS = {"hi": Step("step_hi.sp", "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m", "80u 20m 80.2u 0.1m)",
+# each step's deck, its load up to the first release, the range pins that the model drops, and
+# the times of the step, the release and the end
+Step = collections.namedtuple("Step", "deck rise release pins start end stop")
+STEPS = {"hi": Step("step_hi.sp", "iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m", "80u 20m 80.2u 0.1m",
                     ("vhi", "xhi", "vawake", "xawake"), 15e-6, 80e-6, 85e-6),
          "sl": Step("step_sl.sp", "iload vout 0 pwl(0 0.01m 20u 0.01m 20.2u 0.5m", "25u 0.5m 25.2u 0.01m",
                     ("vrange", "xrange"), 20e-6, 25e-6, 30e-6)}
@@ -569,24 +556,24 @@ STEP_DROPPED = ("ecopy_gate", "ecopy_drain", "xcopy")
 def step_lines(step, path=None):
     """The sources, load and first sampling mark of the step's deck, with its load cut after the
     first release."""
-    path = path or step.deck
+    path, load = path or os.path.join(ROOT, "benches", step.deck), f"{step.rise} {step.release})"
     with open(path) as handle:
         netlist = handle.read().split("\n.control")[0]
-    lines, load = [], ""
+    lines, found = [], ""
     for statement in re.sub(r"\n\+", " ", netlist).splitlines():
         words = statement.split()
         if not words or words[0].startswith(("*", ".")):
             continue
         name = words[0].lower()
         if name == "iload":
-            load = " ".join(words)
+            found = " ".join(words)
         elif name not in STEP_DROPPED and not (name.startswith("vmark") and name != "vmark1"):
             lines.append(statement)
-    if not load.startswith(step.rise + " ") or f" {step.release}" not in load:
-        raise FitError(f"{path}: the load no longer steps as {step.load}")
+    if not found.startswith(step.rise + " ") or not re.search(rf" {step.release}[ )]", found):
+        raise FitError(f"{path}: the load no longer steps as {load}")
     if not any(line.startswith("xdut") for line in lines):
         raise FitError(f"{path}: no xdut line")
-    return lines + [step.load]
+    return lines + [load]
 
 
 def run_step(corner, model, name="hi"):

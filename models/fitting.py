@@ -1,5 +1,4 @@
-"""Fits and measurements behind the succor model: device laws, boost transfers, lags, passives,
-and the figures read from transient and AC waveforms."""
+"""Fits and measurements behind the succor model, and the figures read from its waveforms."""
 import math
 
 import numpy as np
@@ -21,8 +20,8 @@ def thermal_voltage(temp_c):
 # reading ngspice output
 
 def read_columns(path, count, complex_values=False):
-    """Read a wrdata file of `count` vectors. Each vector takes two columns (scale, value), or
-    three for complex data (scale, real, imaginary). Returns the scale and the vectors."""
+    """The scale and `count` vectors of a wrdata file, two columns a vector (scale, value) or three
+    for complex data (scale, real, imaginary)."""
     width = 3 if complex_values else 2
     try:
         rows = loopgain.read_rows(path, width * count)
@@ -43,9 +42,8 @@ def read_columns(path, count, complex_values=False):
 # least squares
 
 def solve(name, residual, starts, bound, accept=None):
-    """Least squares from each start point, keeping the best solution that `accept` allows.
-    A complex residual counts as one point. Returns the solution and its rms residual, which
-    must not exceed `bound`."""
+    """Least squares from each start point, the best solution that `accept` allows, and its rms
+    residual (a complex point counts once), which must not exceed `bound`."""
 
     def real(p):
         values = np.asarray(residual(p))
@@ -131,9 +129,8 @@ def fit_pass(vsg, vsd, current, ut, floor=1e-6, bound=0.15):
 
 def fit_mos(name, gate, source, drain, current, ut, thresholds=(0.3, 0.5, 0.7), slope=None, floor=1e-8,
             bound=0.1):
-    """EKV MOS against its body: specific current, threshold and slope factor, with the rms error
-    in ln(I). A device seen only in strong inversion can't tell its slope factor from its specific
-    current, so `slope` then fixes it."""
+    """EKV MOS against its body, with the rms error in ln(I). Seen only in strong inversion, its
+    slope factor can't be told from its specific current, so `slope` then fixes it."""
     gate, source, drain, current = np.broadcast_arrays(*(np.asarray(a, dtype=float)
                                                          for a in (gate, source, drain, current)))
     keep = current > floor
@@ -229,19 +226,14 @@ def lag_time_constant(time, value, start):
     """First-order time constant of a step response: its time from `start` to half of the final
     change, over ln 2."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if time.size < 10 or not np.all(np.isfinite(value)):
-        raise FitError("lag: no waveform")
-    before = np.flatnonzero(time <= start)
-    if before.size == 0:
-        raise FitError("lag: no sample before the step")
-    initial = value[before[-1]]
-    change = np.mean(value[time >= time[0] + 0.9 * (time[-1] - time[0])]) - initial
-    if abs(change) < 1e-15:
-        raise FitError("lag: no response")
-    share = (value - initial) / change
+    if time.size < 10 or not np.all(np.isfinite(value)) or time[0] > start:
+        raise FitError("lag: no waveform before the step")
+    initial = value[np.flatnonzero(time <= start)[-1]]
+    with np.errstate(all="ignore"):
+        share = (value - initial) / (np.mean(value[time >= time[0] + 0.9 * (time[-1] - time[0])]) - initial)
     after = np.flatnonzero((time > start) & (share >= 0.5))
-    if after.size == 0:
-        raise FitError("lag: never reaches half")
+    if not np.all(np.isfinite(share)) or after.size == 0:
+        raise FitError("lag: no response, or it never reaches half")
     k = after[0]
     return (np.interp(0.5, share[k - 1:k + 1], time[k - 1:k + 1]) - start) / math.log(2)
 
@@ -257,10 +249,8 @@ def capacitance(frequency, admittance):
 
 
 def node_capacitance(name, frequency, drawn, coupled):
-    """A node's capacitance to ground and to a second node, from the node's voltage with a unit
-    AC current drawn out of it (`drawn`) and with a unit AC on the second node (`coupled`).
-    The node's admittance Y is -1 / drawn, and Y coupled is the admittance into it from the
-    second node, so both capacitances hold whatever conductances the node has."""
+    """A node's capacitance to ground and to a second node from its voltage with 1 A AC drawn out of
+    it (admittance -1 / drawn) and with 1 V AC on the second node, whatever conductances it has."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     drawn, coupled = np.asarray(drawn), np.asarray(coupled)
     if omega.size == 0 or drawn.shape != omega.shape or coupled.shape != omega.shape or np.any(drawn == 0):
@@ -274,10 +264,9 @@ def node_capacitance(name, frequency, drawn, coupled):
 
 
 def fit_first_order(name, frequency, response, bound=0.1, h0=None, h_inf=None, relative=False):
-    """(h0 + h_inf s tau) / (1 + s tau) from complex data, with h0 or h_inf held where given: a
-    single pole holds h_inf at 0 and a high-pass h0 at 0, and then the other gain must come out
-    positive. The error is taken point by point against |response| (`relative`) or against its
-    peak. Returns h0, h_inf, tau and the rms error."""
+    """h0, h_inf, tau and the rms error of (h0 + h_inf s tau) / (1 + s tau) on complex data. A held
+    h0 or h_inf (0 for a high-pass or a single pole) leaves the other gain, which must come out
+    positive. The error is taken against |response| point by point (`relative`) or its peak."""
     frequency, response = np.asarray(frequency, dtype=float), np.asarray(response)
     s = 2j * np.pi * frequency
     peak = np.max(np.abs(response))
@@ -327,9 +316,8 @@ def fit_coupler(frequency, hp, cm, c_hp, r_hp, bound=0.08):
 # the OTAs' response to a VOUT move, as in models/succor.va
 
 def ota_inputs(time, vout, params):
-    """ota_b's pair input and kicked mirror gate against time, from rest, for a VOUT waveform,
-    each signed so that it drives the OTA up: the coupler with its common-mode node, and the
-    kick node."""
+    """ota_b's pair input (coupler against its common-mode node) and kicked mirror gate from rest
+    for a VOUT waveform, each signed so that it drives the OTA up."""
     r, g = params["r_hp_b"], params["g_cm_b"]
     capacitance_matrix = np.diag([params["c_hp_b"] + params["c_node_b"], params["c_cm_b"],
                                   params["c_kick_ota"] + params["kick_ota_c"]])
@@ -354,45 +342,34 @@ def lag(time, drive, tau, rounding=0.02):
     return share
 
 
-def ota_share(time, pair, kick, params, kick_gain, tau):
-    """ota_b's share of its limit: the static transfer of the pair and kicked mirror, through the
-    output lag."""
-    drive = ((1 + params["ota_b_ratio"]) * special.expit((pair - params["ota_b_offset"]) / params["ota_b_slope"])
-             - params["ota_b_ratio"] + kick_gain * kick)
-    return lag(time, drive, tau, params["ota_b_round"])
-
-
-def fit_ota(time, vout, params, measured, tau, bound=0.15):
-    """ota_b's kick gain and output lag from its measured share of the limit, starting from the
-    lag `tau`; rms error relative to the peak share."""
-    pair, kick = ota_inputs(time, vout, params)
-    peak = max(float(np.max(measured)), 1e-9)
-
-    def residual(p):
-        return (ota_share(time, pair, kick, params, p[0], np.exp(p[1])) - measured) / peak
-
-    (gain, log_tau), rms = solve("ota_b", residual, [[10.0, math.log(tau)]], bound, accept=lambda p: p[0] >= 0)
-    return gain, math.exp(log_tau), rms
+def ota_b_drive(pair, params):
+    """ota_b's static transfer from its pair input, as a share of its limit."""
+    return ((1 + params["ota_b_ratio"]) * special.expit((pair - params["ota_b_offset"]) / params["ota_b_slope"])
+            - params["ota_b_ratio"])
 
 
 def ota_t_drive(pair, line, held, ratio, slope, pull, offset=0.0):
-    """ota_t's output as a share of its limit: the right side and the pull units, on a tail line
-    at `line` times its rest current, against a mirror diode that carries `held` times the rest
-    tail. At rest (held = line (1 - right)) it is the DC transfer of boost_transfer."""
+    """ota_t's output over its limit: the right side and pull units on a tail line at `line` times
+    its rest, against a mirror diode at `held` times the rest tail (line (1 - right) at DC)."""
     right = special.expit((np.asarray(pair, dtype=float) - offset) / slope)
     return (line * (right + pull) - (ratio * (1 + pull) + pull) * held) / (1 + pull)
 
 
-def fit_lag(name, time, drive, measured, tau, rounding=0.02, bound=0.15):
-    """Output lag of a drive from its measured share of the limit, starting from `tau`; rms error
-    relative to the peak share."""
+def fit_lag(name, time, drive, measured, tau, rounding=0.02, bound=0.15, kick=None, hold_tau=False):
+    """Gain of a `kick` added to a drive (zero without one) and the output lag, below the run's
+    length, from the measured share of the limit, starting from or holding the lag `tau`."""
     peak = max(float(np.max(measured)), 1e-9)
 
-    def residual(p):
-        return (lag(time, drive, np.exp(p[0]), rounding) - measured) / peak
+    def unpack(p):
+        return (p[0] if kick is not None else 0.0), (tau if hold_tau else float(np.exp(p[-1])))
 
-    (log_tau,), rms = solve(name, residual, [[math.log(tau)]], bound)
-    return math.exp(log_tau), rms
+    def residual(p):
+        gain, lagged = unpack(p)
+        return (lag(time, drive + gain * (0 if kick is None else kick), lagged, rounding) - measured) / peak
+
+    start = ([10.0] if kick is not None else []) + ([] if hold_tau else [math.log(tau)])
+    fitted, rms = solve(name, residual, [start], bound, accept=lambda p: unpack(p)[0] >= 0 and unpack(p)[1] < time[-1])
+    return unpack(fitted) + (rms,)
 
 
 # figures from waveforms
@@ -451,14 +428,11 @@ def error_pct(model, reference):
 
 
 class Schedule:
-    """DC sweeps as windows of one slow transient. ngspice's DC sweep of the whole regulator
-    needs some 150 Newton iterations a point, while a ramp of a few hundred us stays
-    quasi-static at a few iterations a time point."""
+    """DC sweeps as windows of one slow transient, which takes a few Newton iterations a time point
+    where ngspice's DC sweep of the regulator took some 150 a point."""
 
     def __init__(self, rest, settle=20e-6, ramp=300e-6):
-        self.rest = dict(rest)
-        self.settle, self.ramp = settle, ramp
-        self.windows = []
+        self.rest, self.settle, self.ramp, self.windows = dict(rest), settle, ramp, []
 
     def add(self, label, source, start, stop, together=None, **held):
         """A window that ramps `source`, and each source in `together` over its own (start, stop),

@@ -265,31 +265,39 @@ def test_lag_without_response_fails():
         fitting.lag_time_constant(time, np.zeros(100), 100e-9)
 
 
+OTA_B = {"c_hp_b": 4e-12, "c_node_b": 0.1e-12, "r_hp_b": 1e6, "g_cm_b": 2e-6, "c_cm_b": 1e-30,
+         "c_kick_ota": 0.8e-12, "kick_ota_c": 0.1e-12, "kick_ota_g": 1e-5, "ota_b_ratio": 2.0,
+         "ota_b_slope": 0.05, "ota_b_offset": 0.0}
+
+
+def ota_b_share(time, vout, gain, tau):
+    pair, kick = fitting.ota_inputs(time, vout, OTA_B)
+    return fitting.lag(time, fitting.ota_b_drive(pair, OTA_B) + gain * kick, tau)
+
+
 def test_kick_speeds_ota_b_and_a_rise_does_not_fire_it():
-    params = {"c_hp_b": 4e-12, "c_node_b": 0.1e-12, "r_hp_b": 1e6, "g_cm_b": 2e-6, "c_cm_b": 0.1e-12,
-              "c_kick_ota": 0.8e-12, "kick_ota_c": 0.1e-12, "kick_ota_g": 1e-5, "ota_b_ratio": 2.0,
-              "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
     time = np.arange(0, 1e-6, 0.5e-9)
     fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
-    inputs = fitting.ota_inputs(time, fall, params)
-    plain = fitting.ota_share(time, *inputs, params, 0.0, 20e-9)
-    kicked = fitting.ota_share(time, *inputs, params, 10.0, 20e-9)
+    plain, kicked = ota_b_share(time, fall, 0.0, 20e-9), ota_b_share(time, fall, 10.0, 20e-9)
     assert plain.max() > 0.1
     assert kicked[time < 200e-9].max() > plain[time < 200e-9].max()
-    rise = 2.4 - fall
-    assert fitting.ota_share(time, *fitting.ota_inputs(time, rise, params), params, 10.0, 20e-9).max() < 0.01
+    assert ota_b_share(time, 2.4 - fall, 10.0, 20e-9).max() < 0.01
 
 
-def test_ota_b_fit_recovers_kick_gain_and_lag():
-    params = {"c_hp_b": 4e-12, "c_node_b": 0.1e-12, "r_hp_b": 1e6, "g_cm_b": 2e-6, "c_cm_b": 1e-30,
-              "c_kick_ota": 0.8e-12, "kick_ota_c": 0.1e-12, "kick_ota_g": 1e-5, "ota_b_ratio": 2.0,
-              "ota_b_slope": 0.05, "ota_b_offset": 0.0, "ota_b_round": 0.02}
+def test_ota_b_fit_recovers_kick_gain_and_lag_or_holds_the_lag():
     time = np.arange(0, 1e-6, 0.5e-9)
     fall = 1.2 - 0.1 * np.clip((time - 100e-9) / 50e-9, 0, 1)
-    measured = fitting.ota_share(time, *fitting.ota_inputs(time, fall, params), params, 5.0, 25e-9)
-    gain, tau, rms = fitting.fit_ota(time, fall, params, measured, 50e-9)
+    pair, kick = fitting.ota_inputs(time, fall, OTA_B)
+    drive, measured = fitting.ota_b_drive(pair, OTA_B), ota_b_share(time, fall, 5.0, 25e-9)
+    gain, tau, rms = fitting.fit_lag("ota_b", time, drive, measured, 50e-9, kick=kick)
     assert rms < 1e-3
     assert abs(gain / 5.0 - 1) < 0.02 and abs(tau / 25e-9 - 1) < 0.02
+    gain, tau, rms = fitting.fit_lag("ota_b", time, drive, measured, 25e-9, kick=kick, hold_tau=True)
+    assert tau == 25e-9 and abs(gain / 5.0 - 1) < 0.02
+    # a lag held at twice its value, or a kick of the wrong sign, misses the bound
+    for held, sign in ((50e-9, 1), (25e-9, -1)):
+        with pytest.raises(FitError, match="ota_b"):
+            fitting.fit_lag("ota_b", time, drive, measured, held, kick=sign * kick, hold_tau=True, bound=0.03)
 
 
 def test_ota_t_drive_at_rest_is_the_dc_transfer():
@@ -313,8 +321,8 @@ def test_lag_recovered_and_fails_on_bad_input():
     time = np.arange(0, 1e-6, 0.5e-9)
     drive = np.where(time > 100e-9, 0.8, -0.2)
     measured = fitting.lag(time, drive, 35e-9)
-    tau, rms = fitting.fit_lag("ota_t", time, drive, measured, 100e-9)
-    assert abs(tau / 35e-9 - 1) < 0.02 and rms < 1e-3
+    gain, tau, rms = fitting.fit_lag("ota_t", time, drive, measured, 100e-9)
+    assert gain == 0 and abs(tau / 35e-9 - 1) < 0.02 and rms < 1e-3
     assert fitting.lag(time, drive, 70e-9)[time < 140e-9].max() < 0.7 * measured[time < 140e-9].max()
     for garbled in (2 * measured, -measured, np.full(time.size, np.nan)):
         with pytest.raises(FitError, match="ota_t"):
@@ -506,7 +514,7 @@ def test_step_lines_follow_the_step_bench(name, load):
 
 def test_sleep_step_windows_are_those_of_step_sl():
     step = characterise.STEPS["sl"]
-    with open(step.deck) as handle:
+    with open(os.path.join(characterise.ROOT, "benches", step.deck)) as handle:
         text = handle.read()
     assert "meas tran vb1 find v(vout) at=19.99u" in text and "meas tran vm1 min v(vout) from=20u to=25u" in text
     assert (step.start, step.end) == (20e-6, 25e-6)
@@ -514,11 +522,12 @@ def test_sleep_step_windows_are_those_of_step_sl():
 
 
 @pytest.mark.parametrize("name, edits", [
-    ("hi", (("80u 20m 80.2u 0.1m)", "85u 20m 85.2u 0.1m)"), ("15u 0.1m 15.2u 20m", "20u 0.1m 20.2u 20m"))),
+    ("hi", (("80u 20m 80.2u 0.1m)", "85u 20m 85.2u 0.1m)"), ("80.2u 0.1m)", "80.2u 0.15m)"),
+            ("15u 0.1m 15.2u 20m", "20u 0.1m 20.2u 20m"))),
     ("sl", (("25u 0.5m 25.2u 0.01m", "30u 0.5m 30.2u 0.01m"), ("20.2u 0.5m", "20.2u 1m")))])
 def test_step_lines_fail_when_the_bench_moves_its_edges(tmp_path, name, edits):
     step = characterise.STEPS[name]
-    with open(step.deck) as handle:
+    with open(os.path.join(characterise.ROOT, "benches", step.deck)) as handle:
         text = handle.read()
     for old, new in edits + (("iload vout", "* iload vout"),):
         assert old in text

@@ -381,36 +381,35 @@ The +6.6 mV mean at slow_cold is systematic. At 1.5 V the XDP diode holds the ib
 
 ## Model
 
-models/succor.va is the regulator as its equations, one module with the ports vin, vout, vref and vss. OpenVAF compiles it (`make model`) into build/model/succor.osdi, which ngspice 45 loads with `pre_osdi` in a deck's control block (a `.pre_osdi` line is not a netlist command there). The range is chosen by the model card: `succor_hi` joins four pass segments and `succor_lo` one, and each card carries the currents, delays and capacitances of its own range.
+models/succor.va is the regulator as its equations, one module with the ports vin, vout, vref and vss. OpenVAF compiles it (`make model`) into build/model/succor.osdi, which ngspice 45 loads with `pre_osdi` in a deck's control block (a `.pre_osdi` line is not a netlist command there). The range is chosen by the model card: `succor_hi` joins four pass segments, `succor_lo` and `succor_sl` one, and each card carries the currents, delays and capacitances of its own range. `succor_sl` is the sleep range, characterised with awake, bias_hi and en1 to en3 low.
 
-The model keeps the nodes of the schematic where they carry the transient: the pass gate, the Miller midpoint, x, v1, vdyn, both high-pass outputs with the common-mode levels they return to, and the mirror gates that the kick capacitors drive. Every device is a current between those nodes:
+The model keeps the nodes of the schematic where they carry the transient: the pass gate, the Miller midpoint, x, v1, vdyn, both high-pass outputs with the common-mode levels they return to, the nodes that the kick capacitors drive (ota_b's mirror gate, ota_t's tail line and dynbias's kick node), ota_t's held mirror gate and MD3's diode node. Every device is a current between those nodes:
 
 - the pass device is an EKV law in VSG and VSD with DIBL, mobility reduction and length modulation, times the number of joined segments, with its gate capacitance split between vin and vout;
 - M1 is an EKV law in VOUT - v1, measured against its replica, and ML7's supply step moves vset through the inverse of the same law;
 - M2 is an EKV law between the gate and x with vdyn on its gate, and M3 and the minimum load are current sinks with a saturation knee and a supply slope of their bias lines;
 - M4 is a mirror of the XDP diode at the VSG of the ibp_err line, which is a node of its own with the hold capacitance (below), and has its output conductance and saturation knee;
-- each OTA is a pair into a mirror with a ratio (ota_b 2:1, ota_t 7:4), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into each OTA's mirror gate adds to its drive;
-- ota_t's tail reference (the Xref diode on the ibn_ota line) is a node with an EKV law, the line's current and the kick from VOUT, and M4B's limit follows the diode's current;
+- ota_b is a pair into a mirror with a ratio (2:1), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into its mirror gate adds to its drive;
+- ota_t's tail line (the Xref diode on ibn_ota) is a node with an EKV law, the line's current and the kick from VOUT. The tail units (4) and pull units (2) carry multiples of the diode's current, the mirror diode is a node with its own EKV law, fed by the pair's left side and held to vin by its capacitance, and the output units carry the mirror's current times the gain that leaves the fitted rest excess. The output is the right side and the pull units less the output units, as a share of M4B's limit, through a first-order lag;
 - M4B drives a node pull_up, and MS takes it to the gate with the pass law and gate capacitance at MS's width, so the pull-up is capped as in err;
-- dynbias is MD3 as a diode on the kick node, which the sink and MD4 load, and MD2 mirrors it into the MD1 diode that sets vdyn;
+- dynbias has the kick node, which the sinks and MD4 load, and Xcg, an EKV law in its source (the kick node) and drain (MD3's diode node) with its gate on the fixed ibn_dyn line. MD3's diode node has its capacitance to vin, and MD2 mirrors MD3 into the MD1 diode that sets vdyn;
 - lvgc is a single-pole gain around v1, with the supply's gain into v1 as a step between a low and a high frequency value.
 
 The bench `model` (models/characterise.py) runs these decks at its corner, on the netlist that signoff gives it (the core extracted), and fits each parameter from one of them:
 
 | deck | what it holds | parameters |
 |---|---|---|
-| pass | the pass cell with its gate and drain forced, both ranges | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC with the gate held through 1 GH, a current drawn from it and the drain driven, where the device carries 0.1 to 20 mA) |
+| pass | the pass cell with its gate and drain forced, high and low range (sleep takes the low range's) | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC with the gate held through 1 GH, a current drawn from it and the drain driven, where the device carries 0.1 to 20 mA) |
 | passives | comp and hpf with every port forced | c_miller, r_null, c_couple, c_hp_t, c_hp_b, c_kick_ota, c_kick_dyn, c_kick_t, c_kick_tail, r_hp_t, r_hp_b |
-| err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_lambda, load_current, m3_supply, cx, cg_err, and the ibp_err line (hold_line, hold_line_supply, xdp_is, xdp_vt, xdp_n, m4_ratio, c_hold, c_hold_vin) from a current drawn out of it and two AC runs |
-| path_hi, path_lo | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, a current drawn from dynbias's kick node, 0 to 10 uA added to the ibn_ota line | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, md1, md2_vdsat), md4_share, ota_t's tail diode (tail_line, tail_is, tail_vt, tail_n) |
-| delay_hi, delay_lo | the same with 80 mV steps on the OTA inputs | the start points of ota_t_tau and ota_b_tau |
-| kick_hi, kick_lo | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), kick node conductances and capacitances, c_tail, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
-| release_hi, release_lo | the same, VOUT forced through a 150 mV rise in 100 ns | kick_t_gain and ota_t_tau (fitted to the M4B current over its limit at the tail's current) |
-| lvgc_hi, lvgc_lo | lvgc opened at fb through 1 GH and 1 F | lvgc_gain, lvgc_tau, lvgc_supply_dc, lvgc_supply_hf, lvgc_supply_tau |
+| err_hi, err_lo, err_sl | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_lambda, load_current, m3_supply, cx, cg_err, and the ibp_err line (hold_line, hold_line_supply, xdp_is, xdp_vt, xdp_n, m4_ratio, c_hold, c_hold_vin) from a current drawn out of it and two AC runs |
+| path_hi, path_lo, path_sl | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, 0 to 10 uA (sleep 2 uA) drawn from dynbias's kick node and added to the ibn_ota line, and a unit AC current into each | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, cg_is, cg_pinch, c_diode, md1, md2_vdsat), md4_share, ota_t's tail diode (tail_line, tail_is, tail_vt, tail_n) and mirror diode (mirror_is, mirror_vt, mirror_n, c_mirror) |
+| kick_hi, kick_lo, kick_sl | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), ota_b's kick node conductance and capacitance, c_kick_node, c_tail, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
+| release_hi, release_lo, release_sl | the same, VOUT forced through a 150 mV rise in 100 ns | ota_t_tau (fitted to the M4B current over its limit) |
+| lvgc_hi, lvgc_lo, lvgc_sl | lvgc opened at fb through 1 GH and 1 F | lvgc_gain, lvgc_tau, lvgc_supply_dc, lvgc_supply_hf, lvgc_supply_tau |
 
-md_ratio (MD2 to MD3), ml7_current (ML7 to M3), m4_ratio's expected value and ms_segments (MS against one pass segment, 0.8) are width ratios read from cells/dynbias.spice, cells/err.spice and cells/pass.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit is solved by scipy.optimize.least_squares from one or a few start points and has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
+md_ratio (MD2 to MD3), tail_units (Xtail to Xref) and ota_t_pull (Xpull to Xtail), ml7_current (ML7 to M3), m4_ratio's expected value and ms_segments (MS against one pass segment, 0.8) are width ratios read from cells/dynbias.spice, cells/ota_t.spice, cells/err.spice and cells/pass.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit is solved by scipy.optimize.least_squares from one or a few start points and has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
 
-The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp and its release (the deck's sources, harness and first sampling mark, with the load stepping up at 15 us and back to 0.1 mA at 80 us, up to 85 us) once with the ldo of cells/ldo.spice and once with the model. It prints both undershoots, and both overshoots on the release, which no row binds. On this revision `signoff sim signoff/succor.toml model --corner C` gives:
+The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp and its release (the deck's sources, harness and first sampling mark, with the load stepping up at 15 us and back to 0.1 mA at 80 us, up to 85 us) once with the ldo of cells/ldo.spice and once with the model. It prints both undershoots, and both overshoots on the release, which no row binds. It runs the first step of benches/step_sl.sp (0.01 to 0.5 mA at 20 us with 200 ns edges, 100 pF, sleep range) the same way, with `succor_sl` in place of the ldo, and prints both undershoots from 20 to 25 us (undershoot_sleep_model_mv, undershoot_sleep_transistors_mv), which no row binds either. On this revision `signoff sim signoff/succor.toml model --corner C` gives:
 
 | corner | undershoot, model | undershoot, transistors (extracted core) | error | overshoot, model | overshoot, transistors |
 |---|---|---|---|---|---|
