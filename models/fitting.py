@@ -193,16 +193,18 @@ def fit_knee(voltage, current, amplitude=None, bound=0.08):
 
 def fit_diode_with_sink(vsg, extra, ut, bound=0.05):
     """An EKV diode that carries a fixed sink plus `extra`: returns the sink and the diode's
-    specific current, threshold and slope factor; rms error relative to the current."""
+    specific current, threshold and slope factor; rms error relative to the current. A sink
+    above the largest extra current is refused, where the law flattens to fit any curve."""
     vsg, extra = np.asarray(vsg, dtype=float), np.asarray(extra, dtype=float)
+    top = max(float(np.max(extra)), 1e-10)
 
     def residual(p):
         total = np.exp(p[0]) + extra
         return (np.exp(p[1]) * ekv((vsg - p[2]) / p[3] / ut) - total) / total
 
-    floor = math.log(max(float(np.max(extra)) / 100, 1e-10))
-    starts = [[floor, floor, threshold, 1.3] for threshold in (0.4, 0.6, 0.8)]
-    params, rms = solve("diode", residual, starts, bound, accept=lambda p: p[3] > 0)
+    starts = [[math.log(top * share), math.log(top / 100), threshold, 1.3] for share in (0.001, 0.01, 0.1)
+              for threshold in (0.4, 0.6, 0.8)]
+    params, rms = solve("diode", residual, starts, bound, accept=lambda p: p[3] > 0 and np.exp(p[0]) < top)
     return math.exp(params[0]), math.exp(params[1]), params[2], params[3], rms
 
 

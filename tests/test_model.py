@@ -123,6 +123,9 @@ def test_diode_with_sink_recovered():
     sink, specific, threshold, slope, rms = fitting.fit_diode_with_sink(vsg, extra, UT)
     assert abs(sink / 2e-7 - 1) < 0.05
     assert abs(threshold - 0.9) < 0.01 and abs(slope - 1.2) < 0.03
+    # a sink above every extra current is refused
+    with pytest.raises(FitError, match="diode"):
+        fitting.fit_diode_with_sink(vsg_of(20e-6 + extra), extra, UT)
 
 
 def test_mirror_ratio_recovered():
