@@ -372,13 +372,14 @@ def characterise_path(corner, name):
 
     # ota_t's tail line (the Xref diode on ibn_ota) from a current added to it, and the mirror
     # diode from the pair's left side, half of the tail units' current with the pair balanced. The
-    # first hundredth of the ramp is left out, where the mirror lags it in sleep.
+    # first 3 % of the ramp is left out, where the mirror lags it in sleep and the law went to an
+    # exponential with a specific current of 1e11 A that the sleep card's operating point failed on.
     added, reference, mirror_t, vin_t = schedule.window("tail", time, tail, mirror, vin)
     line, tail_is, tail_vt, tail_n, report[f"tail_rms_{name}"] = fitting.fit_diode_with_sink(reference, added, corner.ut)
     units = cells_width("ota_t", "Xtail") / cells_width("ota_t", "Xref ")
     (mirror_is, mirror_vt, mirror_n), report[f"mirror_rms_{name}"] = fitting.fit_mos(
         "ota_t mirror", vin_t - mirror_t, 0.0, vin_t - mirror_t, units * (line + added) / 2, corner.ut,
-        thresholds=(0.4, 0.6, 0.8), floor=units * (line + 0.01 * added.max()) / 2)
+        thresholds=(0.4, 0.6, 0.8), floor=units * (line + 0.03 * added.max()) / 2)
     params.update({"tail_line": line, "tail_is": tail_is, "tail_vt": tail_vt, "tail_n": tail_n, "tail_units": units,
                    "ota_t_pull": cells_width("ota_t", "Xpull") / cells_width("ota_t", "Xtail"),
                    "mirror_is": mirror_is, "mirror_vt": mirror_vt, "mirror_n": mirror_n})

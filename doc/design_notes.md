@@ -291,7 +291,7 @@ bias_start_slow is 0 us at every corner. dropout is 108.3 mV at slow_cold, again
 - dynbias is still MD3 as a diode on the kick node with the kick capacitor, so the model's dynbias still senses VOUT against vin, where the cell has Xcg, and MD4 now pulls Xcg's source rather than MD3's diode;
 - the pull units' exponential law and the mirror hold are a linear gain and one lag in the model.
 
-So the model's line records overstate the low range's supply steps (127.3 and 123.7 mV at no load, up and down, against 93.0 and 106.3 mV on the transistors at tt). `signoff sim signoff/succor.toml model --corner tt` gives undershoot_err_pct 2.97 % (88.5 mV model, 91.2 mV transistors) and an overshoot of 146.4 mV against 131.5 mV, and at slow_cold and fast_hot 11.6 % (75.2 against 85.0 mV) and 4.5 % (107.5 against 102.8 mV).
+So the model's line records overstate the low range's supply steps (127.3 and 123.7 mV at no load, up and down, against 93.0 and 106.3 mV on the transistors at tt). `signoff sim signoff/succor.toml model --corner tt` gives undershoot_err_pct 2.97 % (88.5 mV model, 91.2 mV transistors) and an overshoot of 146.4 mV against 131.5 mV, and at slow_cold and fast_hot 11.6 % (75.2 against 85.0 mV) and 4.5 % (107.5 against 102.8 mV). The model has since been rewritten for these ports (Model, "The kick ports in the model").
 
 ## Error stage and loop
 
@@ -529,6 +529,53 @@ The planted fault for the model (tests/faults/comp_coupling.patch) wires comp's 
 Those figures are from the cells of revision 3. On the cells of 7787c37 (seven coupling units wired as Miller units) the CI run's fault check catches the patch by undershoot_hi with 215.4 to 263.5 mV, and `signoff sim signoff/succor.toml model --corner tt` on a patched copy gives a model undershoot of 209.5 mV (86.0 mV without the fault) against 237.7 mV on the transistors in the bench's own run, an error of 11.8 %. The model follows the fault less closely than on the old loop, as it follows the unpatched step less closely (9.1 % against 3.4 %).
 
 We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm_lv 27.0, 30.5 and 24.6 degrees), but it moved no printed model figure by more than 7 mV or 0.5 dB, because lvgc's gain is not what limits the supply rejection. A ten times larger nulling resistor in comp, which loop_cg caught (27.9 degrees at tt), took the transistors' undershoot to 142 mV while the model stayed at 87 mV. So the model does not reproduce a common-gate loop that has lost its margin. We have not found which of the transistors' poles near the new crossover (about 47 MHz) it lacks. Its undershoot holds only while the loop keeps its margin, which loop_cg and loop_lv check on the transistors.
+
+**The kick ports in the model.** The equations now follow the cells of revision 5. kick_t, the node referred to vin that stood for ota_t's mirror kick, is gone with its four parameters (c_kick_t, kick_t_g, kick_t_c, kick_t_gain), and so is the scaling of M4B's limit with the tail current.
+
+In dynbias the kick node is now Xcg's source, held against vss. The sinks and MD4 pull it, and Xcg carries its current into MD3's diode node, which is a node of its own with its capacitance to vin. Xcg's gate sits on the ibn_dyn line, which is fixed, so the law needs only the specific current and the pinch-off voltage in I = cg_is (F((cg_pinch - V(kick)) / UT) - F((cg_pinch - V(diode)) / UT)), with F the EKV interpolation. MD2 mirrors MD3 into vdyn at 4x as before.
+
+In ota_t the tail line (tail) is the kicked node, and the tail units (4) and pull units (2) carry multiples of Xref's current. The mirror diode (mirror) is a node with its own EKV law and the hold's capacitance to vin, and the pair's left side feeds it. The output is the right side and the pull units less the output units, over M4B's limit, through ota_t's lag. The output units carry the mirror diode's current times ratio (1 + pull) + pull, which is exactly what leaves the DC transfer's fitted rest excess (ota_t_ratio) at the rest line, so the dead band stays that of the DC fit. A kick raises the tail and with it the right side and the pull units, while the hold keeps the mirror where it was, and a supply step moves neither node.
+
+| parameter | what it is | deck and fit |
+|---|---|---|
+| cg_is, cg_pinch | Xcg's law | path: V(kick_dyn) and V(diode) against the drawn current plus md_sink, fitting.fit_mos with the slope factor held at 1, over the top nine tenths of the draw |
+| md3_is, md3_vt, md3_n, md_sink | MD3's law and the sinks' current | path: VSG of the diode node (it was the kick node's) against the drawn current |
+| c_diode | diode node to vin | path, a unit AC current into the kick node: the pole of V(diode) against V(kick_dyn), times MD3's conductance at rest |
+| c_kick_node | kick node to vss | kick AC, as before, but now to vss |
+| mirror_is, mirror_vt, mirror_n | ota_t's mirror diode | path: its VSG against half of the tail units' current with the pair balanced, leaving out the first 3 % of the ramp |
+| c_mirror | mirror gate to vin | path, a unit AC current into the tail line: the pole of the mirror's VSG against V(ibn_ota), times the diode's conductance at rest |
+| tail_units, ota_t_pull | Xtail over Xref, Xpull over Xtail | widths in cells/ota_t.spice (4, 0.5) |
+| ota_t_tau | ota_t's output lag | release: M4B's current over its limit against the drive from the run's own pair input, tail line and mirror gate (fitting.fit_lag) |
+
+At tt the fits give cg_pinch 0.140, 0.085 and 0.022 V and c_diode 37, 32 and 24 fF (high, low and sleep), and c_mirror 6.1, 5.5 and 4.4 pF. The mirror law comes out with a slope factor of 2.3 to 3.1, because it takes the left side as exactly half of four Xref currents over the whole draw, and in the high range it goes to its exponential limit, where the specific current and the threshold can't be told apart (1.7e11 A and 4.2 V at tt). We use it as a curve over the fitted range (within 0.011 rms in ln(I) awake and 0.023 in sleep at tt), and since c_mirror is scaled by the same law's conductance, the model's pole at rest is the measured one. With the first 1 % of the ramp left out, the sleep law at slow_cold went to the same limit (1e11 A), and the sleep card's operating point failed on it in step_sl's deck. The ota_t lag follows the M4B current to 0.087 and 0.068 rms (high and low range), where the old linear kick gain followed it to 0.155 to 0.206. The delay decks are gone. Both lags now start from the measured current's own half time over ln 2, so the run has three fewer decks a range.
+
+Two fits needed guards. At fast_hot the tail diode's fit put the ibn_ota line at 1.18 mA, where the law is flat enough to match any 10 uA curve, so ota_t's tail never moved in the model and the release fit missed by 0.36. fitting.fit_diode_with_sink now refuses a sink above the largest drawn current, and the same fit gives 0.24 uA. The low-range tail diode's slope factor still comes out below one (0.69 at fast_hot), as before. The M4 mirror fit leaves out the first tenth of its draw, because in sleep the hold lags the ramp's start there, and M4's output conductance is now taken ahead of the supply ramps, because in sleep the lines were still settling from them.
+
+**The sleep card.** succor_sl is characterised with awake, bias_hi and en1 to en3 low, on the low range's pass law (the pass deck holds only the cells of both ranges). The path deck draws 2 uA in sleep instead of 10 uA, because 10 uA on a 7.5 nA tail line ran ota_t's mirror far into strong inversion. In sleep ota_b answers the kick deck's fall only after about 1.1 us, a dead time that no single lag follows, so the kick deck runs 4 us and ota_b's lag is held at the M3B current's half time over ln 2 (1.56 us at tt) while the kick gain is fitted. That fit and the ota_t lag have a bound of 0.4 in sleep (0.15 awake) and come to 0.29 and 0.17 at tt, and 0.35 and 0.12 at slow_cold. The sleep card's OTA timing is therefore the weakest part of the model.
+
+Each figure from `signoff sim signoff/succor.toml model --corner C` on this revision, the transistor runs with the core extracted. The old model is that of ff6252f on the same cells, at tt.
+
+| corner | undershoot, model / transistors | error | overshoot, model / transistors | sleep undershoot, model / transistors |
+|---|---|---|---|---|
+| tt, old model | 79.9 / 91.3 mV | 12.5 % | 116.8 / 121.3 mV | |
+| tt | 79.4 / 91.3 mV | 12.9 % | 101.2 / 121.3 mV | 145.3 / 164.0 mV |
+| slow_cold | 73.7 / 84.7 mV | 13.0 % | 92.3 / 98.2 mV | 130.7 / 146.4 mV |
+| fast_hot | 88.2 / 97.7 mV | 9.7 % | 116.1 / 145.7 mV | 144.3 / 181.5 mV |
+
+The bench took about 4 minutes at each corner, with the machine's load near 16. The undershoot error of 2.97 % in Kick ports, revision 5 was measured on the cells of 4fbe4a7. The holds on vcm_t and vcm_b that came with the sleep bias took the old model to 12.5 % before any change of ours, and the new equations leave it there. In the fitted card c_cm_t and c_cm_b are 4.7 and 2.6 pF. With both set to 0.1 pF in the same card (step deck of the tt run, by hand) the model gives 87.6 mV, so the common-mode holds account for the gap, while on the transistors they moved step_lo's undershoot by 0.01 mV (Sleep bias). We have not found why the model's common-mode node answers the holds and the cell does not.
+
+The line steps at tt (VIN 1.5 to 1.95 V and back with 1 us edges, largest move of VOUT after each edge, in mV), from the same run and from `signoff sim signoff/succor.toml line --corner tt` on this revision:
+
+| case | old model | model | transistors |
+|---|---|---|---|
+| high range, 0 mA, up / down | -77.0 / -68.5 | -73.3 / -52.6 | 72.5 / 62.5 |
+| high range, 20 mA, up / down | -59.7 / -63.0 | -57.3 / -53.9 | 60.6 / 57.0 |
+| low range, 0 mA, up / down | +92.8 / -112.8 | -84.4 / -78.6 | 77.5 / 93.9 |
+| low range, 5 mA, up / down | -61.0 / -92.6 | -69.7 / -68.7 | 70.6 / 77.4 |
+
+The line bench prints magnitudes only. In the model the largest move after a rise is the dip that follows once the release path fires, hence its sign. The model now comes within 7 mV of the transistors on every upward step. The downward steps are 3 to 15 mV small, the largest gap in the low range at no load. The sleep range's line steps (112.0 and 112.8 mV at no load on the transistors) are not yet recorded from the model.
+
+The planted fault (tests/faults/comp_coupling.patch on a copy of f4db357) moves the model's undershoot from 79.4 to 251.2 mV against 241.9 mV on the transistors (3.8 %), and the sleep undershoot to 244.3 mV against 257.5 mV (`signoff sim signoff/succor.toml model --corner tt` on the patched copy). f4db357 left out the first 1 % of the mirror's ramp rather than 3 %, and an earlier copy that left out 10 % gave the same four figures to 0.1 mV.
 
 ## Range sequencer in the whole circuit
 
