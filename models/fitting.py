@@ -192,9 +192,8 @@ def fit_knee(voltage, current, amplitude=None, bound=0.08):
 
 
 def fit_diode_with_sink(vsg, extra, ut, bound=0.05):
-    """An EKV diode that carries a fixed sink plus `extra`: returns the sink and the diode's
-    specific current, threshold and slope factor; rms error relative to the current. A sink
-    above the largest extra current is refused, where the law flattens to fit any curve."""
+    """Sink, specific current, threshold, slope factor and rms error of an EKV diode carrying a
+    sink plus `extra`. A sink above every extra is refused, where the law flattens to fit any curve."""
     vsg, extra = np.asarray(vsg, dtype=float), np.asarray(extra, dtype=float)
     top = max(float(np.max(extra)), 1e-10)
 
@@ -225,8 +224,7 @@ def fit_mirror(name, output, reference, units, bound=0.05, spread=0.25):
 
 
 def lag_time_constant(time, value, start):
-    """First-order time constant of a step response: its time from `start` to half of the final
-    change, over ln 2."""
+    """First-order time constant of a step response: its time to half of the final change, over ln 2."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     if time.size < 10 or not np.all(np.isfinite(value)) or time[0] > start:
         raise FitError("lag: no waveform before the step")
