@@ -551,7 +551,7 @@ At tt the fits give cg_pinch 0.140, 0.085 and 0.022 V and c_diode 37, 32 and 24 
 
 Two fits needed guards. At fast_hot the tail diode's fit put the ibn_ota line at 1.18 mA, where the law is flat enough to match any 10 uA curve, so ota_t's tail never moved in the model and the release fit missed by 0.36. fitting.fit_diode_with_sink now refuses a sink above the largest drawn current, and the same fit gives 0.24 uA. The low-range tail diode's slope factor still comes out below one (0.69 at fast_hot), as before. The M4 mirror fit leaves out the first tenth of its draw, because in sleep the hold lags the ramp's start there, and M4's output conductance is now taken ahead of the supply ramps, because in sleep the lines were still settling from them.
 
-**The sleep card.** succor_sl is characterised with awake, bias_hi and en1 to en3 low, on the low range's pass law (the pass deck holds only the cells of both ranges). The path deck draws 2 uA in sleep instead of 10 uA, because 10 uA on a 7.5 nA tail line ran ota_t's mirror far into strong inversion. In sleep ota_b answers the kick deck's fall only after about 1.1 us, a dead time that no single lag follows, so the kick deck runs 4 us and ota_b's lag is held at the M3B current's half time over ln 2 (1.56 us at tt) while the kick gain is fitted. That fit and the ota_t lag have a bound of 0.4 in sleep (0.15 awake) and come to 0.29 and 0.17 at tt, and 0.35 and 0.12 at slow_cold. The sleep card's OTA timing is therefore the weakest part of the model.
+**The sleep card.** succor_sl is characterised with awake, bias_hi and en1 to en3 low, on the low range's pass law (the pass deck holds only the cells of both ranges). The path deck draws 2 uA in sleep instead of 10 uA, because 10 uA on a 7.5 nA tail line ran ota_t's mirror far into strong inversion. In sleep ota_b answers the kick deck's fall only after about 1.1 us, a dead time that no single lag follows, so the kick deck runs 4 us and ota_b's lag is held at the M3B current's half time over ln 2 (1.56 us at tt) while the kick gain is fitted. That fit and the ota_t lag have a bound of 0.4 in sleep (0.15 awake) and come to 0.29 and 0.17 at tt, 0.35 and 0.12 at slow_cold and 0.27 and 0.23 at fast_hot. The sleep card's OTA timing is therefore the weakest part of the model.
 
 Each figure from `signoff sim signoff/succor.toml model --corner C` on this revision, the transistor runs with the core extracted. The old model is that of ff6252f on the same cells, at tt.
 
