@@ -547,7 +547,7 @@ In ota_t the tail line (tail) is the kicked node, and the tail units (4) and pul
 | tail_units, ota_t_pull | Xtail over Xref, Xpull over Xtail | widths in cells/ota_t.spice (4, 0.5) |
 | ota_t_tau | ota_t's output lag | release: M4B's current over its limit against the drive from the run's own pair input, tail line and mirror gate (fitting.fit_lag) |
 
-At tt the fits give cg_pinch 0.140, 0.085 and 0.022 V and c_diode 37, 32 and 24 fF (high, low and sleep), and c_mirror 6.1, 5.5 and 4.4 pF. The mirror law comes out with a slope factor of 2.3 to 3.1, because it takes the left side as exactly half of four Xref currents over the whole draw, and in the high range it goes to its exponential limit, where the specific current and the threshold can't be told apart (1.7e11 A and 4.2 V at tt). We use it as a curve over the fitted range (within 0.011 rms in ln(I) awake and 0.023 in sleep at tt), and since c_mirror is scaled by the same law's conductance, the model's pole at rest is the measured one. With the first 1 % of the ramp left out, the sleep law at slow_cold went to the same limit (1e11 A), and the sleep card's operating point failed on it in step_sl's deck. The ota_t lag follows the M4B current to 0.087 and 0.068 rms (high and low range), where the old linear kick gain followed it to 0.155 to 0.206. The delay decks are gone. Both lags now start from the measured current's own half time over ln 2, so the run has three fewer decks a range.
+At tt the fits give cg_pinch 0.140, 0.085 and 0.022 V and c_diode 37, 32 and 24 fF (high, low and sleep), and c_mirror 6.1, 5.5 and 4.4 pF. The mirror law comes out with a slope factor of 2.3 to 3.1, because it takes the left side as exactly half of four Xref currents over the whole draw, and in the high range it goes to its exponential limit, where the specific current and the threshold can't be told apart (1.7e11 A and 4.2 V at tt). We use it as a curve over the fitted range (within 0.011 rms in ln(I) awake and 0.023 in sleep at tt), and since c_mirror is scaled by the same law's conductance, the model's pole at rest is the measured one. With the first 1 % of the ramp left out, the sleep law at slow_cold went to the same limit (1e11 A), and the sleep card's operating point failed on it in step_sl's deck. The ota_t lag follows the M4B current to 0.087 and 0.068 rms (high and low range), where the old linear kick gain followed it to 0.155 to 0.206. The delay decks are gone. Both lags now start from the measured current's own half time over ln 2, so each range runs one deck fewer.
 
 Two fits needed guards. At fast_hot the tail diode's fit put the ibn_ota line at 1.18 mA, where the law is flat enough to match any 10 uA curve, so ota_t's tail never moved in the model and the release fit missed by 0.36. fitting.fit_diode_with_sink now refuses a sink above the largest drawn current, and the same fit gives 0.24 uA. The low-range tail diode's slope factor still comes out below one (0.69 at fast_hot), as before. The M4 mirror fit leaves out the first tenth of its draw, because in sleep the hold lags the ramp's start there, and M4's output conductance is now taken ahead of the supply ramps, because in sleep the lines were still settling from them.
 
