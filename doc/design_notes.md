@@ -291,7 +291,7 @@ bias_start_slow is 0 us at every corner. dropout is 108.3 mV at slow_cold, again
 - dynbias is still MD3 as a diode on the kick node with the kick capacitor, so the model's dynbias still senses VOUT against vin, where the cell has Xcg, and MD4 now pulls Xcg's source rather than MD3's diode;
 - the pull units' exponential law and the mirror hold are a linear gain and one lag in the model.
 
-So the model's line records overstate the low range's supply steps (127.3 and 123.7 mV at no load, up and down, against 93.0 and 106.3 mV on the transistors at tt). `signoff sim signoff/succor.toml model --corner tt` gives undershoot_err_pct 2.97 % (88.5 mV model, 91.2 mV transistors) and an overshoot of 146.4 mV against 131.5 mV, and at slow_cold and fast_hot 11.6 % (75.2 against 85.0 mV) and 4.5 % (107.5 against 102.8 mV).
+So the model's line records overstate the low range's supply steps (127.3 and 123.7 mV at no load, up and down, against 93.0 and 106.3 mV on the transistors at tt). `signoff sim signoff/succor.toml model --corner tt` gives undershoot_err_pct 2.97 % (88.5 mV model, 91.2 mV transistors) and an overshoot of 146.4 mV against 131.5 mV, and at slow_cold and fast_hot 11.6 % (75.2 against 85.0 mV) and 4.5 % (107.5 against 102.8 mV). The model has since been rewritten for these ports (Model, "The kick ports in the model").
 
 ## Error stage and loop
 
@@ -381,36 +381,35 @@ The +6.6 mV mean at slow_cold is systematic. At 1.5 V the XDP diode holds the ib
 
 ## Model
 
-models/succor.va is the regulator as its equations, one module with the ports vin, vout, vref and vss. OpenVAF compiles it (`make model`) into build/model/succor.osdi, which ngspice 45 loads with `pre_osdi` in a deck's control block (a `.pre_osdi` line is not a netlist command there). The range is chosen by the model card: `succor_hi` joins four pass segments and `succor_lo` one, and each card carries the currents, delays and capacitances of its own range.
+models/succor.va is the regulator as its equations, one module with the ports vin, vout, vref and vss. OpenVAF compiles it (`make model`) into build/model/succor.osdi, which ngspice 45 loads with `pre_osdi` in a deck's control block (a `.pre_osdi` line is not a netlist command there). The range is chosen by the model card: `succor_hi` joins four pass segments, `succor_lo` and `succor_sl` one, and each card carries the currents, delays and capacitances of its own range. `succor_sl` is the sleep range, characterised with awake, bias_hi and en1 to en3 low.
 
-The model keeps the nodes of the schematic where they carry the transient: the pass gate, the Miller midpoint, x, v1, vdyn, both high-pass outputs with the common-mode levels they return to, and the mirror gates that the kick capacitors drive. Every device is a current between those nodes:
+The model keeps the nodes of the schematic where they carry the transient: the pass gate, the Miller midpoint, x, v1, vdyn, both high-pass outputs with the common-mode levels they return to, the nodes that the kick capacitors drive (ota_b's mirror gate, ota_t's tail line and dynbias's kick node), ota_t's held mirror gate and MD3's diode node. Every device is a current between those nodes:
 
 - the pass device is an EKV law in VSG and VSD with DIBL, mobility reduction and length modulation, times the number of joined segments, with its gate capacitance split between vin and vout;
 - M1 is an EKV law in VOUT - v1, measured against its replica, and ML7's supply step moves vset through the inverse of the same law;
 - M2 is an EKV law between the gate and x with vdyn on its gate, and M3 and the minimum load are current sinks with a saturation knee and a supply slope of their bias lines;
 - M4 is a mirror of the XDP diode at the VSG of the ibp_err line, which is a node of its own with the hold capacitance (below), and has its output conductance and saturation knee;
-- each OTA is a pair into a mirror with a ratio (ota_b 2:1, ota_t 7:4), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into each OTA's mirror gate adds to its drive;
-- ota_t's tail reference (the Xref diode on the ibn_ota line) is a node with an EKV law, the line's current and the kick from VOUT, and M4B's limit follows the diode's current;
+- ota_b is a pair into a mirror with a ratio (2:1), so that its output current is zero at rest and rises past a dead band to a limit, followed by a first-order lag, and the kick into its mirror gate adds to its drive;
+- ota_t's tail line (the Xref diode on ibn_ota) is a node with an EKV law, the line's current and the kick from VOUT. The tail units (4) and pull units (2) carry multiples of the diode's current, the mirror diode is a node with its own EKV law, fed by the pair's left side and held to vin by its capacitance, and the output units carry the mirror's current times the gain that leaves the fitted rest excess. The output is the right side and the pull units less the output units, as a share of M4B's limit, through a first-order lag;
 - M4B drives a node pull_up, and MS takes it to the gate with the pass law and gate capacitance at MS's width, so the pull-up is capped as in err;
-- dynbias is MD3 as a diode on the kick node, which the sink and MD4 load, and MD2 mirrors it into the MD1 diode that sets vdyn;
+- dynbias has the kick node, which the sinks and MD4 load, and Xcg, an EKV law in its source (the kick node) and drain (MD3's diode node) with its gate on the fixed ibn_dyn line. MD3's diode node has its capacitance to vin, and MD2 mirrors MD3 into the MD1 diode that sets vdyn;
 - lvgc is a single-pole gain around v1, with the supply's gain into v1 as a step between a low and a high frequency value.
 
 The bench `model` (models/characterise.py) runs these decks at its corner, on the netlist that signoff gives it (the core extracted), and fits each parameter from one of them:
 
 | deck | what it holds | parameters |
 |---|---|---|
-| pass | the pass cell with its gate and drain forced, both ranges | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC with the gate held through 1 GH, a current drawn from it and the drain driven, where the device carries 0.1 to 20 mA) |
+| pass | the pass cell with its gate and drain forced, high and low range (sleep takes the low range's) | pass_is, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl (I-V), pass_cgs, pass_cgd (AC with the gate held through 1 GH, a current drawn from it and the drain driven, where the device carries 0.1 to 20 mA) |
 | passives | comp and hpf with every port forced | c_miller, r_null, c_couple, c_hp_t, c_hp_b, c_kick_ota, c_kick_dyn, c_kick_t, c_kick_tail, r_hp_t, r_hp_b |
-| err_hi, err_lo | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_lambda, load_current, m3_supply, cx, cg_err, and the ibp_err line (hold_line, hold_line_supply, xdp_is, xdp_vt, xdp_n, m4_ratio, c_hold, c_hold_vin) from a current drawn out of it and two AC runs |
-| path_hi, path_lo | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, a current drawn from dynbias's kick node, 0 to 10 uA added to the ibn_ota line | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, md1, md2_vdsat), md4_share, ota_t's tail diode (tail_line, tail_is, tail_vt, tail_n) |
-| delay_hi, delay_lo | the same with 80 mV steps on the OTA inputs | the start points of ota_t_tau and ota_b_tau |
-| kick_hi, kick_lo | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), kick node conductances and capacitances, c_tail, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
-| release_hi, release_lo | the same, VOUT forced through a 150 mV rise in 100 ns | kick_t_gain and ota_t_tau (fitted to the M4B current over its limit at the tail's current) |
-| lvgc_hi, lvgc_lo | lvgc opened at fb through 1 GH and 1 F | lvgc_gain, lvgc_tau, lvgc_supply_dc, lvgc_supply_hf, lvgc_supply_tau |
+| err_hi, err_lo, err_sl | the regulator without pass, comp, hpf and lvgc, with vout, x, vg, v1 and vdyn forced, and VIN swept from 1.5 to 1.95 V | m1_is, m1_shift, m1_n, m2_is, m2_vt, m2_n, m3_current, m4_lambda, load_current, m3_supply, cx, cg_err, and the ibp_err line (hold_line, hold_line_supply, xdp_is, xdp_vt, xdp_n, m4_ratio, c_hold, c_hold_vin) from a current drawn out of it and two AC runs |
+| path_hi, path_lo, path_sl | without pass, comp and hpf, the OTA inputs forced from vcm_t and vcm_b, 0 to 10 uA (sleep 2 uA) drawn from dynbias's kick node and added to the ibn_ota line, and a unit AC current into each | ota_b and ota_t limit, ratio and slope, sink_vdsat, m3b_vdsat, dynbias (md_sink, md3, cg_is, cg_pinch, c_diode, md1, md2_vdsat), md4_share, ota_t's tail diode (tail_line, tail_is, tail_vt, tail_n) and mirror diode (mirror_is, mirror_vt, mirror_n, c_mirror) |
+| kick_hi, kick_lo, kick_sl | without pass, comp and lvgc, VOUT forced through a 100 mV fall in 50 ns | the coupler networks (c_node, g_cm, c_cm), ota_b's kick node conductance and capacitance, c_kick_node, c_tail, c_vdyn, kick_ota_gain and ota_b_tau (fitted to the M3B current) |
+| release_hi, release_lo, release_sl | the same, VOUT forced through a 150 mV rise in 100 ns | ota_t_tau (fitted to the M4B current over its limit) |
+| lvgc_hi, lvgc_lo, lvgc_sl | lvgc opened at fb through 1 GH and 1 F | lvgc_gain, lvgc_tau, lvgc_supply_dc, lvgc_supply_hf, lvgc_supply_tau |
 
-md_ratio (MD2 to MD3), ml7_current (ML7 to M3), m4_ratio's expected value and ms_segments (MS against one pass segment, 0.8) are width ratios read from cells/dynbias.spice, cells/err.spice and cells/pass.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit is solved by scipy.optimize.least_squares from one or a few start points and has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
+md_ratio (MD2 to MD3), tail_units (Xtail to Xref) and ota_t_pull (Xpull to Xtail), ml7_current (ML7 to M3), m4_ratio's expected value and ms_segments (MS against one pass segment, 0.8) are width ratios read from cells/dynbias.spice, cells/ota_t.spice, cells/err.spice and cells/pass.spice, and MD1's slope factor is fixed at 1.3, because MD1 runs in strong inversion, where the slope factor and the specific current can't be told apart. Every fit is solved by scipy.optimize.least_squares from one or a few start points and has a bound on its residual, and the bench stops with an error when one is missed. The parameters and residuals are written to params.txt and fit_report.txt in the run folder, and the cards to succor_models.spice.
 
-The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp and its release (the deck's sources, harness and first sampling mark, with the load stepping up at 15 us and back to 0.1 mA at 80 us, up to 85 us) once with the ldo of cells/ldo.spice and once with the model. It prints both undershoots, and both overshoots on the release, which no row binds. On this revision `signoff sim signoff/succor.toml model --corner C` gives:
+The bench then runs the 0.1 to 20 mA step of benches/step_hi.sp and its release (the deck's sources, harness and first sampling mark, with the load stepping up at 15 us and back to 0.1 mA at 80 us, up to 85 us) once with the ldo of cells/ldo.spice and once with the model. It prints both undershoots, and both overshoots on the release, which no row binds. It runs the first step of benches/step_sl.sp (0.01 to 0.5 mA at 20 us with 200 ns edges, 100 pF, sleep range) the same way, with `succor_sl` in place of the ldo, and prints both undershoots from 20 to 25 us (undershoot_sleep_model_mv, undershoot_sleep_transistors_mv), which no row binds either. On this revision `signoff sim signoff/succor.toml model --corner C` gives:
 
 | corner | undershoot, model | undershoot, transistors (extracted core) | error | overshoot, model | overshoot, transistors |
 |---|---|---|---|---|---|
@@ -530,6 +529,53 @@ The planted fault for the model (tests/faults/comp_coupling.patch) wires comp's 
 Those figures are from the cells of revision 3. On the cells of 7787c37 (seven coupling units wired as Miller units) the CI run's fault check catches the patch by undershoot_hi with 215.4 to 263.5 mV, and `signoff sim signoff/succor.toml model --corner tt` on a patched copy gives a model undershoot of 209.5 mV (86.0 mV without the fault) against 237.7 mV on the transistors in the bench's own run, an error of 11.8 %. The model follows the fault less closely than on the old loop, as it follows the unpatched step less closely (9.1 % against 3.4 %).
 
 We first planted a tenth-size Miller capacitor in lvgc, which loop_lv caught (pm_lv 27.0, 30.5 and 24.6 degrees), but it moved no printed model figure by more than 7 mV or 0.5 dB, because lvgc's gain is not what limits the supply rejection. A ten times larger nulling resistor in comp, which loop_cg caught (27.9 degrees at tt), took the transistors' undershoot to 142 mV while the model stayed at 87 mV. So the model does not reproduce a common-gate loop that has lost its margin. We have not found which of the transistors' poles near the new crossover (about 47 MHz) it lacks. Its undershoot holds only while the loop keeps its margin, which loop_cg and loop_lv check on the transistors.
+
+**The kick ports in the model.** The equations now follow the cells of revision 5. kick_t, the node referred to vin that stood for ota_t's mirror kick, is gone with its four parameters (c_kick_t, kick_t_g, kick_t_c, kick_t_gain), and so is the scaling of M4B's limit with the tail current.
+
+In dynbias the kick node is now Xcg's source, held against vss. The sinks and MD4 pull it, and Xcg carries its current into MD3's diode node, which is a node of its own with its capacitance to vin. Xcg's gate sits on the ibn_dyn line, which is fixed, so the law needs only the specific current and the pinch-off voltage in I = cg_is (F((cg_pinch - V(kick)) / UT) - F((cg_pinch - V(diode)) / UT)), with F the EKV interpolation. MD2 mirrors MD3 into vdyn at 4x as before.
+
+In ota_t the tail line (tail) is the kicked node, and the tail units (4) and pull units (2) carry multiples of Xref's current. The mirror diode (mirror) is a node with its own EKV law and the hold's capacitance to vin, and the pair's left side feeds it. The output is the right side and the pull units less the output units, over M4B's limit, through ota_t's lag. The output units carry the mirror diode's current times ratio (1 + pull) + pull, which is exactly what leaves the DC transfer's fitted rest excess (ota_t_ratio) at the rest line, so the dead band stays that of the DC fit. A kick raises the tail and with it the right side and the pull units, while the hold keeps the mirror where it was, and a supply step moves neither node.
+
+| parameter | what it is | deck and fit |
+|---|---|---|
+| cg_is, cg_pinch | Xcg's law | path: V(kick_dyn) and V(diode) against the drawn current plus md_sink, fitting.fit_mos with the slope factor held at 1, over the top nine tenths of the draw |
+| md3_is, md3_vt, md3_n, md_sink | MD3's law and the sinks' current | path: VSG of the diode node (it was the kick node's) against the drawn current |
+| c_diode | diode node to vin | path, a unit AC current into the kick node: the pole of V(diode) against V(kick_dyn), times MD3's conductance at rest |
+| c_kick_node | kick node to vss | kick AC, as before, but now to vss |
+| mirror_is, mirror_vt, mirror_n | ota_t's mirror diode | path: its VSG against half of the tail units' current with the pair balanced, leaving out the first 3 % of the ramp |
+| c_mirror | mirror gate to vin | path, a unit AC current into the tail line: the pole of the mirror's VSG against V(ibn_ota), times the diode's conductance at rest |
+| tail_units, ota_t_pull | Xtail over Xref, Xpull over Xtail | widths in cells/ota_t.spice (4, 0.5) |
+| ota_t_tau | ota_t's output lag | release: M4B's current over its limit against the drive from the run's own pair input, tail line and mirror gate (fitting.fit_lag) |
+
+At tt the fits give cg_pinch 0.140, 0.085 and 0.022 V and c_diode 37, 32 and 24 fF (high, low and sleep), and c_mirror 6.1, 5.5 and 4.4 pF. The mirror law comes out with a slope factor of 2.3 to 3.1, because it takes the left side as exactly half of four Xref currents over the whole draw, and in the high range it goes to its exponential limit, where the specific current and the threshold can't be told apart (1.7e11 A and 4.2 V at tt). We use it as a curve over the fitted range (within 0.011 rms in ln(I) awake and 0.023 in sleep at tt), and since c_mirror is scaled by the same law's conductance, the model's pole at rest is the measured one. With the first 1 % of the ramp left out, the sleep law at slow_cold went to the same limit (1e11 A), and the sleep card's operating point failed on it in step_sl's deck. The ota_t lag follows the M4B current to 0.087 and 0.068 rms (high and low range), where the old linear kick gain followed it to 0.155 to 0.206. The delay decks are gone. Both lags now start from the measured current's own half time over ln 2, so each range runs one deck fewer.
+
+Two fits needed guards. At fast_hot the tail diode's fit put the ibn_ota line at 1.18 mA, where the law is flat enough to match any 10 uA curve, so ota_t's tail never moved in the model and the release fit missed by 0.36. fitting.fit_diode_with_sink now refuses a sink above the largest drawn current, and the same fit gives 0.24 uA. The low-range tail diode's slope factor still comes out below one (0.69 at fast_hot), as before. The M4 mirror fit leaves out the first tenth of its draw, because in sleep the hold lags the ramp's start there, and M4's output conductance is now taken ahead of the supply ramps, because in sleep the lines were still settling from them.
+
+**The sleep card.** succor_sl is characterised with awake, bias_hi and en1 to en3 low, on the low range's pass law (the pass deck holds only the cells of both ranges). The path deck draws 2 uA in sleep instead of 10 uA, because 10 uA on a 7.5 nA tail line ran ota_t's mirror far into strong inversion. In sleep ota_b answers the kick deck's fall only after about 1.1 us, a dead time that no single lag follows, so the kick deck runs 4 us and ota_b's lag is held at the M3B current's half time over ln 2 (1.56 us at tt) while the kick gain is fitted. That fit and the ota_t lag have a bound of 0.4 in sleep (0.15 awake) and come to 0.29 and 0.17 at tt, 0.35 and 0.12 at slow_cold and 0.27 and 0.23 at fast_hot. The sleep card's OTA timing is therefore the weakest part of the model.
+
+Each figure from `signoff sim signoff/succor.toml model --corner C` on this revision, the transistor runs with the core extracted. The old model is that of ff6252f on the same cells, at tt.
+
+| corner | undershoot, model / transistors | error | overshoot, model / transistors | sleep undershoot, model / transistors |
+|---|---|---|---|---|
+| tt, old model | 79.9 / 91.3 mV | 12.5 % | 116.8 / 121.3 mV | |
+| tt | 79.4 / 91.3 mV | 12.9 % | 101.2 / 121.3 mV | 145.3 / 164.0 mV |
+| slow_cold | 73.7 / 84.7 mV | 13.0 % | 92.3 / 98.2 mV | 130.7 / 146.4 mV |
+| fast_hot | 88.2 / 97.7 mV | 9.7 % | 116.1 / 145.7 mV | 144.3 / 181.5 mV |
+
+The bench took about 4 minutes at each corner, with the machine's load near 16. The undershoot error of 2.97 % in Kick ports, revision 5 was measured on the cells of 4fbe4a7. The holds on vcm_t and vcm_b that came with the sleep bias took the old model to 12.5 % before any change of ours, and the new equations leave it there. In the fitted card c_cm_t and c_cm_b are 4.7 and 2.6 pF. With both set to 0.1 pF in the same card (step deck of the tt run, by hand) the model gives 87.6 mV, so the common-mode holds account for the gap, while on the transistors they moved step_lo's undershoot by 0.01 mV (Sleep bias). We have not found why the model's common-mode node answers the holds and the cell does not.
+
+The line steps at tt (VIN 1.5 to 1.95 V and back with 1 us edges, largest move of VOUT after each edge, in mV), from the same run and from `signoff sim signoff/succor.toml line --corner tt` on this revision:
+
+| case | old model | model | transistors |
+|---|---|---|---|
+| high range, 0 mA, up / down | -77.0 / -68.5 | -73.3 / -52.6 | 72.5 / 62.5 |
+| high range, 20 mA, up / down | -59.7 / -63.0 | -57.3 / -53.9 | 60.6 / 57.0 |
+| low range, 0 mA, up / down | +92.8 / -112.8 | -84.4 / -78.6 | 77.5 / 93.9 |
+| low range, 5 mA, up / down | -61.0 / -92.6 | -69.7 / -68.7 | 70.6 / 77.4 |
+
+The line bench prints magnitudes only. In the model the largest move after a rise is the dip that follows once the release path fires, hence its sign. The model now comes within 7 mV of the transistors on every upward step. The downward steps are 3 to 15 mV small, the largest gap in the low range at no load. The sleep range's line steps (112.0 and 112.8 mV at no load on the transistors) are not yet recorded from the model.
+
+The planted fault (tests/faults/comp_coupling.patch on a copy of f4db357) moves the model's undershoot from 79.4 to 251.2 mV against 241.9 mV on the transistors (3.8 %), and the sleep undershoot to 244.3 mV against 257.5 mV (`signoff sim signoff/succor.toml model --corner tt` on the patched copy). f4db357 left out the first 1 % of the mirror's ramp rather than 3 %, and an earlier copy that left out 10 % gave the same four figures to 0.1 mV.
 
 ## Range sequencer in the whole circuit
 
