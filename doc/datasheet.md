@@ -1,8 +1,8 @@
 # succor-rail datasheet
 
-succor-rail is a capacitor-less low-dropout regulator that makes a 1.2 V digital rail from a 1.5 to 1.95 V cell. It needs no external capacitor: the load is the 100 pF of the chip's own rail. The pin `hi` chooses the load range, 0 to 20 mA (high) or 0 to 5 mA (low), and the low range cuts the quiescent current to about a third. A high-pass from VOUT drives two small transient OTAs and a dynamic bias stage, which add gate drive to the pass device only while VOUT moves, so a 0.1 to 20 mA step in 200 ns dips VOUT by about 95 mV at a quiescent current of 40 uA (tt), and a release of the same step ends the overshoot by turning the pass device off. It is built on SKY130 1.8 V devices and works from -20 to 85 C.
+succor-rail is a capacitor-less low-dropout regulator that makes a 1.2 V digital rail from a 1.5 to 1.95 V cell. It needs no external capacitor: the load is the 100 pF of the chip's own rail. It has three load ranges: 0 to 20 mA (high) and 0 to 5 mA (low), chosen by the pin `hi`, and 0 to 0.5 mA (sleep), chosen by the pin `sleep`. The low range cuts the quiescent current to about a third, and sleep to under 2 uA at tt. A high-pass from VOUT drives two small transient OTAs and a dynamic bias stage, which add gate drive to the pass device only while VOUT moves, so a 0.1 to 20 mA step in 200 ns dips VOUT by about 91 mV at a quiescent current of 41 uA (tt), and a release of the same step ends the overshoot by turning the pass device off. It is built on SKY130 1.8 V devices and works from -20 to 85 C. The sleep range regulates its DC load within the same error as the other ranges, but its load steps and supply steps miss their rows (Open rows).
 
-Every figure on this page comes from the CI run (`bash .ci/run` on a clean clone) of commit 7787c37, unless the row says otherwise: `signoff run signoff/succor.toml` and `signoff run signoff/core.toml`, as copied from their spec/table.md and spec/values.csv, and the plots are drawn by `make plots` (doc/plots.py) from that run's folders. The source of each figure is marked: **X** is the whole circuit with the drawn core (err, ota_t, ota_b, dynbias) simulated from its extracted layout (capacitance only) and the other cells from their schematics, **S** is the schematic alone, **M** is the Verilog-A model with parameters fitted at the same corner. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.95 V, 85 C, resistors and capacitors low). Min and max are over the three corners, and typ is tt.
+Every figure on this page comes from the CI run (`bash .ci/run` on a clean clone) of commit 10ea9dd, unless the row says otherwise: `signoff run signoff/succor.toml` and `signoff run signoff/core.toml`, as copied from their spec/table.md and spec/values.csv and the benches' printed figures, and the plots are drawn by `make plots` (doc/plots.py) from that run's folders. The source of each figure is marked: **X** is the whole circuit with the drawn core (err, ota_t, ota_b, dynbias) simulated from its extracted layout (capacitance only) and the other cells from their schematics, **S** is the schematic alone, **M** is the Verilog-A model with parameters fitted at the same corner. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.95 V, 85 C, resistors and capacitors low). Min and max are over the three corners, and typ is tt.
 
 ## Block diagram
 
@@ -10,20 +10,20 @@ Every figure on this page comes from the CI run (`bash .ci/run` on a clean clone
   vin ──┬──────────────┬───────────────────────┬─────────────────────────────┐
         │              │                       │                             │
  vref ─► lvgc ─► v1 ─ ML6 ─ vset    M4 (I), M4B→MS ◄ vbp ◄── ota_t ◄── hp_t ◄─┐
-                                       │                                      │
+                                       │                       ▲ kick: tail   │
            err: M1 (source vout, gate vset) ── x        vg ───────► pass ───► vout ──┬── 100 pF + load
                                        │               comp (9.1 pF vout to vg,     │
                                        │                     12.7 pF vout to x)     │
                                   M2 (gate vdyn) ◄── dynbias ◄── vbn                hpf
-                                       │                          ▲                 │
+                                       │             ▲ kick: Xcg source             │
                             M3 (2I) + M3B ◄──── vbn ◄── ota_b ◄── hp_b ◄───────────┘
-                            minimum load 3I from vout;  hpf also kicks ota_t's mirror and tail from vout
- hi, clk, rst_n ─► rangectl ─► bias_hi (bias), en1..en3 (pass segments), ready
+                            minimum load 3I from vout     ▲ kick: NMOS mirror gate
+ hi, sleep, clk, rst_n ─► rangectl ─► awake, bias_hi (bias), en1..en3 (pass segments), ready
 ```
 
 ## Pins
 
-The top level is `succor` in cells/ldo.spice.
+The top level is `succor` in cells/ldo.spice (ports vin vout vref hi sleep clk rst_n ready vss).
 
 | pin | direction | level | function |
 |---|---|---|---|
@@ -31,10 +31,11 @@ The top level is `succor` in cells/ldo.spice.
 | vss | supply | 0 V | ground |
 | vout | output | 1.2 V | regulated rail, 100 pF on chip, no external capacitor |
 | vref | input | 1.2 V | reference; the benches drive it through 10 kOhm with 0.2 pF |
-| hi | input | vin logic | 1 selects the high range (0 to 20 mA), 0 the low range (0 to 5 mA) |
+| hi | input | vin logic | 1 selects the high range (0 to 20 mA), 0 the low range (0 to 5 mA), while sleep is 0 |
+| sleep | input | vin logic | 1 selects the sleep range (0 to 0.5 mA), whatever hi is |
 | clk | input | vin logic | the always-on 32.768 kHz clock of the sequencer |
 | rst_n | input | vin logic | asserted low asynchronously, released synchronously; reset selects the high range |
-| ready | output | vin logic | high only while the range asked for by `hi` is fully in place |
+| ready | output | vin logic | high only while the range asked for by the pins is fully in place |
 
 ## Operating conditions
 
@@ -44,12 +45,13 @@ The top level is `succor` in cells/ldo.spice.
 | temperature | -20 | 27 | 85 | C |
 | load current, high range | 0 | | 20 | mA |
 | load current, low range | 0 | | 5 | mA |
+| load current, sleep range | 0 | | 0.5 | mA |
 | load edge | 200 | | | ns |
 | capacitance on VOUT (on chip) | | 100 | | pF |
 | VREF | | 1.2 | | V |
 | clk period | 2 | 30.5 | | us |
 
-A load above 5 mA in the low range is outside these conditions. VOUT then falls toward the limit of the one pass segment left, and recovers when the load or the range returns.
+The least clock period is set by the loop's recovery from one segment step and the 1 us join of a segment (about 2 us). The sleep loop needs about 30 us to recover from the bias step of awake, which the sequencer outlasts by holding the code for 16 clocks after that step, so the least period stays 2 us. A load above 5 mA in the low range, or above 0.5 mA in sleep, is outside these conditions. VOUT then falls toward the limit of the one pass segment and the bias left, and recovers when the load or the range returns.
 
 ## Electrical characteristics
 
@@ -57,50 +59,70 @@ VIN at each corner's supply, 100 pF on VOUT, VREF 1.2 V, unless the conditions s
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| VOUT error, DC | high range, 0 to 20 mA, VIN 1.5 V, slow_cold, 40 mismatch samples, no trim | | | 1.19 | % | X |
-| VOUT error, settled | power-up, load steps and range changes (regulate), worst window | 4.1 | 4.1 | 9.0 | mV | X |
-| \|VOUT - VREF\| at 20 mA | high range, last 2 us before the next load step (regulate) | 2.5 | 4.1 | 9.0 | mV | X |
-| \|VOUT - VREF\| at 5 mA | low range, the same | 2.1 | 2.1 | 7.2 | mV | X |
-| dropout | 20 mA, VOUT 1 % below its value at 1.8 V, slow_cold | | | 88.7 | mV | X |
-| undershoot, high range | 0.1 to 20 mA in 200 ns | 85.9 | 94.6 | 102.6 | mV | X |
-| undershoot, low range | 0.05 to 5 mA in 200 ns | 90.6 | 96.7 | 106.8 | mV | X |
-| overshoot, high range | 20 to 0.1 mA in 200 ns | 116.8 | 139.7 | 164.0 | mV | X |
-| overshoot, low range | 5 to 0.05 mA in 200 ns | 95.9 | 107.0 | 117.7 | mV | X |
-| settling to within 12 mV, high range, step up | 0.1 to 20 mA, from the edge's end | 2.61 | 3.13 | 3.13 | us | X |
-| settling to within 12 mV, high range, release | 20 to 0.1 mA | 0.61 | 1.04 | 1.46 | us | X |
-| settling to within 12 mV, low range, step up | 0.05 to 5 mA | 5.99 | 7.17 | 7.17 | us | X |
-| settling to within 12 mV, low range, release | 5 to 0.05 mA | 0.53 | 0.65 | 2.35 | us | X |
-| undershoot of a burst, high range | 20-0.1-20 mA, gaps 20 ns to 2 us, from the settled VOUT | 86.1 | 92.3 | 96.7 | mV | X |
-| undershoot of a burst, low range | 5-0.05-5 mA, gaps 20 ns to 2 us | 105.2 | 109.1 | 116.5 | mV | X |
-| line step, high range, 0 mA | VIN 1.5 to 1.95 V and back, 1 us edges, largest move up / down | 119.0 / 111.0 | 129.5 / 119.3 | 141.6 / 149.8 | mV | X |
-| line step, high range, 20 mA | the same | 110.2 / 120.1 | 117.1 / 120.1 | 125.3 / 134.0 | mV | X |
-| line step, low range, 0 mA | the same | 165.9 / 140.4 | 174.9 / 162.3 | 184.3 / 162.3 | mV | X |
-| line step, low range, 5 mA | the same | 159.5 / 131.9 | 167.0 / 143.9 | 171.6 / 195.6 | mV | X |
-| PSRR, high range, 20 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz, VIN at the corner's supply | | 35.7 / 29.7 / 6.5 / 2.3 | | dB | X |
-| PSRR, high range, 20 mA, at 100 kHz | the same | 5.3 | 6.5 | 8.6 | dB | X |
-| PSRR, high range, 0 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz | | 35.5 / 29.6 / 5.5 / 2.3 | | dB | X |
-| PSRR, low range, 5 mA | the same | | 39.0 / 23.3 / 4.3 / 2.4 | | dB | X |
-| PSRR, low range, 0 mA | the same | | 38.7 / 23.0 / 3.1 / 14.0 | | dB | X |
-| quiescent current, high range | no load, mean of a settled transient | 30.5 | 39.8 | 52.6 | uA | X |
-| quiescent current, low range | no load | 11.0 | 14.3 | 19.0 | uA | X |
-| sequencer supply current | 32.768 kHz, static pins, tt Liberty at 1.8 V, routed layout | | 11.3 | | nA | OpenSTA estimate |
-| phase margin, common-gate loop | least over 0 to 20 mA (high) and 0 to 5 mA (low) | 50.8 | 50.8 | 51.7 | deg | X |
-| crossover, common-gate loop | no load, high / low range | 0.96 / 0.27 | 1.12 / 0.32 | 1.38 / 0.38 | MHz | X |
-| phase margin, linking-voltage loop | least over the same loads | 75.3 | 75.5 | 75.5 | deg | X |
-| start-up time | VIN ramped from 0 in 10 us, no load, to within 3 % of VREF | 7.7 | 12.4 | 21.8 | us | X |
-| VOUT move on a range change or reset | 0 and 5 mA, both ways, 4 us clock, and a 2 us reset pulse at 5 mA | 59.9 | 60.2 | 78.5 | mV | X |
-| undershoot, 20 mA as soon as ready | hi rises at 0.1 mA, 2 us clock, 0.1 to 20 mA in 200 ns | 85.9 | 96.1 | 104.7 | mV | X |
-| ready's fall after hi falls | | 1.98 | 2.08 | 2.28 | ns | X |
-| model against transistors, undershoot | high range, 0.1 to 20 mA, tt | | 9.1 | | % | M and X |
-| model, overshoot | high range, 20 to 0.1 mA, tt (transistors 140.4 mV in the same bench) | | 138.6 | | mV | M |
-| model, line step, high range, 20 mA | VIN 1.5 to 1.95 V and back, 1 us edges, tt | | +118.7 / -98.2 | | mV | M |
-| model, line step, high range, 0 mA | the same | | +126.6 / -117.6 | | mV | M |
-| model, line step, low range, 5 mA | the same | | +141.9 / -126.1 | | mV | M |
-| model, line step, low range, 0 mA | the same | | +156.6 / -138.8 | | mV | M |
-| model, PSRR, high range, 20 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz, VIN 1.8 V, tt | | 34.6 / 31.1 / 7.7 / 2.3 | | dB | M |
-| model, PSRR, low range, 5 mA | the same | | 37.8 / 23.6 / 4.9 / 2.8 | | dB | M |
+| VOUT error, DC | high range, 0 to 20 mA, VIN 1.5 V, slow_cold, 40 mismatch samples, no trim | | | 1.14 | % | X |
+| VOUT error, DC, sleep | 0 and 0.5 mA, 40 mismatch samples, slow_cold (1.5 V) and fast_hot (1.95 V) | | | 1.99 | % | X |
+| VOUT error, settled | power-up, load steps and range changes (regulate), worst window | 3.4 | 4.1 | 9.3 | mV | X |
+| \|VOUT - VREF\| at 20 mA | high range, last 2 us before the next load step (regulate) | 2.5 | 4.1 | 9.3 | mV | X |
+| \|VOUT - VREF\| at 5 mA | low range, the same | 0.8 | 3.1 | 7.6 | mV | X |
+| VOUT at rest, sleep | no load (iq) | 1.197 | 1.197 | 1.204 | V | X |
+| dropout | 20 mA, VOUT 1 % below its value at 1.8 V, slow_cold | | | 89.1 | mV | X |
+| undershoot, high range | 0.1 to 20 mA in 200 ns | 84.7 | 91.2 | 97.7 | mV | X |
+| undershoot, low range | 0.05 to 5 mA in 200 ns | 89.9 | 95.1 | 104.7 | mV | X |
+| undershoot, sleep range | 0.01 to 0.5 mA in 200 ns, 5 and 50 us after a release | 129.4 | 140.3 | 159.6 | mV | X |
+| overshoot, high range | 20 to 0.1 mA in 200 ns | 98.2 | 119.7 | 145.2 | mV | X |
+| overshoot, low range | 5 to 0.05 mA in 200 ns | 89.9 | 99.3 | 108.7 | mV | X |
+| overshoot, sleep range | 0.5 to 0.01 mA in 200 ns, 5 us after the step / 50 us after it | 171.9 / 141.7 | 187.3 / 153.1 | 198.1 / 164.2 | mV | X |
+| settling to within 12 mV, high range, step up / release | 0.1 to 20 mA and back, from the edge's end | 1.65 / 0.37 | 2.51 / 0.55 | 2.61 / 0.74 | us | X |
+| settling to within 12 mV, low range, step up / release | 0.05 to 5 mA and back | 4.47 / 2.76 | 5.79 / 3.76 | 5.79 / 4.33 | us | X |
+| settling to within 12 mV, sleep range, step up / release | 0.01 to 0.5 mA and back | 29.0 / 4.4 | 38.6 / 5.3 | 39.7 / 5.9 | us | X |
+| undershoot of a burst, high range | 20-0.1-20 mA, gaps 20 ns to 2 us, from the settled VOUT | 92.9 | 98.1 | 100.3 | mV | X |
+| undershoot of a burst, low range | 5-0.05-5 mA, gaps 20 ns to 2 us | 114.2 | 114.2 | 118.2 | mV | X |
+| line step, high range, 0 mA | VIN 1.5 to 1.95 V and back, 1 us edges, largest move up / down | 71.5 / 59.8 | 72.5 / 62.5 | 72.5 / 63.2 | mV | X |
+| line step, high range, 20 mA | the same | 49.8 / 50.6 | 60.6 / 57.0 | 70.5 / 57.0 | mV | X |
+| line step, low range, 0 mA | the same | 73.6 / 89.6 | 77.5 / 93.9 | 78.0 / 101.8 | mV | X |
+| line step, low range, 5 mA | the same | 59.4 / 65.8 | 70.6 / 77.4 | 81.9 / 83.1 | mV | X |
+| line step, sleep range, 0 mA | the same, edges 50 us apart | 100.9 / 114.7 | 109.1 / 114.7 | 111.4 / 167.3 | mV | X |
+| line step, sleep range, 0.5 mA | the same | 136.5 / 187.5 | 150.7 / 193.4 | 150.7 / 204.3 | mV | X |
+| PSRR, high range, 20 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz, VIN at the corner's supply | | 35.7 / 30.2 / 11.8 / 9.1 | | dB | X |
+| PSRR, high range, 20 mA, at 100 kHz | the same | 11.1 | 11.8 | 13.6 | dB | X |
+| PSRR, high range, 0 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz | | 35.5 / 30.2 / 11.0 / 10.5 | | dB | X |
+| PSRR, low range, 5 mA | the same | | 39.2 / 23.9 / 6.6 / 5.6 | | dB | X |
+| PSRR, low range, 0 mA | the same | | 38.8 / 23.8 / 4.7 / 15.7 | | dB | X |
+| sequencer supply current | 32.768 kHz, static pins, tt Liberty at 1.8 V, routed layout | | 18.5 | | nA | OpenSTA estimate |
+| phase margin, common-gate loop | least over 0 to 20 mA (high), 0 to 5 mA (low) and 0 to 0.5 mA (sleep) | 48.5 | 50.6 | 54.6 | deg | X |
+| crossover, common-gate loop | no load, high / low / sleep range | 0.91 / 0.27 / 0.025 | 1.01 / 0.30 / 0.030 | 1.20 / 0.34 / 0.032 | MHz | X |
+| phase margin, linking-voltage loop | least over the same loads, in sleep at every corner | 53.6 | 54.1 | 65.0 | deg | X |
+| start-up time | VIN ramped from 0 in 10 us, no load, to within 3 % of VREF | 4.7 | 9.6 | 17.3 | us | X |
+| VOUT move on a range change or reset | high and low, 0 and 5 mA, both ways, 4 us clock, and a 2 us reset pulse at 5 mA | 65.7 | 65.7 | 79.3 | mV | X |
+| VOUT move on entering or leaving sleep | 0 and 0.5 mA, both ways, and a reset pulse in sleep at 0.5 mA, 2 us clock | 109.8 | 144.1 | 145.8 | mV | X |
+| undershoot, 20 mA as soon as ready | hi rises at 0.1 mA in the low range, 2 us clock, 0.1 to 20 mA in 200 ns | 86.5 | 91.7 | 98.2 | mV | X |
+| undershoot, 20 mA as soon as ready after sleep | sleep falls with hi high at 0.1 mA, 2 us clock, 0.1 to 20 mA in 200 ns | 91.6 | 91.6 | 131.4 | mV | X |
+| wake time | sleep pin to ready, high range, 2 us clock | 47.0 | 47.0 | 47.0 | us | X |
+| ready's fall after hi falls | | 1.98 | 2.08 | 2.29 | ns | X |
+| leakage of the off pass segments into the gate | gate 0.1 to 1 V below vin | | 0.02 | 8.9 | nA | S |
+| model against transistors, undershoot | high range, 0.1 to 20 mA, tt | | 12.9 | | % | M and X |
+| model, overshoot | high range, 20 to 0.1 mA, tt (transistors 121.3 mV in the same bench) | | 101.2 | | mV | M |
+| model, undershoot, sleep range | 0.01 to 0.5 mA, tt (transistors 140.2 mV in the same bench) | | 112.7 | | mV | M |
+| model, line step, high range, 20 mA | VIN 1.5 to 1.95 V and back, 1 us edges, tt, signed largest move | | -57.3 / -53.9 | | mV | M |
+| model, line step, high range, 0 mA | the same | | -73.3 / -52.6 | | mV | M |
+| model, line step, low range, 5 mA | the same | | -69.7 / -68.7 | | mV | M |
+| model, line step, low range, 0 mA | the same | | -84.4 / -78.6 | | mV | M |
+| model, PSRR, high range, 20 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz, VIN 1.8 V, tt | | 34.6 / 29.2 / 11.4 / 10.4 | | dB | M |
+| model, PSRR, low range, 5 mA | the same | | 37.7 / 23.6 / 7.1 / 7.7 | | dB | M |
 
-The quiescent current is bound at tt by the specification (60 uA high, 20 uA low). It is measured on the whole IP with the sequencer running, once its steps are done and the range has settled, so rangectl's output buffers and the pass segments' drivers are in it. The sequencer runs in Icarus there and draws no current, so its own share is not in the simulated figure. The flow's estimate from the routed layout (the sequencer supply current row) stands for it.
+The off segments' leakage comes from the leak bench, which simulates the pass cell alone (schematic).
+
+### Quiescent current
+
+No load, mean of the last 2 us of a settled transient through the whole IP with the sequencer running, once its steps are done and the range has settled (iq). rangectl's output buffers and the pass segments' drivers are in it. The sequencer runs in Icarus there and draws no current, so its own share is not in the figure; the sequencer supply current row above stands for it.
+
+| range | min | typ | max | limit (at tt) | unit | source |
+|---|---|---|---|---|---|---|
+| high | 31.8 | 41.3 | 54.4 | 60 | uA | X |
+| low | 11.4 | 14.8 | 19.5 | 20 | uA | X |
+| sleep | 1.50 | 1.94 | 2.54 | 2 | uA | X |
+
+The limits bind at tt. The sleep range's 2.54 uA at fast_hot is over the 2 uA that binds at tt, because its weak-inversion lines and the leakage grow with temperature. The bias cell draws 0.78 uA of the sleep range's 1.94 uA at tt (bias_sleep, the cell with its loads alone), and err with its replica and its minimum load (6I, I about 0.12 uA) most of the rest.
 
 ## Plots
 
@@ -108,11 +130,15 @@ Load steps at every corner (X), from the runs of step_hi and step_lo: the step u
 
 ![load steps](step_response.png)
 
+The sleep range's step at every corner (X), from the runs of step_sl: 0.01 to 0.5 mA 50 us after a release (left) and its release 50 us later (right). VOUT climbs back from the step at about 8 mV/us, the rate at which the error stage recharges the Miller and coupling capacitors at I = 0.12 uA.
+
+![sleep step](step_sleep.png)
+
 Loop gain of the common-gate loop (broken at the pass gate) and of the linking-voltage loop (broken at the lvgc input), at no load and full load in both ranges, tt (X), from the runs of loop_cg and loop_lv.
 
 ![loop gain](loop_gain.png)
 
-Supply rejection at tt from the psrr bench on the transistors (X, solid) and from the model (M, dashed, from the model bench's run), at no load and full load in both ranges. The rejection falls to a few dB near 100 kHz, because the regulation's bandwidth, gm(M1) / (2 pi (Cm + Cc)), lies near there, although loop_cg itself crosses over in the MHz. Supply noise above about 10 kHz reaches VOUT with less than 30 dB of rejection, and at 100 kHz with less than 10 dB. At no load the rejection rises again above about 1 MHz.
+Supply rejection at tt from the psrr bench on the transistors (X, solid) and from the model (M, dashed, from the model bench's run), at no load and full load in both ranges. The rejection falls to 5 to 12 dB near 100 kHz, because the regulation's bandwidth, gm(M1) / (2 pi (Cm + Cc)), lies near there, although loop_cg itself crosses over in the MHz. Supply noise above about 10 kHz reaches VOUT with less than 32 dB of rejection, and at 100 kHz with less than 14 dB.
 
 ![PSRR](psrr.png)
 
@@ -122,23 +148,21 @@ VIN steps from 1.5 to 1.95 V and back with 1 us edges at tt, in both ranges at n
 
 ## Range changes
 
-A change of range is asked for on `hi` and carried out by rangectl one step a clock. `hi` passes two flops. When it falls, en3, en2 and en1 drop one clock apart and bias_hi drops last; when it rises, bias_hi rises first and en1, en2 and en3 follow. A segment joins the pass gate through a weak switch over about 1 us before its strong switch closes, and leaves through a weak pull-up over about 1 us. A reversal part way turns back from the step reached.
+A change of range is asked for on `hi` and `sleep` and carried out by rangectl one step a clock. Each pin passes two flops, and `sleep` wins over `hi`. The steps follow the code awake, bias_hi, en1, en2, en3: the high range has all five on, the low range awake alone, and sleep none. Going down, en3, en2 and en1 drop one clock apart, then bias_hi, then awake; going up, the order reverses. A segment joins the pass gate through a weak switch over about 1 us before its strong switch closes, and leaves through a weak pull-up over about 1 us. After each step of awake, either way, the code stays put for 16 clocks, so the sleep loop recovers (about 30 us) even at the least clock period. A reversal part way turns back from the step reached.
 
-| event | clocks after the `hi` edge | at 32.768 kHz |
-|---|---|---|
-| `ready` falls | a few ns after the pin (2.1 ns at tt) | |
-| `hi` through the synchroniser | 1 to 2 | 31 to 61 us |
-| first step (en3 off, or bias_hi on) | 2 to 3 | 61 to 92 us |
-| last step | 5 to 6 | 153 to 183 us |
-| `ready` rises | 7 to 8 | 214 to 244 us |
+| change | clocks from the pin edge to ready | at 32.768 kHz | at the 2 us clock |
+|---|---|---|---|
+| high to low, low to high | 7 to 8 | 214 to 244 us | 15 us (ready_step) |
+| low to sleep, sleep to low | 19 to 20 | 580 to 610 us | |
+| high to sleep, sleep to high | 23 to 24 | 700 to 730 us | 47.0 us (wake) |
 
-`ready` is high only while `hi` asks for the range in place, two clocks after its last step, and while no other request is in the synchroniser. Wait for it before loading more than 5 mA after raising `hi`. With the fastest clock that the sequencer allows (2 us), ready rises 15 us after `hi`, and the table above gives the dip of a 0.1 to 20 mA step at that moment. The clock period must exceed the loop's recovery from one segment step, about 2 us.
+`ready` falls a few ns after a pin edge (2.1 ns at tt) and is high only while the pins ask for the range in place, two clocks after its last step (17 clocks after a step of awake), and while no other request is in the synchronisers. Wait for it before loading more than 5 mA after raising `hi`, or more than 0.5 mA after lowering `sleep`. With the fastest clock that the sequencer allows (2 us), the table of electrical characteristics gives the dip of a 0.1 to 20 mA step at the moment ready rises, from the low range and from sleep.
 
-rst_n is asserted asynchronously and released through two flops. Reset selects the high range, which serves any load, so all three segments join at once, each still through its weak switch. A 2 us reset pulse in the low range at 5 mA moved VOUT by 60.2 mV at tt (77.9 mV at worst, slow_cold). After the release the sequencer walks back to the range that `hi` asks for.
+rst_n is asserted asynchronously and released through two flops. Reset selects the high range with awake high, which serves any load, so all three segments join at once, each still through its weak switch. A 2 us reset pulse in the low range at 5 mA moved VOUT by 65.7 mV at tt (73.6 mV at worst, fast_hot), and one taken in sleep at 0.5 mA by 144.1 mV at tt (139.0 mV at fast_hot), which misses the 120 mV row (Open rows). After the release the sequencer walks back to the range that the pins ask for. A reset is not held: after a reset taken in sleep, awake can fall again 8 clocks later.
 
 ## Model
 
-models/succor.va is the regulator as its equations in Verilog-A, for simulating a chip with the regulator in place of its transistors. It is continuous-time, and runs in DC, AC and transient analyses. Its ports are vin, vout, vref and vss, and the range is chosen by the model card: `succor_hi` joins four pass segments and `succor_lo` one. It keeps the nodes that carry the transient (pass gate, Miller midpoint, x, v1, vdyn, the high-pass outputs and their common-mode levels, the kicked mirror gates, ota_t's kicked tail reference and the pull-up node between M4B and MS), and every device is a current between them: the pass device as an EKV law with its gate capacitance, M1 measured against its replica, M2 as a cascode on vdyn, M3, M4 and the minimum load with their supply slopes, each transient OTA as a pair into a ratioed mirror with its dead band, limit and lag, the release pull-up M4B through MS as the pass law at a share of one segment, dynbias, and lvgc as a single-pole gain with its supply path.
+models/succor.va is the regulator as its equations in Verilog-A, for simulating a chip with the regulator in place of its transistors. It is continuous-time, and runs in DC, AC and transient analyses. Its ports are vin, vout, vref and vss, and the range is chosen by the model card: `succor_hi` joins four pass segments, `succor_lo` one, and `succor_sl` one with the sleep range's bias. It keeps the nodes that carry the transient (pass gate, Miller midpoint, x, v1, vdyn, the high-pass outputs and their common-mode levels, ota_b's kicked mirror gate, dynbias's kicked Xcg source and MD3's diode, ota_t's kicked tail line and held mirror gate, and the pull-up node between M4B and MS), and every device is a current between them: the pass device as an EKV law with its gate capacitance, M1 measured against its replica, M2 as a cascode on vdyn, M3, M4 and the minimum load with their supply slopes, each transient OTA as a pair into a ratioed mirror with its dead band, limit and lag, Xcg as a common-gate EKV law, the release pull-up M4B through MS as the pass law at a share of one segment, and lvgc as a single-pole gain with its supply path.
 
 The cards come from the bench `model` (models/characterise.py), which characterises every block at one corner on the extracted core, fits each parameter from one of its runs (with numpy and scipy), and writes succor_models.spice into its run folder. To use the model:
 
@@ -149,7 +173,7 @@ signoff sim signoff/succor.toml model --corner tt --out build/model_tt
 
 then, in a deck, include build/model_tt/spec/model/tt/succor_models.spice, load the model with `pre_osdi build/model/succor.osdi` in the control block, and instantiate it as `nreg vin vout vref 0 succor_hi`. A range change is a change of card between runs; the model has no sequencer.
 
-On the 0.1 to 20 mA step the model dips 86.0 mV against 94.6 mV on the transistors at tt (9.1 %, against the 25 % row), and doc/model_records.md (`make model-records` on the cells of 7787c37) gives 11.5 % at slow_cold and 5.1 % at fast_hot. On the release of the same step it overshoots 138.6 mV against 140.4 mV on the transistors at tt; doc/design_notes.md (Model) gives 12 % low at fast_hot. Its line steps follow the transistors within 3 mV in the high range, except the step down at 20 mA (22 mV small), and are 10 to 15 % small in the low range; its supply rejection is within 1.4 dB of the psrr bench at 1 kHz to 1 MHz (the electrical characteristics above, and psrr.png and line_transient.png). With comp's coupling units wired as Miller units (tests/faults/comp_coupling.patch on a copy of 7787c37) the model dips 209.5 mV against 237.7 mV on the transistors at tt, so it follows that slip within 12 %. It does not follow a loop that has lost its margin: on the cells of revision 3, with comp's nulling resistor ten times too large, the transistors dipped 142 mV and the model 87 mV (doc/design_notes.md, Model). Its undershoot holds while loop_cg and loop_lv keep their margin on the transistors.
+On the 0.1 to 20 mA step the model dips 79.4 mV against 91.2 mV on the transistors at tt (12.9 %, against the 25 % row). On the release of the same step it overshoots 101.2 mV against 121.3 mV, and on the sleep range's 0.01 to 0.5 mA step it dips 112.7 mV against 140.2 mV, so it is optimistic on every edge by 13 to 20 %. Most of the undershoot's gap comes from the holds on vcm_t and vcm_b that the sleep range's bias brought, which move the model's common-mode nodes more than the transistors' (doc/design_notes.md, Model). Its line steps are within 7 mV of the transistors' size on the steps up and 3 to 15 mV small on the steps down, and its supply rejection within 2 dB from 1 kHz to 1 MHz, except the low range at 5 mA at 1 MHz (7.7 against 5.6 dB). With comp's coupling units wired as Miller units (tests/faults/comp_coupling.patch on a copy of commit f4db357) the model dips 251.2 mV against 241.9 mV on the transistors at tt, so it follows that slip within 4 %. Its undershoot holds while loop_cg and loop_lv keep their margin on the transistors; it was not shown to follow a loop that has lost its margin.
 
 ## Layout
 
@@ -158,30 +182,30 @@ The drawn core is the four leaf cells err, ota_t, ota_b and dynbias, drawn by la
 | cell | area (um2) | LVS | extracted wiring capacitance | ports |
 |---|---|---|---|---|
 | err | 9760.8 | 42 devices and 11 ports match | 639 fF | vin vout vg x v1 vdyn vbn vbp ibn ibp vss |
-| ota_t | 922.0 | 19 devices and 7 ports match | 90 fF | vin inp inn out kick ibn vss |
+| ota_t | 3252.4 | 37 devices and 6 ports match | 363 fF | vin inp inn out ibn vss |
 | ota_b | 741.0 | 14 devices and 7 ports match | 107 fF | vin inp inn out kick ibp vss |
-| dynbias | 492.8 | 22 devices and 6 ports match | 59 fF | vin vop vdyn kick ibn vss |
+| dynbias | 1099.1 | 17 devices and 6 ports match | 70 fF | vin vop vdyn kick ibn vss |
 
-Each port is a met2 pin with its label on the first routing track of its net. The core's own function on the extracted cells (core_function, VOUT error at 0 and 20 mA) is 4.14 / 4.43 / 4.38 mV at tt / slow_cold / fast_hot, against 36 mV. err grew from 8036 to 9761 um2 with MS, the 675 um release device, drawn as three units.
+Each port is a met2 pin with its label on the first routing track of its net. The core's own function on the extracted cells (core_function, VOUT error at 0 and 20 mA) is 4.16 / 4.54 / 4.61 mV at tt / slow_cold / fast_hot, against 36 mV.
 
 ![drawn core](core_layout.png)
 
-The range sequencer goes through the stock OpenROAD flow on sky130hd (flow/run.sh) into a 60 by 60 um die: 0 detailed-route violations, and a worst slack of 0.834 ns at the slow Liberty files (ss, 1.40 V) and 0.202 ns at the fast ones (ff, 1.95 V), with a 50 ns clock and a 5 % derate. The pass device, comp, hpf, lvgc and bias are not drawn. Their sizes are in cells/*.spice, and the whole-circuit benches simulate them from their schematics with estimated wire loads.
+The range sequencer goes through the stock OpenROAD flow on sky130hd (flow/run.sh): 0 detailed-route violations, and a worst slack of 0.938 ns at the slow Liberty files (ss, 1.40 V) and 0.228 ns at the fast ones (ff, 1.95 V), with a 50 ns clock and a 5 % derate. The flow writes one SPEF from one nominal RC model, so both corners are timed on the same parasitics. The pass device, comp, hpf, lvgc and bias are not drawn. Their sizes are in cells/*.spice, and the whole-circuit benches simulate them from their schematics with estimated wire loads.
 
 ## Open rows
 
-Every row of the specification is met in the CI run. core.toml ends in SIGNOFF PASS. succor.toml ends in SIGNOFF OPEN, because the project row line_lo misses at every corner and stands on signoff/pending, so the regulator is not signed off. signoff/pending holds these items:
+Every row of the specification is met in the CI run, and so is every project row of the high and low ranges. core.toml ends in SIGNOFF PASS. succor.toml ends in SIGNOFF OPEN, because four project rows of the sleep range miss and stand on signoff/pending, so the regulator is not signed off. signoff/pending holds these items:
 
 | item | best figure | against | why it stays open |
 |---|---|---|---|
-| line_lo (project row), every corner, extracted core | 165.9 mV at fast_hot; 195.6 mV at slow_cold (5 mA, VIN falling) | 120 mV | four recorded attempts (a hold capacitor of 1 to 4 pF on the ibp_err line, 3 pF kept; the dynbias kick removed; 5.4 or 10.8 pF from vin into x; a common-gate dynbias kick, which met it at tt and slow_cold on the schematic but raised undershoot_lo to 126.6 mV at fast_hot) did not reach it; schematic runs show that the dynbias and ota_t mirror kick capacitors, which hold PMOS gates on vin to VOUT, cause most of it |
-| undershoot_hi_stretch (stretch row) | 102.6 mV at fast_hot | 100 mV | the binding row keeps 43 % of margin; the faster loop and the release path cost 5 mV at fast_hot |
-| psrr_full_load (stretch row) | 8.6 dB at fast_hot, 5.3 dB at slow_cold | 20 dB at 100 kHz | the regulation's bandwidth is still near 100 kHz; 20 dB needs it near 1 MHz |
-| undershoot_lo's margin at the crossings ff_rc_high and ff_hot_low | 113.9 and 111.9 mV (schematic, `make crossings`), met | 108 mV, 10 % under the 120 mV limit | fast devices at 85 C and 1.5 V, outside the three corners; no attempt aimed at these crossings yet |
-| overshoot_hi at the crossing ff_rc_high | 183.5 mV (schematic) | 180 mV | the high-pass and kick capacitors are slowest there; no attempt aimed at it yet |
-| settle_hi and settle_lo at the crossings | 4.59 us (high, ff_rc_high); 9.99 us (ff_rc_high) and 8.43 us (ff_hot_low) (low) | 4 and 8 us | each on the step up, where the recovery runs at (Cm + Cc) / gm(M1) with the capacitors high |
-| line_lo at the crossings | 158.3 to 190.0 mV (schematic) | 120 mV | as line_lo at the corners |
+| undershoot_sleep (project row), every corner | 129.4 mV at slow_cold; 159.6 mV at fast_hot | 120 mV | each sleep edge needs several uA of gate current within about 100 ns, and dynbias's kick node must fall about 100 mV before Xcg, resting on a few nA, moves vdyn; three recorded attempts on the sleep lines within the iq row took it from 165 to 140 mV at tt |
+| overshoot_sleep (project row), every corner | 171.9 mV at slow_cold; 198.1 mV at fast_hot | 120 mV | worst on the release 5 us after the step, when VOUT is still about 50 mV low, because the error stage recharges Cm + Cc at I = 0.12 uA (about 8 mV/us) |
+| line_sleep (project row), every corner | 187.5 mV at slow_cold; 204.3 mV at fast_hot | 120 mV | at 0.5 mA the rising supply fires ota_t and leaves VOUT low for tens of us, and the falling supply then takes it further down |
+| sleep_glitch (project row), tt and fast_hot | 109.8 mV at slow_cold; 145.8 mV at fast_hot | 120 mV | the change from sleep to low and the reset pulse in sleep, both at 0.5 mA, where the sleep loop recovers in tens of us |
+| psrr_full_load (stretch row) | 13.6 dB at fast_hot, 11.1 dB at slow_cold | 20 dB at 100 kHz | the regulation's bandwidth is still near 100 kHz; 20 dB needs it near 1 MHz |
+| settle_hi and settle_lo at the crossing ff_rc_high | 4.05 us (high) and 8.63 us (low), schematic, `make crossings` | 4 and 8 us | each on the step up, where the recovery runs at (Cm + Cc) / gm(M1) with the capacitors high |
+| the sleep rows at the crossings | as at the corners | | as at the corners |
 | strong switch of the pass segments at slow_cold | 12 ns as built, 6 ns at best of three recorded attempts | 2 ns, an aim of the plan that no row binds | an lvt PMOS side meets it but leaks 0.2 to 1.6 uA into the gate at fast_hot |
-| review findings R19 to R22 and R26 to R29 | not built | | they belong to the sleep range, the on-chip reference and the drawn pass device, which are later steps of the plan |
+| the trimmed on-chip reference, and review findings R20 to R22, R27 to R29, R34 (its reference half), R35, R38 and R39 | not built | | they belong to the on-chip reference and the drawn pass device, which are later steps of the plan |
 
 The attempts and figures are in doc/design_notes.md, doc/crossings.md and doc/design_review.rst.
