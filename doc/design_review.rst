@@ -277,4 +277,4 @@ Revision 5 planned the sleep range (B) and the trimmed reference (C) on the buil
      - minor
      - Each bench's time is recorded; no long ramp moved to a make target.
      - the CI log's time.
-     - The CI run of 10ea9dd took 25 min 40 s in all on 8 cores, with the spec stage at 820 s. At one corner under load, sleep_glitch takes about 130 s, wake about 100 s, iq about 80 s, bias_sleep about 75 s, step_sl about 60 s and the model bench about 4 minutes (tt only).
+     - The CI run of 10ea9dd took 25 min 40 s in all on 8 cores, with the spec stage at 820 s. At one corner in that run (from the run folders' file times, on 8 shared cores): sleep_glitch 122 to 137 s, line 98 to 112 s, wake 89 to 99 s, regulate about 90 s, ready_step 61 to 69 s, iq about 55 s, bias_sleep 46 to 61 s, step_sl 44 to 48 s, and the model bench 183 s (tt only). sleep_glitch, line, wake, regulate and the model bench take more than the plan's 60 s at one corner and are not split yet.
