@@ -76,7 +76,7 @@ Every figure below comes from `signoff run signoff/succor.toml` and `signoff run
 | flow_slack_slow, setup and hold, 5 % derate | at least 0 ns | 0.938 ns | | | met |
 | flow_slack_fast, setup and hold, 5 % derate | at least 0 ns | 0.228 ns | | | met |
 
-succor.toml ends in SIGNOFF OPEN, not SIGNOFF PASS, so the regulator as a whole is not signed off. Every row of the specification and every binding project row of the high and low ranges is met, and line_lo, which missed at every corner in revision 4, is met since the kick capacitors land on vss-referenced nodes (How it works). Four rows of the new sleep range miss: undershoot_sleep, overshoot_sleep, line_sleep and sleep_glitch. Each stands on signoff/pending as succor:spec:ROW with its best figure and the three recorded attempts of doc/design_notes.md (Sleep transient), so signoff prints it as open rather than failed. The sleep range's transient path is starved at its sleep currents: each sleep edge needs several uA of gate current within about 100 ns, and VOUT's climb back after a step runs at about I / (Cm + Cc), near 8 mV/us with I = 0.12 uA, so a release 5 us after a step starts from a VOUT that is still about 50 mV low. The stretch row psrr_full_load misses (11.1 to 13.6 dB against 20, up from 5.3 to 8.6 dB in revision 4) and is on signoff/pending too, while the stretch row undershoot_hi_stretch is now met (97.7 mV at fast_hot against 100). core.toml ends in SIGNOFF PASS. The planted faults are caught in the same run: comp_coupling.patch by undershoot_hi (214.7 to 263.4 mV), replica_ratio.patch by vout_error (7.9 to 9.8 %), cm_awake.patch by vcm_awake (352.4 to 528.8 mV), ready_early.patch by logic_bench (832 mismatches), and shared_well.patch by LVS of err.
+succor.toml ends in SIGNOFF OPEN, not SIGNOFF PASS, so the regulator as a whole is not signed off. Every row of the specification and every binding project row of the high and low ranges is met, and line_lo, which missed at every corner in revision 4, is met since the kick capacitors land on vss-referenced nodes (How it works). Four rows of the new sleep range miss: undershoot_sleep, overshoot_sleep, line_sleep and sleep_glitch. Each stands on signoff/pending as succor:spec:ROW with its best figure, so signoff prints it as open rather than failed; three recorded attempts on the sleep lines (doc/design_notes.md, Sleep transient) brought the first three down, and none has aimed at sleep_glitch yet. The sleep range's transient path is starved at its sleep currents: each sleep edge needs several uA of gate current within about 100 ns, and VOUT's climb back after a step runs at about I / (Cm + Cc), near 8 mV/us with I = 0.12 uA, so a release 5 us after a step starts from a VOUT that is still about 50 mV low. The stretch row psrr_full_load misses (11.1 to 13.6 dB against 20, up from 5.3 to 8.6 dB in revision 4) and is on signoff/pending too, while the stretch row undershoot_hi_stretch is now met (97.7 mV at fast_hot against 100). core.toml ends in SIGNOFF PASS. The planted faults are caught in the same run: comp_coupling.patch by undershoot_hi (214.7 to 263.4 mV), replica_ratio.patch by vout_error (7.9 to 9.8 %), cm_awake.patch by vcm_awake (352.4 to 528.8 mV), ready_early.patch by logic_bench (832 mismatches), and shared_well.patch by LVS of err.
 
 iq runs the whole IP and averages each range once the sequencer has finished its steps and the range has settled, sleep last, so rangectl's output buffers and the segment drivers are in the figure. Icarus draws no supply current, so the sequencer's own share is not, and the flow's report_power estimate stands for it (18.5 nA at tt in the same run). The specification binds iq_hi and iq_lo at tt only, and the project row iq_sleep binds the sleep range at tt as well. The project rows iq_hi_corners and iq_lo_corners hold the same limits at every corner, and iq prints iq_sleep at every corner: 2.54 uA at fast_hot, over the 2 uA that binds at tt, where most of the sleep budget is leakage and weak-inversion current that grows with temperature. The sleep range's 1.94 uA at tt is almost all err with its replica and minimum load (6I, I = 0.12 uA) and the bias cell (0.78 uA alone in the bias_sleep bench). A bias_start_slow of 0 us means that the ibn_err line was already within 5 % of its final value when the 1 ms ramp ended. The logic and flow rows are judged once, at tt, because they have no circuit corner: the logic bench runs Icarus, and the flow times its own slow and fast Liberty files (ss at 1.40 V and ff at 1.95 V, each at -40 and 100 C).
 
