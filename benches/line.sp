@@ -17,8 +17,7 @@ iload vout 0 dc 0
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.xopen.vbp) v(xdut.xopen.vdyn) v(xdut.xopen.kick_dyn) v(xdut.xopen.kick_ota)
-+ v(xdut.xopen.ibn_ota)
+save v(vout)
 
 * each case: the largest move of VOUT, either way, from its level before each edge until the
 * next edge or the end; the worst of each range is kept as a variable across the runs
@@ -69,6 +68,7 @@ end
 * path's nodes are printed with each case (M4B's largest VSG, vdyn's peak, and each kicked
 * node's largest move from its level before an edge)
 alter eawake gain = 0
+save v(vin) v(xdut.xopen.vbp) v(xdut.xopen.vdyn) v(xdut.xopen.kick_dyn) v(xdut.xopen.kick_ota) v(xdut.xopen.ibn_ota)
 alter @vsupply[pwl] = [ 0 1.5 10u 1.5 11u 1.95 60u 1.95 61u 1.5 ]
 set worst_sleep = 0
 foreach load 0 500
