@@ -15,8 +15,17 @@ import numpy as np
 HIGH_LOADS_UA = (0, 100, 1000, 5000, 20000)
 LOW_LOADS_UA = (0, 50, 1000, 5000)
 SLEEP_LOADS_UA = (0, 5, 50, 500)
-CASES = (tuple(f"hi_{load}ua" for load in HIGH_LOADS_UA) + tuple(f"lo_{load}ua" for load in LOW_LOADS_UA)
-         + tuple(f"sl_{load}ua" for load in SLEEP_LOADS_UA))
+# loop_cg's least margin in the high range lies between these loads
+HIGH_LIGHT_LOADS_UA = (150, 200, 250, 300, 400)
+
+
+def cases(light=False):
+    high = sorted(HIGH_LOADS_UA + (HIGH_LIGHT_LOADS_UA if light else ()))
+    return (tuple(f"hi_{load}ua" for load in high) + tuple(f"lo_{load}ua" for load in LOW_LOADS_UA)
+            + tuple(f"sl_{load}ua" for load in SLEEP_LOADS_UA))
+
+
+CASES = cases()
 
 
 class MeasureError(Exception):
@@ -149,8 +158,9 @@ def main(directory, cases=CASES):
 
 
 if __name__ == "__main__":
+    arguments = [word for word in sys.argv[1:] if word != "--light-loads"]
     try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
+        main(os.environ.get("SIGNOFF_DIR") or arguments[0], cases=cases("--light-loads" in sys.argv[1:]))
     except (MeasureError, IndexError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         sys.exit(1)

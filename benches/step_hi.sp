@@ -21,15 +21,6 @@ iload vout 0 pwl(0 0.1m 15u 0.1m 15.2u 20m
 + 66u 20m 66.2u 0.1m 68.2u 0.1m 68.4u 20m
 + 80u 20m 80.2u 0.1m)
 
-* sampling marks
-* The dip lasts 20 to 40 ns, and a 20 ns time step missed up to 8 mV of it. These sources
-* only place a time point every 2 ns for 300 ns after each load rise.
-vmark1 mark1 0 pulse(0 1 15u 2n 2n 0 4n 75)
-vmark2 mark2 0 pulse(0 1 30.22u 2n 2n 0 4n 75)
-vmark3 mark3 0 pulse(0 1 42.3u 2n 2n 0 4n 75)
-vmark4 mark4 0 pulse(0 1 54.7u 2n 2n 0 4n 75)
-vmark5 mark5 0 pulse(0 1 68.2u 2n 2n 0 4n 75)
-
 * boost current and headroom
 * A copy of M3B (same size) sees vbn at its gate and x at its drain, so the boost current and
 * its saturation voltage read the same on the schematic and on the extracted core.
@@ -41,7 +32,7 @@ xcopy copy_drain copy_gate 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=5 ad=3.0
 set num_threads=1
 save v(vout) v(xdut.xopen.vbn) v(xdut.xopen.x) v(xdut.xopen.vdyn)
 + @m.xcopy.msky130_fd_pr__nfet_01v8[id] @m.xcopy.msky130_fd_pr__nfet_01v8[vdsat]
-tran 2n 100u 0 20n
+tran 1n 100u 0 2.5n
 
 * VOUT for the datasheet's plot
 wrdata vout.txt v(vout)

@@ -555,8 +555,8 @@ STEP_DROPPED = ("ecopy_gate", "ecopy_drain", "xcopy")
 
 
 def step_lines(step, path=None):
-    """The sources, load and first sampling mark of the step's deck, with its load cut after the
-    first release."""
+    """The sources and load of the step's deck, and its first sampling mark where it has marks,
+    with its load cut after the first release."""
     path, load = path or os.path.join(ROOT, "benches", step.deck), f"{step.rise} {step.release})"
     with open(path) as handle:
         netlist = handle.read().split("\n.control")[0]
@@ -590,7 +590,7 @@ def run_step(corner, model, name="hi"):
     else:
         body = [f".include {os.path.join(ROOT, 'cells', 'ldo.spice')}",
                 f".include {os.path.join(ROOT, 'benches', 'harness.spice')}"] + lines
-    control = [f"tran 2n {step.stop:.6g} 0 20n", f"wrdata {tag}.txt v(vout)"]
+    control = [f"tran 1n {step.stop:.6g} 0 2.5n", f"wrdata {tag}.txt v(vout)"]
     (path,) = simulate(corner, tag, f"load step and release, {name} range", body, control, model=model)
     time, (vout,) = fitting.read_columns(path, 1)
     np.savetxt(os.path.join(corner.directory, f"{tag}.csv"), np.column_stack([time, vout]), fmt=["%.6e", "%.6f"],

@@ -130,3 +130,25 @@ def test_missing_and_garbled_input_fail(tmp_path):
         loopgain.read_case(str(tmp_path), "grid")
     with pytest.raises(loopgain.MeasureError):
         loopgain.main(str(tmp_path), cases=("hi_0ua",))
+
+
+def test_light_loads_join_the_high_range_in_order():
+    plain, light = loopgain.cases(), loopgain.cases(light=True)
+    assert plain == loopgain.CASES
+    high = [case for case in light if case.startswith("hi_")]
+    assert high == ["hi_0ua", "hi_100ua", "hi_150ua", "hi_200ua", "hi_250ua", "hi_300ua", "hi_400ua",
+                    "hi_1000ua", "hi_5000ua", "hi_20000ua"]
+    assert [case for case in light if not case.startswith("hi_")] == [case for case in plain if not case.startswith("hi_")]
+
+
+def test_missing_light_load_fails(tmp_path):
+    loop = two_pole(FREQUENCY, 1e4, 100, 1e6)
+    ones = np.ones_like(FREQUENCY)
+    # voltage injection gives T_v = loop; the current goes almost all into x, as into a gate
+    v_columns = np.column_stack([FREQUENCY, -loop.real, -loop.imag, FREQUENCY, ones, 0 * ones])
+    i_columns = np.column_stack([FREQUENCY, -1e-6 * ones, 0 * ones])
+    for case in loopgain.cases():
+        write_case(tmp_path, case, FREQUENCY, v_columns, i_columns)
+    loopgain.main(str(tmp_path), cases=loopgain.cases())
+    with pytest.raises(loopgain.MeasureError, match="hi_150ua"):
+        loopgain.main(str(tmp_path), cases=loopgain.cases(light=True))

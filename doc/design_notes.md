@@ -379,6 +379,22 @@ The +6.6 mV mean at slow_cold is systematic. At 1.5 V the XDP diode holds the ib
 
 **Dropout sweep too short for fast devices.** At the crossing ff_hot_low (ff, 85 C) the dropout bench found no point where VOUT had fallen 1 %, because its sweep stopped at VIN = 1.25 V and fast devices hold 20 mA closer than that. The sweep now runs down to 1.15 V, and `signoff sim crossings/crossings.toml dropout --corner ff_hot_low --schematic` gives 43.4 mV.
 
+**Step dips between time points.** step_hi and step_lo ran with a largest time step of 20 ns and pulse sources (vmark1 to vmark5) that were meant to place a time point every 2 ns after each load rise. They placed none: near the dip the points stayed about 10 ns apart, and the low range's dip is about 15 ns wide at its bottom, so undershoot_lo read 6 to 7 % low. Both decks and the model bench's step (on the model and on the transistors) now run with a largest step of 2.5 ns, and the marks are gone. On the extracted core of 2f41909 undershoot_lo went from 95.1 / 89.9 / 104.7 to 101.6 / 95.0 / 112.1 mV at tt / slow_cold / fast_hot, and burst_lo from 114.2 / 115.8 / 118.2 to 121.5 / 123.7 / 125.2 mV, over its 120 mV at every corner. Each step bench now takes about 3 minutes at one corner instead of 30 s.
+
+**Light loads of the common-gate loop.** loop_cg swept the high range at 0, 0.1, 1, 5 and 20 mA, but its least margin lies between 0.15 and 0.4 mA, where the pass device's pole has moved up to the error stage's. The high range now adds 0.15, 0.2, 0.25, 0.3 and 0.4 mA (loopgain.py --light-loads), and on the cells of 2f41909 the least margin at tt fell from 50.6 deg (0.1 mA) to 47.5 deg (0.2 mA).
+
+**Crossings on the schematic.** `make crossings` ran every cell from its schematic, so the drawn core's wiring never reached the crossings, and it had no corner with slow transistors at high supply and 85 C. crossings.toml now simulates err, ota_t, ota_b and dynbias from their extracted layout and adds ss_hot_rc_high (ss, 1.95 V, 85 C, resistors and capacitors high) and ff_hot_low_rc_high (ff, 1.5 V, 85 C, high). With these benches the cells of 2f41909 miss two rows at the crossings (`signoff sim crossings/crossings.toml BENCH --corner C`):
+
+| row | crossing | figure | limit |
+|---|---|---|---|
+| undershoot_lo | ff_hot_low | 121.7 mV | 120 |
+| undershoot_lo | ff_rc_high | 121.7 mV | 120 |
+| undershoot_lo | ff_hot_low_rc_high | 126.8 mV | 120 |
+| pm_cg | ss_hot_rc_high | 43.9 deg (0.2 mA) | 45 |
+| pm_cg | ss_rc_low | 42.8 deg (0.25 mA) | 45 |
+
+burst_lo missed at the same three fast crossings (135.6 to 146.9 mV), and settle_lo at ff_rc_high and ff_hot_low_rc_high (8.77 and 8.75 us against 8). The cause was the drawn dynbias (Drawn core, MD3's diode node in the drawn dynbias).
+
 ## Model
 
 models/succor.va is the regulator as its equations, one module with the ports vin, vout, vref and vss. OpenVAF compiles it (`make model`) into build/model/succor.osdi, which ngspice 45 loads with `pre_osdi` in a deck's control block (a `.pre_osdi` line is not a netlist command there). The range is chosen by the model card: `succor_hi` joins four pass segments, `succor_lo` and `succor_sl` one, and each card carries the currents, delays and capacitances of its own range. `succor_sl` is the sleep range, characterised with awake, bias_hi and en1 to en3 low.
