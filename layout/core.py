@@ -14,12 +14,17 @@ LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/
 # Placement, bottom row first. A row is "n" (substrate) or "p" (n-well); each group of a "p" row
 # gets its own well, tied to the group's body net. A name listed k times is drawn as k parallel
 # units of 1/k of its width. "dummy" copies the nearest device of its group, with every
-# terminal on the group's body net.
+# terminal on the group's body net. A row's optional third entry orders the tracks of its
+# channel from the row up; other nets follow in the order their straps appear.
 PLACEMENT = {
+    # MD3's diode node is kept short and away from vdyn: Xcg sits under the p row, and vin
+    # runs between the diode and vdyn tracks.
     "dynbias": [
-        ("n", [["dummy", "Xsink1", "Xref1", "Xsink2", "Xsink3", "Xref2", "Xsink4", "dummy"],
-               ["Xmd4_1", "Xmd4_2", "Xmd4_3", "Xmd4_4"], ["Xcg"], ["Xmd1"]]),
-        ("p", [["dummy", "Xmd2_1", "Xmd2_2", "Xmd3", "Xmd2_3", "Xmd2_4", "dummy"]]),
+        ("n", [["Xcg"], ["Xmd1"], ["Xmd4_1", "Xmd4_2", "Xmd4_3", "Xmd4_4"],
+               ["dummy", "Xsink1", "Xref1", "Xsink2", "Xsink3", "Xref2", "Xsink4", "dummy"]],
+         ["ibn", "vop", "vdyn", "vss", "kick", "diode"]),
+        ("p", [["dummy", "Xmd2_1", "Xmd2_2", "Xmd3", "Xmd2_3", "Xmd2_4", "dummy"]],
+         ["diode", "vin", "vdyn"]),
     ],
     "ota_t": [
         ("n", [["dummy", "Xtail1", "Xpull1", "Xtail2", "Xref", "Xtail3", "Xpull2", "Xtail4", "dummy"]]),
@@ -247,7 +252,7 @@ def draw_cell(name, layers):
 
     # every instance placed, nothing else
     placed = {}
-    for _, groups in rows:
+    for _, groups, *_ in rows:
         for group in groups:
             for entry in group:
                 if entry.lower() != "dummy":
@@ -261,7 +266,7 @@ def draw_cell(name, layers):
     substrate = None
     channels = []
     y = 0
-    for kind, groups in rows:
+    for kind, groups, *order in rows:
         tap_top = y + TAP
         y_row = tap_top + TAP_GAP
         x = 0
@@ -319,10 +324,12 @@ def draw_cell(name, layers):
                             diff_right + LVT_ENCLOSURE, diff_top + LVT_ENCLOSURE)
             x = tap_right + WELL_GAP + 2 * WELL_ENCLOSURE
 
-        nets = []
+        nets = list(order[0]) if order else []
         for _, net, _ in row_straps:
             if net not in nets:
                 nets.append(net)
+        if len(nets) != len({net for _, net, _ in row_straps}):
+            sys.exit(f"core.py: {name}: the track order {order[0]} names a net that the row does not use")
         base = row_top + CHANNEL_MARGIN
         tracks = {net: base + index * TRACK_PITCH for index, net in enumerate(nets)}
         channels.append((row_straps, tracks))

@@ -68,3 +68,49 @@ def test_split_that_does_not_divide_fails(tmp_path):
     result = draw(project, "err")
     assert result.returncode != 0
     assert "XM1" in result.stderr
+
+
+def edit_layout(project, old, new):
+    path = project / "layout" / "core.py"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def label_y(project, cell, net):
+    script = ("import sys, klayout.db as db\n"
+              "layout = db.Layout()\n"
+              "layout.read(sys.argv[1])\n"
+              "top = layout.top_cell()\n"
+              "for index in layout.layer_indexes():\n"
+              "    for shape in top.shapes(index).each():\n"
+              "        if shape.is_text() and shape.text.string == sys.argv[2]:\n"
+              "            print(shape.text.trans.disp.y * layout.dbu)\n")
+    result = subprocess.run([PYTHON_EXE, "-c", script, str(project / "build" / "gds" / f"{cell}.gds"), net],
+                            capture_output=True, text=True, check=True)
+    (value,) = {float(line) for line in result.stdout.split()}
+    return value
+
+
+DYNBIAS_ORDER = '["diode", "vin", "vdyn"]'
+
+
+def test_track_order_sets_the_channel(tmp_path):
+    project = copy_project(tmp_path)
+    assert draw(project, "dynbias").returncode == 0
+    middle = label_y(project, "dynbias", "vin")
+    edit_layout(project, DYNBIAS_ORDER, '["vin", "diode", "vdyn"]')
+    assert draw(project, "dynbias").returncode == 0
+    assert abs(middle - label_y(project, "dynbias", "vin") - 0.6) < 1e-6
+    edit_layout(project, '["vin", "diode", "vdyn"]', '["diode", "vdyn", "vin"]')
+    assert draw(project, "dynbias").returncode == 0
+    assert abs(label_y(project, "dynbias", "vin") - middle - 0.6) < 1e-6
+
+
+def test_track_order_with_a_net_the_row_lacks_fails(tmp_path):
+    project = copy_project(tmp_path)
+    edit_layout(project, DYNBIAS_ORDER, '["diode", "vin", "vdyn", "vbn"]')
+    result = draw(project, "dynbias")
+    assert result.returncode != 0
+    assert "vbn" in result.stderr
+    assert not (project / "build" / "gds" / "dynbias.gds").exists()

@@ -345,6 +345,35 @@ An lvt PMOS meets the 2 ns aim, but even at L 1 the three segments that are off 
 
 **Wiring capacitance of the OTAs slows the undershoot boost.** As a what-if, the schematic run folder of `signoff sim signoff/succor.toml step_hi --corner tt` was rerun by hand with ngspice after its err, ota_t, ota_b and dynbias were replaced by the netlists that `signoff run signoff/core.toml` extracted. With met1 columns at the right edge joining the channels, undershoot_mv was 274.1 against 254.7 on the schematic, and vbn crossed 0.5 V at 38.8 ns against 30.4 ns. Without the extracted wiring capacitors the same run gave 254.8 mV, so the finger binning above does not matter here, and without only err's wiring capacitors 272.2 mV, so the loss sits in the OTAs and dynbias. The columns are now met3 and stand where a net's tracks overlap, which took ota_b's out node from 21.9 to 18.4 fF of wiring and its mirror node left from 23.7 to 19.1 fF. The same what-if then gave 268.7 mV and 36.9 ns. Wider track spacing (0.6 um) changed these nodes by under 1 fF, so the rest is the straps and the tracks' own area.
 
+**MD3's diode node in the drawn dynbias.** With the step benches at a 2.5 ns step and the crossings on the extracted core (Benches), undershoot_lo missed at three fast crossings and pm_cg at two slow ones. Taking dynbias alone from its schematic gave 107.3 mV at ff_hot_low and 46.6 deg at ss_rc_low, so the loss sat in its layout. Most of it was the diode node of MD3, whose five gates of 0.5 x 0.5 um are kept light on purpose. Xcg stood at the far right of the n row, 40 um from MD3 and MD2, so the node ran about 54 um of met2 beside vdyn's track and took 14.5 fF of wiring, 5.5 fF of it to vdyn. vdyn moves against the diode node, so that coupling acts as a Miller capacitance. The node then followed Xcg's kick more slowly, and vdyn and M2's gate lagged both in the step and in the loop at light load.
+
+We drew Xcg and MD1 at the left of the n row, under MD3 and MD2, and gave layout/core.py a track order for a row's channel. In the p channel the diode track is nearest the row, with vin between it and vdyn. In the n channel the kick track is kept off ibn, which is Xcg's gate, and the diode track is the top one, so its met3 column is short. Figures are from `signoff sim crossings/crossings.toml step_lo` or `loop_cg` (extracted core), and by hand from the run folder with the named extracted capacitors removed:
+
+| dynbias | diode wiring | undershoot_lo, ff_hot_low / ff_rc_high / ff_hot_low_rc_high | burst_lo, ff_hot_low_rc_high | pm_cg, ss_hot_rc_high / ss_rc_low |
+|---|---|---|---|---|
+| as drawn before | 14.5 fF (5.5 to vdyn) | 121.7 / 121.7 / 126.8 mV | 146.9 mV | 43.9 / 42.8 deg |
+| Xcg under the p row, vin between the diode and vdyn tracks | 8.2 fF (0.9) | 114.7 / 114.0 / 118.5 mV | 132.7 mV | 46.2 / 45.3 deg |
+| the same, kick track off ibn, diode track on top (kept) | 7.9 fF (0.9) | 113.8 / 112.9 / 117.7 mV | 130.3 mV | 46.3 / 45.4 deg |
+| kept, by hand without the diode node's wiring | 0 | 114.6 mV at ff_hot_low_rc_high | 125.4 mV | 46.8 deg at ss_rc_low |
+| kept, by hand without any wiring of dynbias | 0 | 112.3 mV at ff_hot_low_rc_high | 123.1 mV | 46.8 deg at ss_rc_low |
+
+The diode node's remaining 7.9 fF is mostly the straps of MD2's gates beside their own sources and drains, and Xcg's drain strap beside its source, so a change of the drawing script for every cell would be needed to move more of it.
+
+We then tried sizes that the drawn node can carry, by hand in the same run folders (extracted wiring of the second row, ff_hot_low_rc_high and ss_rc_low). iq_lo is from the run folder of `signoff sim signoff/succor.toml iq --corner fast_hot`, 19.47 uA as drawn:
+
+| sinks, MD2 units | undershoot_lo | burst_lo | pm_cg at ss_rc_low | iq_lo at fast_hot |
+|---|---|---|---|---|
+| 4, 4 (kept) | 118.5 mV | 132.7 mV | 45.5 deg | 19.47 uA |
+| 5, 4 | 114.0 mV | 126.3 mV | 46.5 deg | 20.01 uA |
+| 6, 4 | 109.7 mV | 123.1 mV | 47.7 deg | 20.30 uA |
+| 6, 3 | 116.7 mV | 131.5 mV | 50.1 deg | 19.95 uA |
+| 5, 3 (the same current as 4, 4) | 120.0 mV | 133.6 mV | | |
+| 8, 2 | 121.9 mV | 139.1 mV | | |
+
+MD2 and MD3 at W 0.42 (119.1 mV), at L 0.35 (118.7 mV) or both (118.5 mV), and Xcg with half its drain area (118.6 mV), changed nothing. Only more current in the diode node helps the step, and every such step of current puts iq_lo at fast_hot within 50 nA of its 20 uA row or over it. With the kept layout, 5 sinks and 3 MD2 units gave 119.3 mV and 49.0 deg, and 4 and 3 gave 124.5 mV and 48.0 deg, so no iq-neutral ratio buys both rows. The sizes stay as they were.
+
+On the cells of this change, `signoff sim signoff/succor.toml BENCH --corner C` gives undershoot_lo 92.4 / 87.3 / 103.4 mV, burst_lo 112.2 / 110.8 / 116.6 mV, undershoot_hi 84.1 / 77.3 / 94.0 mV and pm_cg 49.6 / 50.2 / 50.3 deg at tt / slow_cold / fast_hot. burst_lo still misses at the fast crossings and settle_lo at the two with slow passives (doc/crossings.md).
+
 ## VOUT error over mismatch
 
 **The worst sample sat at 2.67 % against 3 %.** `signoff sim signoff/succor.toml vout_err --corner slow_cold --samples 40` (schematic) gave 2.67 % at sample 34, an offset flat over load, with the 40 samples at a mean of +6.9 mV and a sigma of 7.8 mV. We split each sample's error at no load with an operating point of the same deck and seed (the run.sp of each sample folder, its control block replaced by `op` and prints of node voltages and device currents, thresholds and gm). VOUT - VREF is the lvgc offset (v1 - VREF) plus the M1 to ML6 difference (VOUT - v1). The latter splits into a threshold term, |Vth(M1)| - |Vth(ML6)|, and a current term, (I(M1) - I(ML6)) / gm. At DC M1 carries I(M3) - I(M4), and ML6 carries I(ML7), so the current term is set by M3/ML7 and M4/ML7.
