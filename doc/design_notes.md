@@ -372,7 +372,7 @@ We then tried sizes that the drawn node can carry, by hand in the same run folde
 
 MD2 and MD3 at W 0.42 (119.1 mV), at L 0.35 (118.7 mV) or both (118.5 mV), and Xcg with half its drain area (118.6 mV), changed nothing. Only more current in the diode node helps the step, and every such step of current puts iq_lo at fast_hot within 50 nA of its 20 uA row or over it. With the kept layout, 5 sinks and 3 MD2 units gave 119.3 mV and 49.0 deg, and 4 and 3 gave 124.5 mV and 48.0 deg, so no iq-neutral ratio buys both rows. The sizes stay as they were.
 
-On the cells of this change, `signoff sim signoff/succor.toml BENCH --corner C` gives undershoot_lo 92.4 / 87.3 / 103.4 mV, burst_lo 112.2 / 110.8 / 116.6 mV, undershoot_hi 84.1 / 77.3 / 94.0 mV and pm_cg 49.6 / 50.2 / 50.3 deg at tt / slow_cold / fast_hot. burst_lo still misses at the fast crossings and settle_lo at the two with slow passives (doc/crossings.md).
+On the cells of this change, `signoff sim signoff/succor.toml BENCH --corner C` gives undershoot_lo 92.4 / 87.3 / 103.4 mV, burst_lo 112.2 / 110.8 / 116.6 mV, undershoot_hi 84.1 / 77.3 / 94.0 mV and pm_cg 49.6 / 50.2 / 50.3 deg at tt / slow_cold / fast_hot. `make crossings` on the same cells (extracted core, doc/crossings.md) meets undershoot_lo (117.7 mV at worst, ff_hot_low_rc_high) and pm_cg (45.35 deg at worst, ss_rc_low, 0.25 mA) at all six crossings. burst_lo still misses at ff_hot_low, ff_hot_low_rc_high and ss_hot_rc_high (130.7, 130.3 and 123.1 mV, from 139.9, 146.9 and 140.7 mV before), and overshoot_lo at ss_hot_rc_high (120.6 mV, from 121.4 mV). The settling misses at ff_rc_high and ff_hot_low_rc_high are as before (settle_hi 4.10 and 4.18 us, settle_lo 8.76 and 8.75 us).
 
 ## VOUT error over mismatch
 
