@@ -336,7 +336,7 @@ def characterise_path(corner, name):
 
     # M3B saturation against x, so that the limit is that of a saturated M3B
     x, sink_only = schedule.window("sink", time, into_x)
-    _, with_boost = schedule.window("boost", time, into_x)
+    (with_boost,) = schedule.window_at("boost", x, time, into_x)
     params["sink_vdsat"], _ = fitting.fit_knee(x, -sink_only)
     params["m3b_vdsat"], _ = fitting.fit_knee(x, sink_only - with_boost)
     at_x = 1 - math.exp(-0.3 / params["m3b_vdsat"])

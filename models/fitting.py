@@ -471,3 +471,12 @@ class Schedule:
                 swept = start + (stop - start) * (time[keep] - begin) / self.ramp
                 return (swept,) + tuple(np.asarray(vector)[keep] for vector in vectors)
         raise FitError(f"no window {label}")
+
+    def window_at(self, label, swept, time, *vectors):
+        """Each vector along the ramp of window `label`, at the swept values of another window.
+        The solver places its own time points in each window, so two windows seldom share them."""
+        own, *seen = self.window(label, time, *vectors)
+        swept = np.asarray(swept, dtype=float)
+        if swept.min() < own.min() - 1e-9 or swept.max() > own.max() + 1e-9:
+            raise FitError(f"{label}: the swept values reach outside its ramp")
+        return tuple(np.interp(swept, own, vector) for vector in seen)

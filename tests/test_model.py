@@ -497,6 +497,24 @@ def test_schedule_round_trip():
         schedule.window("third", time, wave_a)
 
 
+def test_window_at_another_windows_points():
+    schedule = fitting.Schedule({"vx": 0.0})
+    schedule.add("sink", "vx", 0.0, 0.5)
+    schedule.add("boost", "vx", 0.0, 0.5)
+    period = schedule.settle + schedule.ramp
+    # fewer time points in the second window, and a vector that doubles the swept value there
+    time = np.concatenate([np.linspace(0, period, 3001), np.linspace(period, 2 * period, 1201)[1:]])
+    pwl = [float(word) for word in schedule.pwl("vx")[4:-1].split()]
+    wave = np.interp(time, pwl[0::2], pwl[1::2])
+    vector = np.where(time > period, 2 * wave, wave)
+    x, first = schedule.window("sink", time, vector)
+    (second,) = schedule.window_at("boost", x, time, vector)
+    assert len(second) == len(x) != len(schedule.window("boost", time, vector)[0])
+    assert np.allclose(second, 2 * x, atol=1e-3) and np.allclose(first, x, atol=1e-3)
+    with pytest.raises(FitError):
+        schedule.window_at("boost", x + 1.0, time, vector)
+
+
 def test_open_regulator_drops_and_joins():
     body = characterise.open_regulator(drop=("xpass", "xcomp"))
     assert not any(line.startswith(("xpass", "xcomp")) for line in body)
