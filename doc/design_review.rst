@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (architecture revision 2) was reviewed before any design work by reviewers who had only the specification and the plan, its transient section was reviewed again at revision 3, revision 4 was reviewed before its first step was built, and revision 5 before the sleep range and the reference. The tables keep each finding with its severity, the fix as built, the test or run that covers it and its result now. Results come from the CI run of commit 10ea9dd (``bash .ci/run`` on a clean clone: ``signoff run signoff/succor.toml`` and ``signoff run signoff/core.toml``), in which the whole-circuit benches simulate err, ota_t, ota_b and dynbias from their extracted layout and the other cells from their schematics, unless the row says otherwise. Schematic records come from ``make records`` on the same cells (doc/records.md). Where a finding needs a part that is not built, the row says so and the part is on signoff/pending.
+The plan (architecture revision 2) was reviewed before any design work by reviewers who had only the specification and the plan, its transient section was reviewed again at revision 3, revision 4 was reviewed before its first step was built, and revision 5 before the sleep range and the reference. The tables keep each finding with its severity, the fix as built, the test or run that covers it and its result now. Results come from the CI run of commit 98cf7b2 (``bash .ci/run`` on a clean clone: ``signoff run signoff/succor.toml`` and ``signoff run signoff/core.toml``), in which the whole-circuit benches simulate err, ota_t, ota_b and dynbias from their extracted layout and the other cells from their schematics, unless the row says otherwise. Schematic records come from ``make records`` on the same cells (doc/records.md). Where a finding needs a part that is not built, the row says so and the part is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +20,18 @@ The plan (architecture revision 2) was reviewed before any design work by review
    * - R2
      - serious
      - The dead band of R1 keeps the boost gm out of the small-signal loop.
-     - loop_cg at 0, 0.1, 1, 5 and 20 mA (high) and 0, 0.05, 1 and 5 mA (low), every corner, OTAs live, coupling capacitor in place.
-     - Least margin 50.6 deg at tt, 48.5 deg at slow_cold, 54.6 deg at fast_hot, each at 0.1 mA in the high range (limit 45); in sleep at least 63.7 deg.
+     - loop_cg at 0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 1, 5 and 20 mA (high) and 0, 0.05, 1 and 5 mA (low), every corner, OTAs live, coupling capacitor in place; make crossings with the drawn core extracted.
+     - Least margin 49.6 deg at tt (0.2 mA), 50.2 deg at slow_cold (0.15 mA) and 50.3 deg at fast_hot (0.3 mA), in the high range (limit 45); in sleep at least 64.3 deg. At the crossings 45.35 deg at worst (ss_rc_low, 0.25 mA).
    * - R3
      - serious
      - M1 and ML6 in strong inversion (gm/Id 10 at 1 uA, 5.8 at 4.5 uA). Because that still left gm(pass) at 2 to 3.4 times gm(M1) at no load, a minimum load of 3I from VOUT was added. comp was 29 pF with 200 Ohm on the error-stage side of the break, and is 9.1 pF since revision 4 (R18).
      - loop_cg at every corner, OTAs live (CI). loop_cg_quiet, the same bench with both OTA tails off, at every corner on the schematic (records).
-     - OTAs live: no-load margin 90.4 deg (high), 81.3 deg (low) and 68.7 deg (sleep) at tt, full load 64.0 deg (20 mA), least 50.6 deg (0.1 mA). Tails off (schematic records on the cells of 7787c37, not rerun): least margin 50.6, 51.4 and 51.7 deg at tt, slow_cold and fast_hot.
+     - OTAs live: no-load margin 91.1 deg (high), 81.7 deg (low) and 68.7 deg (sleep) at tt, full load 64.1 deg (20 mA), least 49.6 deg (0.2 mA). Tails off (schematic records on the cells of 7787c37, not rerun): least margin 50.6, 51.4 and 51.7 deg at tt, slow_cold and fast_hot.
    * - R4
      - serious
      - Diode-loaded OTA outputs with M3B at 25x and a faster ota_b mirror (L = 1). In revision 3 the coupling capacitor and the kick capacitors start the response with the edge, and a kick into ota_b's mirror brings vbn's crossing forward.
      - step_hi and step_lo print t_vbn_ns, the time from the step until vbn passes 0.5 V, and the peak boost current, at every corner.
-     - vbn crosses at 33.0 ns (high) and 48.0 ns (low) at tt, 39.9 and 57.9 ns at slow_cold. The boost now finishes the recovery, and undershoot_hi and undershoot_lo are met at every corner (R12).
+     - vbn crosses at 40.9 ns (high) and 58.4 ns (low) at tt, 46.3 and 69.3 ns at slow_cold. The boost now finishes the recovery, and undershoot_hi and undershoot_lo are met at every corner (R12).
    * - R5
      - serious
      - M1, ML6 and ML5 are pfet_01v8_lvt in wells tied to their sources. ML7 got a cascode on vdyn for mirror accuracy.
@@ -51,7 +51,7 @@ The plan (architecture revision 2) was reviewed before any design work by review
      - serious
      - Segments join through a weak switch, the strong switch closes about 1 us later, and a weak pull-up releases a leaving segment over about 1 us.
      - regulate at every corner runs rangectl through d_cosim (4 us clock), changes range both ways at 0 and at 5 mA, and pulses rst_n for 2 us in the low range at 5 mA, which joins all three segments at once. The project row range_glitch holds the worst move to 120 mV.
-     - range_glitch 65.7 mV at tt, 79.3 mV at slow_cold, 73.6 mV at fast_hot. The reset pulse alone: 65.7 / 66.6 / 73.6 mV. Met. A reset taken in sleep at 0.5 mA (sleep_glitch) moves VOUT by 144.1 / 109.8 / 139.0 mV, over 120 mV at tt and fast_hot (R19).
+     - range_glitch 65.7 mV at tt, 79.1 mV at slow_cold, 73.5 mV at fast_hot. The reset pulse alone: 65.7 / 66.6 / 73.5 mV. Met. A reset taken in sleep at 0.5 mA (sleep_glitch) moves VOUT by 144.6 / 110.2 / 138.6 mV, over 120 mV at tt and fast_hot (R19).
    * - R9
      - minor
      - The pass device is regular Vt at L = 0.18 um.
@@ -84,12 +84,12 @@ Second review of the plan
      - serious
      - A load step soon after a release found the pass gate wound up toward vin. M4B is a bounded mirror of its OTA diode (20x in revision 3), and the minimum load of 3I drains an overshoot. In revision 3 the coupling capacitor moves the gate as fast as VOUT moves, so the wound-up gate no longer decides the next undershoot. In revision 4 M4B is 160x and pulls the gate up through MS, a copy of the pass device, so it cannot wind the gate past its base-load level (R23). No clamp is built.
      - step_hi and step_lo run 20-0.1-20 mA and 5-0.05-5 mA bursts with gaps of 20 ns, 100 ns, 500 ns and 2 us, held by the project rows burst_hi and burst_lo at the undershoot limits.
-     - burst_hi 98.1 / 92.9 / 100.3 mV and burst_lo 114.2 / 115.8 / 118.2 mV at tt / slow_cold / fast_hot. Met. Both rose because the release now ends within the gap: after a 2 us gap the burst's undershoot (92.3 mV at tt) is that of a single step from rest (94.6 mV), where in revision 3 the load came back onto a VOUT still high from its 347 mV overshoot.
+     - burst_hi 89.6 / 84.8 / 95.4 mV and burst_lo 112.2 / 110.8 / 116.6 mV at tt / slow_cold / fast_hot. Met. The release now ends within the gap, so after a 2 us gap the high range's burst (89.6 mV at tt) dips about as far as a single step from rest (84.1 mV), where in revision 3 the load came back onto a VOUT still high from its 347 mV overshoot. burst_lo misses at three crossings (123.1 to 130.7 mV, crossing_burst on signoff/pending).
    * - C2
      - serious
      - ``ready`` in rtl/rangectl.sv is high only while the raw ``hi`` pin matches the range in place, two clocks after its last step, and while no other request is in the synchroniser. It falls combinationally with the ``hi`` edge.
      - ready_step (project rows ready_step and ready_fall): hi rises in the low range at 0.1 mA with the fastest allowed clock (2 us), and the load ramps to 20 mA in 200 ns as soon as ready is high. The logic bench checks ready against its reference model on every clock and hi edge.
-     - Undershoot 91.7 / 86.5 / 98.2 mV (limit 180); ready falls 2.1 / 2.3 / 2.0 ns after the hi pin. Met. From sleep (wake): 91.6 / 131.4 / 98.2 mV.
+     - Undershoot 83.1 / 78.9 / 90.9 mV (limit 180); ready falls 2.1 / 2.3 / 2.0 ns after the hi pin. Met. From sleep (wake): 82.4 / 131.6 / 91.7 mV.
 
 Revision 3: the transient path and the drawn core
 -------------------------------------------------
@@ -107,12 +107,12 @@ Revision 3: the transient path and the drawn core
      - serious
      - M2 is 16 um (nf 4), and a 1.8 pF kick capacitor from VOUT pulls down the gate of dynbias's MD3 mirror, so vdyn rises with the coupling current rather than after vbn. The coupling capacitor was 29 pF, and is 12.7 pF since revision 4 (R18).
      - step_hi and step_lo at every corner on the extracted core print the least x and the peak vdyn, and the project rows x_headroom_hi and x_headroom_lo hold x above M3B's saturation voltage while M3B carries over a tenth of its peak.
-     - Least x 162 mV (high) and 77 mV (low) at slow_cold. x_headroom least 161.1 mV (high) and 89.6 mV (low), at slow_cold. undershoot_hi 91.2 / 84.7 / 97.7 mV and undershoot_lo 95.1 / 89.9 / 104.7 mV at tt / slow_cold / fast_hot. Since revision 5 the dynbias kick drives the source of a common-gate NMOS (Xcg), so vdyn still rises with the coupling current.
+     - Least x 165 mV (high) and 66 mV (low) at slow_cold. x_headroom least 160.6 mV (high) and 89.1 mV (low), at slow_cold. undershoot_hi 84.1 / 77.3 / 94.0 mV and undershoot_lo 92.4 / 87.3 / 103.4 mV at tt / slow_cold / fast_hot. Since revision 5 the dynbias kick drives the source of a common-gate NMOS (Xcg), so vdyn still rises with the coupling current. Drawn, MD3's diode node once took 14.5 fF of wiring (5.5 fF to vdyn), which cost undershoot_lo and pm_cg at the crossings; the layout now keeps it short and off vdyn (7.9 fF).
    * - R13
      - serious
      - The common-mode generator runs at 0.4 uA in every range from the always-on quarter core's pg, and the switched line units keep their gates on pg_awake or nref, so a range change moves vcm_t and vcm_b only by coupling; holds of 5 and 2.5 pF on vcm_t and vcm_b take that coupling (revision 5).
      - regulate changes range both ways at 0 and 5 mA at every corner, printing vbn, vbp and range_glitch_mv (through rangectl). bias_start prints the largest input that a range change puts on each OTA against its dead band.
-     - ota_t sees 2.9 / 3.9 / 1.5 mV against dead bands of 6.4 / 3.5 / 9.6 mV, and ota_b 0 against 31.4 / 25.7 / 38.1 mV (tt / slow_cold / fast_hot), so a bias_hi edge now fires ota_t at slow_cold (ota_t_dead_band on signoff/pending). In regulate, vbn's peak on the change to the low range at 5 mA is 613 / 718 / 504 mV, so ota_b fires on that change at every corner (it peaked at 98 mV at tt in revision 4); no run has traced why yet. range_glitch still holds (R8).
+     - ota_t sees 2.7 / 3.8 / 1.6 mV against dead bands of 6.4 / 3.5 / 9.6 mV, and ota_b 0 against 31.4 / 25.7 / 38.1 mV (tt / slow_cold / fast_hot), so a bias_hi edge now fires ota_t at slow_cold (ota_t_dead_band on signoff/pending). In regulate, vbn's peak on the change to the low range at 5 mA is 612 / 718 / 501 mV, so ota_b fires on that change at every corner (it peaked at 98 mV at tt in revision 4); no run has traced why yet. range_glitch still holds (R8).
    * - R14
      - serious
      - Neither fix of the review is built. The ota_t high-pass is at 153 kHz. Since revision 4 M4B is 160x the ota_t diode but pulls the gate up only through MS, and the kicks into ota_t's mirror and tail start it on a fast rise of VOUT (R23).
@@ -122,7 +122,7 @@ Revision 3: the transient path and the drawn core
      - serious
      - No clamp. The coupling capacitor makes the next undershoot independent of where the gate stopped after a release (C1), and M4B is a bounded 160x mirror whose pull-up MS caps at a share of the pass current (R23).
      - burst_hi and burst_lo at gaps from 20 ns to 2 us at every corner, measured from the VOUT that settled before each burst, with the burst overshoot printed apart. regulate at no load at fast_hot (no clamp in place).
-     - As C1. Burst overshoot 145.2 mV (high) and 108.8 mV (low) at fast_hot. regulate at fast_hot: function_corners 9.3 mV.
+     - As C1. Burst overshoot 146.2 mV (high) and 104.3 mV (low) at fast_hot. regulate at fast_hot: function_corners 9.3 mV.
    * - R16
      - minor
      - M1 and ML6 are each split in two and drawn as a common centroid in three separate n-wells (M1, ML6 twice, M1) at the well spacing, with dummies on the outer edges.
@@ -132,12 +132,12 @@ Revision 3: the transient path and the drawn core
      - minor
      - The iq rows judge the extracted core, and the schematic is recorded beside it.
      - iq at tt on both views: CI (extracted), and ``make records`` (schematic).
-     - Extracted 41.3 / 14.8 uA (high / low, tt, CI run of 10ea9dd); schematic 39.8 / 14.3 uA on the cells of 7787c37 (``make records`` was not rerun on these cells).
+     - Extracted 41.3 / 14.8 uA (high / low, tt, CI run of 98cf7b2); schematic 39.8 / 14.3 uA on the cells of 7787c37 (``make records`` was not rerun on these cells).
 
 Revision 4: the transient envelope
 ----------------------------------
 
-Revision 4 was reviewed by one reviewer who had only the specification and the plan. R18, R23, R24, R25 and R30 belong to its first step, the release path and the faster loop, and R19 and R26 to the sleep range, which are built. R20 to R22 and R27 to R29 belong to the trimmed reference and the drawn pass device, which are not built yet: each stands on signoff/pending under its own key. Results in this table come from the CI run of commit 10ea9dd, with the core extracted, unless the row says otherwise.
+Revision 4 was reviewed by one reviewer who had only the specification and the plan. R18, R23, R24, R25 and R30 belong to its first step, the release path and the faster loop, and R19 and R26 to the sleep range, which are built. R20 to R22 and R27 to R29 belong to the trimmed reference and the drawn pass device, which are not built yet: each stands on signoff/pending under its own key. Results in this table come from the CI run of commit 98cf7b2, with the core extracted, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +151,13 @@ Revision 4 was reviewed by one reviewer who had only the specification and the p
    * - R18
      - serious
      - comp is 9.1 pF of Miller and 12.7 pF of coupling capacitance (five and seven units), down from 29 and 29 pF, so the regulation's bandwidth gm(M1) / (2 pi (Cm + Cc)) is about 2.7 times wider. No adaptive current is added to M1. The low-range ibn_err line has ten units and ibp_err five, so M1 carries 1.25 uA in the low range, for gm(M1) on the low range's tail. The units taken out and the margin each cost are in doc/design_notes.md (Transient envelope).
-     - loop_cg at 0, 0.1, 1, 5 and 20 mA (high) and 0, 0.05, 1 and 5 mA (low) at every corner, printing each crossover; settle_hi and settle_lo at every corner, both edges, to 12 mV.
-     - loop_cg's least margin is 50.6 / 48.5 / 54.6 deg at tt / slow_cold / fast_hot, at 0.1 mA in the high range (limit 45). Its crossover at tt is 1.01 MHz at no load, 4.11 MHz at 0.1 mA and 128 MHz at 20 mA (high), 296 kHz at no load and 59.0 MHz at 5 mA (low), and 30 kHz at no load in sleep. settle_hi 2.51 / 1.65 / 2.61 us (limit 4) and settle_lo 5.79 / 4.47 / 5.61 us (limit 8), each on the step up. Met. At the crossings (``make crossings`` on the same cells, schematic, doc/crossings.md) settle_hi reaches 4.05 us and settle_lo 8.63 us at ff_rc_high, on signoff/pending as crossing_settle.
+     - loop_cg at 0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 1, 5 and 20 mA (high) and 0, 0.05, 1 and 5 mA (low) at every corner, printing each crossover; settle_hi and settle_lo at every corner, both edges, to 12 mV.
+     - loop_cg's least margin is 49.6 / 50.2 / 50.3 deg at tt / slow_cold / fast_hot, at 0.2, 0.15 and 0.3 mA in the high range (limit 45). Its crossover at tt is 1.01 MHz at no load, 4.16 MHz at 0.1 mA, 5.90 MHz at 0.2 mA and 127 MHz at 20 mA (high), 295 kHz at no load and 58.9 MHz at 5 mA (low), and 30 kHz at no load in sleep. settle_hi 2.51 / 1.64 / 2.62 us (limit 4) and settle_lo 5.79 / 4.42 / 5.60 us (limit 8), each on the step up. Met. At the crossings (``make crossings`` on the same cells, drawn core extracted, doc/crossings.md) settle_hi reaches 4.10 and 4.18 us and settle_lo 8.76 and 8.75 us at ff_rc_high and ff_hot_low_rc_high, on signoff/pending as crossing_settle.
    * - R19
      - serious
      - vcm_t and vcm_b come from one 0.4 uA branch on the always-on quarter core, so no awake edge changes the current that sets them, and holds of 5 and 2.5 pF take the coupling of the switched units. awake passes slow inverters, and rangectl holds the code for 16 clocks after a step of awake.
      - bias_sleep (the bias cell with its loads) prints vcm_t's and vcm_b's move across both awake edges against the project row vcm_awake (6 mV); sleep_glitch (sleep to low and back at 0 and 0.5 mA, and a reset in sleep, through rangectl at a 2 us clock) prints vbn, vbp, vcm_t and vcm_b against the row sleep_glitch (120 mV); the planted fault cm_awake.patch.
-     - vcm_awake 2.11 / 1.66 / 2.74 mV at tt / slow_cold / fast_hot, met. At no load the changes into and out of sleep move VOUT by 48.3 / 53.6 / 43.8 mV and 20.4 / 21.6 / 24.1 mV. sleep_glitch is 144.1 / 109.8 / 145.8 mV, missed at tt and fast_hot, on the change from sleep to low at 0.5 mA and on the reset in sleep at 0.5 mA, where the sleep loop is still recovering from the 0.5 mA step; on signoff/pending as succor:spec:sleep_glitch. The fault cm_awake.patch (the common-mode branch on pg_awake) is caught by vcm_awake (352.4 to 528.8 mV).
+     - vcm_awake 2.11 / 1.67 / 2.74 mV at tt / slow_cold / fast_hot, met. At no load the changes into and out of sleep move VOUT by 48.2 / 53.7 / 43.7 mV and 20.5 / 21.8 / 24.3 mV. sleep_glitch is 144.6 / 110.2 / 145.8 mV, missed at tt and fast_hot, on the change from sleep to low at 0.5 mA and on the reset in sleep at 0.5 mA, where the sleep loop is still recovering from the 0.5 mA step; on signoff/pending as succor:spec:sleep_glitch. The fault cm_awake.patch (the common-mode branch on pg_awake) is caught by vcm_awake (352.4 to 528.8 mV).
    * - R20
      - serious
      - Not yet built: there is no sleep range and no on-chip reference.
@@ -176,23 +176,23 @@ Revision 4 was reviewed by one reviewer who had only the specification and the p
    * - R23
      - minor
      - No drain on VOUT is built. The release turns the pass device off: a kick of 5.4 pF from VOUT into ota_t's tail line raises its tail and two pull units on its output with VOUT's rise (the 3.6 pF mirror kick of revision 4 is gone, R33), and M4B (160 times the ota_t diode) pulls the gate up through MS, a diode-connected copy of the pass device (675 um) from the same gate, so the pull-up can never exceed a fixed share of the pass current and the gate is not wound past its base-load level.
-     - step_hi and step_lo at every corner (overshoot_hi, overshoot_lo, burst_hi, burst_lo, and the undershoot rows with 10 % of margin); make crossings (schematic).
-     - overshoot_hi 119.7 / 98.2 / 145.2 mV (limit 180) and overshoot_lo 99.3 / 89.9 / 108.7 mV (limit 120), from 347 / 282 / 377 and 283 / 253 / 310 mV in revision 3. Met. undershoot_hi 91.2 / 84.7 / 97.7 mV keeps 46 % of margin and undershoot_lo 95.1 / 89.9 / 104.7 mV keeps 13 % at fast_hot (10 % is 108 mV). burst_hi and burst_lo at most 100.3 and 118.2 mV (fast_hot). At the crossings overshoot_hi is at most 161.2 mV and undershoot_lo at most 101.3 mV, met with margin.
+     - step_hi and step_lo at every corner (overshoot_hi, overshoot_lo, burst_hi, burst_lo, and the undershoot rows with 10 % of margin); make crossings (drawn core extracted).
+     - overshoot_hi 127.4 / 108.0 / 146.2 mV (limit 180) and overshoot_lo 102.5 / 93.8 / 104.2 mV (limit 120), from 347 / 282 / 377 and 283 / 253 / 310 mV in revision 3. Met. undershoot_hi 84.1 / 77.3 / 94.0 mV keeps 48 % of margin and undershoot_lo 92.4 / 87.3 / 103.4 mV keeps 14 % at fast_hot (10 % is 108 mV). burst_hi and burst_lo at most 95.4 and 116.6 mV (fast_hot). At the crossings overshoot_hi is at most 162.1 mV, undershoot_lo at most 117.7 mV (met, without the 10 % margin), and overshoot_lo misses at ss_hot_rc_high (120.6 mV, crossing_overshoot_lo).
    * - R24
      - minor
      - As R23: the release ends by turning the pass device off at the base-load level, and the loop brings VOUT back, with no fast drain.
      - settle_hi and settle_lo at every corner, on both edges; make crossings.
-     - The release settles to 12 mV in 0.55 / 0.37 / 0.74 us (high) and 3.76 / 4.33 / 2.76 us (low) at tt / slow_cold / fast_hot, so the step up is the later edge at every corner, and settle_hi and settle_lo are met as in R18. The crossings' settling misses are on the step up too (crossing_settle).
+     - The release settles to 12 mV in 0.57 / 0.41 / 0.76 us (high) and 3.77 / 4.31 / 2.71 us (low) at tt / slow_cold / fast_hot, so the step up is the later edge at every corner, and settle_hi and settle_lo are met as in R18. The crossings' settling misses are on the step up too (crossing_settle).
    * - R25
      - minor
      - The capacitor from vin to the gate is not built. A 3 pF hold capacitor on the ibp_err line keeps M4's gate at its absolute level through a supply edge, so M4 pulls the gate up with VIN.
      - line at no load and full load in both ranges, both ways, at every corner (line_hi, line_lo); psrr at 1 kHz to 1 MHz (psrr_full_load, a stretch row).
-     - line_hi 72.5 / 71.5 / 72.5 mV (limit 180) and line_lo 93.9 / 101.8 / 89.6 mV (limit 120) at tt / slow_cold / fast_hot, met, since the kick ports of revision 5 (R33); in revision 4 line_lo was 174.9 / 195.6 / 165.9 mV. At the crossings line_lo is at most 101.9 mV. psrr_full_load, a stretch row, is 11.8 / 11.1 / 13.6 dB against 20 dB (5.3 to 8.6 dB in revision 4); at tt in the high range at 20 mA the rejection is 35.7 / 30.2 / 11.8 / 9.1 dB at 1 kHz / 10 kHz / 100 kHz / 1 MHz.
+     - line_hi 72.2 / 71.0 / 72.2 mV (limit 180) and line_lo 93.6 / 101.2 / 89.4 mV (limit 120) at tt / slow_cold / fast_hot, met, since the kick ports of revision 5 (R33); in revision 4 line_lo was 174.9 / 195.6 / 165.9 mV. At the crossings line_lo is at most 104.0 mV. psrr_full_load, a stretch row, is 11.8 / 11.2 / 13.6 dB against 20 dB (5.3 to 8.6 dB in revision 4); at tt in the high range at 20 mA the rejection is 35.7 / 30.2 / 11.8 / 9.1 dB at 1 kHz / 10 kHz / 100 kHz / 1 MHz.
    * - R26
      - minor
      - The sleep range runs ota_b, ota_t and dynbias on lines of 8.1, 16.5 and 11.5 nA (tt), and Xcg's kick raises vdyn with the coupling current.
      - step_sl at every corner prints the least x and x_margin_mv against the project row x_headroom_sleep.
-     - x_headroom_sleep 102.8 / 28.3 / 171.6 mV at tt / slow_cold / fast_hot (least x 59 / 4 / 127 mV), met. The undershoot itself misses (R33's row set): undershoot_sleep 140.3 / 129.4 / 159.6 mV against 120.
+     - x_headroom_sleep 102.5 / 27.6 / 171.8 mV at tt / slow_cold / fast_hot (least x 67 / 12 / 133 mV), met. The undershoot itself misses (R33's row set): undershoot_sleep 134.2 / 121.8 / 151.6 mV against 120.
    * - R27
      - minor
      - Not yet built: there is no on-chip reference.
@@ -212,12 +212,12 @@ Revision 4 was reviewed by one reviewer who had only the specification and the p
      - minor
      - ready rises two clocks after the last step (rtl/rangectl.sv), one clock later than before, so the last segment's strong switch has long closed; a full change takes up to about 245 us at 32.768 kHz. The logic bench's reference model counts the held clocks. The 126 mV dip at slow_cold was the deck's own start-up, not the switch: its fixed-current preload held VOUT down while the supply rose, so VOUT was still climbing when the load came. The deck now preloads through 12 kOhm and repeats the ramp 55 us later with the range long settled (doc/design_notes.md, Range sequencer in the whole circuit).
      - ready_step at every corner, with the project row ready_step_match (ready_step's undershoot against that of the same ramp 55 us later with the range long settled, at most 10 % apart), beside step_hi's undershoot; the logic bench with the planted fault ready_early.patch.
-     - ready rises 15.0 us after hi with the 2 us clock. ready_step 91.7 / 86.5 / 98.2 mV, so ready_step_match is 0.27 / -0.08 / 0.35 % (limit 10 %), and against step_hi's 91.2 / 84.7 / 97.7 mV at most 2.1 % apart. The logic bench: 0 mismatches in 44,610 checks, and the planted fault ready_early.patch (ready after one held clock) gives 832 mismatches and is caught. At the crossings ready_step_match is at most 0.77 %.
+     - ready rises 15.0 us after hi with the 2 us clock. ready_step 83.1 / 78.9 / 90.9 mV, so ready_step_match is 0.34 / 1.17 / 0.27 % (limit 10 %), and against step_hi's 84.1 / 77.3 / 94.0 mV at most 3.3 % apart. The logic bench: 0 mismatches in 44,610 checks, and the planted fault ready_early.patch (ready after one held clock) gives 832 mismatches and is caught. At the crossings ready_step_match is at most 0.88 %.
 
 Revision 5
 ----------
 
-Revision 5 planned the sleep range (B) and the trimmed reference (C) on the built release path, and was reviewed by one reviewer who had the specification, the plan and the as-built cells. R31 to R33, R36, R37, R40 and R34's sleep half belong to the sleep range and the kick ports, which are built. R34's reference half, R35, R38 and R39 belong to the trimmed reference, which is not built yet. Results come from the CI run of commit 10ea9dd, with the core extracted, unless the row says otherwise.
+Revision 5 planned the sleep range (B) and the trimmed reference (C) on the built release path, and was reviewed by one reviewer who had the specification, the plan and the as-built cells. R31 to R33, R36, R37, R40 and R34's sleep half belong to the sleep range and the kick ports, which are built. R34's reference half, R35, R38 and R39 belong to the trimmed reference, which is not built yet. Results come from the CI run of commit 98cf7b2, with the core extracted, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -232,22 +232,22 @@ Revision 5 planned the sleep range (B) and the trimmed reference (C) on the buil
      - serious
      - The common-mode branch keeps 0.4 uA in all three ranges, on a quarter-current beta multiplier that runs in every range; the awake lines hang on a separate branch (pg_awake) that awake switches. A switched core resistor alone did not quarter the core (4.27 to 4.83 times over the corners; doc/design_notes.md, Sleep bias).
      - bias_sleep at every corner against the project row vcm_awake (6 mV); sleep_glitch printing vbn, vbp, vcm_t and vcm_b; iq_sleep.
-     - vcm_awake 2.11 / 1.66 / 2.74 mV, met. iq_sleep 1.94 uA at tt (limit 2 uA), of which the bias cell draws 0.78 uA. The fault cm_awake.patch is caught (352.4 to 528.8 mV).
+     - vcm_awake 2.11 / 1.67 / 2.74 mV, met. iq_sleep 1.94 uA at tt (limit 2 uA), of which the bias cell draws 0.78 uA. The fault cm_awake.patch is caught (352.4 to 528.8 mV).
    * - R32
      - serious
      - The off segments' strong switches are kept. A bench of the pass cell alone found their leakage into vg at 8.9 nA at most at fast_hot (gate 0.1 to 1 V below vin), under the review's 66 nA estimate and under a fifth of the sleep range's I (about 0.12 uA).
      - leak (the pass cell alone) against the project row vg_leak (20 nA); vout_err_sl at slow_cold (1.5 V) and fast_hot (1.95 V), 0 and 0.5 mA, 40 samples, against vout_error_sleep (3 %).
-     - vg_leak 0.02 / 0.003 / 8.9 nA at tt / slow_cold / fast_hot (schematic of pass), met. vout_error_sleep 1.62 % (slow_cold sample 15) and 1.99 % (fast_hot sample 15), met; VOUT at rest in sleep 1.197 / 1.201 / 1.204 V.
+     - vg_leak 0.02 / 0.003 / 8.9 nA at tt / slow_cold / fast_hot (schematic of pass), met. vout_error_sleep 1.61 % (slow_cold sample 15) and 1.99 % (fast_hot sample 15), met; VOUT at rest in sleep 1.197 / 1.201 / 1.204 V.
    * - R33
      - serious
      - Every kick capacitor lands on a node held against vss: ota_b's NMOS mirror gate (0.8 pF), the source of a common-gate NMOS Xcg in dynbias (1.8 pF), and ota_t's tail line (5.4 pF), which drives two pull units on ota_t's output; the kicks into vin-referenced PMOS gates are gone, and no bleed was needed. Four attempts on the old port and the new design are in doc/design_notes.md (Kick ports, revision 5).
      - line at every corner, every range, printing M4B's VSG, vdyn and the kicked nodes in sleep, against line_hi, line_lo and line_sleep.
-     - line_lo 93.9 / 101.8 / 89.6 mV (limit 120), met for the first time; line_hi 72.5 / 71.5 / 72.5 mV. line_sleep 193.4 / 187.5 / 204.3 mV against 120, missed: at 0.5 mA the rising supply still fires ota_t (M4B's VSG reaches 0.79 V at tt) and leaves VOUT 70 mV low for tens of us, and the falling supply takes it further down (doc/design_notes.md, Sleep transient); on signoff/pending as succor:spec:line_sleep.
+     - line_lo 93.6 / 101.2 / 89.4 mV (limit 120), met for the first time; line_hi 72.2 / 71.0 / 72.2 mV. line_sleep 191.4 / 185.5 / 202.3 mV against 120, missed: at 0.5 mA the rising supply still fires ota_t (M4B's VSG reaches 0.79 V at tt) and leaves VOUT 70 mV low for tens of us, and the falling supply takes it further down (doc/design_notes.md, Sleep transient); on signoff/pending as succor:spec:line_sleep.
    * - R34
      - serious
      - Sleep half: rangectl holds the code for 16 clocks (AWAKE_HOLD) after each step of awake, so the least clock period stays 2 us; ready rises 17 clocks after such a step. The reference half is not built.
      - sleep_glitch and wake at the 2 us clock; the logic bench with sequences into and out of sleep. Key R34_ref_start on signoff/pending for the reference half.
-     - wake 47.0 us from the sleep pin to ready and 91.6 / 131.4 / 98.2 mV for 20 mA then (limit 180), met. sleep_glitch as in R19. The logic bench: 0 mismatches in 44,610 checks, 0 unknown bit-cycles in 12,360 after reset.
+     - wake 47.0 us from the sleep pin to ready and 82.4 / 131.6 / 91.7 mV for 20 mA then (limit 180), met. sleep_glitch as in R19. The logic bench: 0 mismatches in 44,610 checks, 0 unknown bit-cycles in 12,360 after reset.
    * - R35
      - serious
      - Not yet built: there is no trimmed reference.
@@ -257,12 +257,12 @@ Revision 5 planned the sleep range (B) and the trimmed reference (C) on the buil
      - minor
      - The minimum load stays at 3I in sleep.
      - loop_cg in sleep at 0, 5, 50 and 500 uA (the locked row pm_cg).
-     - pm_cg in sleep 68.7 / 63.7 / 87.5 / 92.5 deg at 0, 5, 50 and 500 uA at tt; least in sleep 63.7 deg (tt). The row's least margin stays in the high range at 0.1 mA.
+     - pm_cg in sleep 68.7 / 64.3 / 87.0 / 92.5 deg at 0, 5, 50 and 500 uA at tt; least in sleep 64.3 deg (tt). The row's least margin stays in the high range, at 0.15 to 0.3 mA.
    * - R37
      - minor
      - The loop benches' sleep sweep has 0, 5, 50 and 500 uA.
      - loop_cg and loop_lv at every corner (pm_cg, pm_lv).
-     - pm_cg 50.6 / 48.5 / 54.6 deg and pm_lv 54.1 / 53.6 / 65.0 deg (limit 45); pm_lv's least is in sleep at every corner.
+     - pm_cg 49.6 / 50.2 / 50.3 deg and pm_lv 54.1 / 53.6 / 65.0 deg (limit 45); pm_lv's least is in sleep at every corner.
    * - R38
      - minor
      - Not yet built: there is no trim.
@@ -277,4 +277,4 @@ Revision 5 planned the sleep range (B) and the trimmed reference (C) on the buil
      - minor
      - Each bench's time is recorded; no long ramp moved to a make target.
      - the CI log's time.
-     - The CI run of 10ea9dd took 25 min 40 s in all on 8 cores, with the spec stage at 820 s. At one corner in that run (from the run folders' file times, on 8 shared cores): sleep_glitch 122 to 137 s, line 98 to 112 s, wake 89 to 99 s, regulate about 90 s, ready_step 61 to 69 s, iq about 55 s, bias_sleep 46 to 61 s, step_sl 44 to 48 s, and the model bench 183 s (tt only). sleep_glitch, line, wake, regulate and the model bench take more than the plan's 60 s at one corner and are not split yet.
+     - The CI run of 98cf7b2 took 37 min 28 s in all on 8 cores, over the 30 minutes aimed at, with the spec stage at 1155 s and the planted faults at 1057 s. At one corner in that run (from the run folders' file times, on 8 shared cores): dropout 599 s (slow_cold only, a DC sweep that steps gmin at each of its points), step_hi and step_lo 212 to 247 s (a largest time step of 2.5 ns over 100 us), sleep_glitch 140 s, line 121 to 132 s, regulate 113 to 126 s, wake 84 to 90 s, ready_step 77 to 82 s, loop_cg 54 to 72 s, iq about 65 s, step_sl 54 to 57 s, bias_sleep about 52 s, and the model bench about 440 s (tt only). These take more than the plan's 60 s at one corner and are not split yet.

@@ -1,8 +1,8 @@
 # succor-rail datasheet
 
-succor-rail is a capacitor-less low-dropout regulator that makes a 1.2 V digital rail from a 1.5 to 1.95 V cell. It needs no external capacitor: the load is the 100 pF of the chip's own rail. It has three load ranges: 0 to 20 mA (high) and 0 to 5 mA (low), chosen by the pin `hi`, and 0 to 0.5 mA (sleep), chosen by the pin `sleep`. The low range cuts the quiescent current to about a third, and sleep to under 2 uA at tt. A high-pass from VOUT drives two small transient OTAs and a dynamic bias stage, which add gate drive to the pass device only while VOUT moves, so a 0.1 to 20 mA step in 200 ns dips VOUT by about 91 mV at a quiescent current of 41 uA (tt), and a release of the same step ends the overshoot by turning the pass device off. It is built on SKY130 1.8 V devices and works from -20 to 85 C. The sleep range regulates its DC load within the same error as the other ranges, but its load steps and supply steps miss their rows (Open rows).
+succor-rail is a capacitor-less low-dropout regulator that makes a 1.2 V digital rail from a 1.5 to 1.95 V cell. It needs no external capacitor: the load is the 100 pF of the chip's own rail. It has three load ranges: 0 to 20 mA (high) and 0 to 5 mA (low), chosen by the pin `hi`, and 0 to 0.5 mA (sleep), chosen by the pin `sleep`. The low range cuts the quiescent current to about a third, and sleep to under 2 uA at tt. A high-pass from VOUT drives two small transient OTAs and a dynamic bias stage, which add gate drive to the pass device only while VOUT moves, so a 0.1 to 20 mA step in 200 ns dips VOUT by about 84 mV at a quiescent current of 41 uA (tt), and a release of the same step ends the overshoot by turning the pass device off. It is built on SKY130 1.8 V devices and works from -20 to 85 C. At the tt, ss and ff corners the sleep range regulates its DC load within the same error as the other ranges. With fast NMOS and slow PMOS at 85 C it does not: VOUT rises well above 3 % from VREF in sleep. Its load steps and supply steps miss their rows at every corner (Open rows).
 
-Every figure on this page comes from the CI run (`bash .ci/run` on a clean clone) of commit 10ea9dd, unless the row says otherwise: `signoff run signoff/succor.toml` and `signoff run signoff/core.toml`, as copied from their spec/table.md and spec/values.csv and the benches' printed figures, and the plots are drawn by `make plots` (doc/plots.py) from that run's folders. The source of each figure is marked: **X** is the whole circuit with the drawn core (err, ota_t, ota_b, dynbias) simulated from its extracted layout (capacitance only) and the other cells from their schematics, **S** is the schematic alone, **M** is the Verilog-A model with parameters fitted at the same corner. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.95 V, 85 C, resistors and capacitors low). Min and max are over the three corners, and typ is tt.
+Every figure on this page comes from the CI run (`bash .ci/run` on a clean clone) of commit 98cf7b2, unless the row says otherwise: `signoff run signoff/succor.toml` and `signoff run signoff/core.toml`, as copied from their spec/table.md and spec/values.csv and the benches' printed figures, and the plots are drawn by `make plots` (doc/plots.py) from that run's folders. The source of each figure is marked: **X** is the whole circuit with the drawn core (err, ota_t, ota_b, dynbias) simulated from its extracted layout (capacitance only) and the other cells from their schematics, **S** is the schematic alone, **M** is the Verilog-A model with parameters fitted at the same corner. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.95 V, 85 C, resistors and capacitors low). Min and max are over the three corners, and typ is tt.
 
 ## Block diagram
 
@@ -34,7 +34,7 @@ The top level is `succor` in cells/ldo.spice (ports vin vout vref hi sleep clk r
 | hi | input | vin logic | 1 selects the high range (0 to 20 mA), 0 the low range (0 to 5 mA), while sleep is 0 |
 | sleep | input | vin logic | 1 selects the sleep range (0 to 0.5 mA), whatever hi is |
 | clk | input | vin logic | the always-on 32.768 kHz clock of the sequencer |
-| rst_n | input | vin logic | asserted low asynchronously, released synchronously; reset selects the high range |
+| rst_n | input | vin logic | asserted low asynchronously, released synchronously; reset selects the high range. Hold it low while VIN comes up: the flops start in any state, and a code with awake low and bias_hi high leaves VOUT off until the sequencer has walked back |
 | ready | output | vin logic | high only while the range asked for by the pins is fully in place |
 
 ## Operating conditions
@@ -55,7 +55,7 @@ The least clock period is set by the loop's recovery from one segment step and t
 
 ## Electrical characteristics
 
-VIN at each corner's supply, 100 pF on VOUT, VREF 1.2 V, unless the conditions say otherwise.
+VIN at each corner's supply through 1 Ohm and 1 nH, 100 pF on VOUT, VREF 1.2 V, unless the conditions say otherwise.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -66,49 +66,49 @@ VIN at each corner's supply, 100 pF on VOUT, VREF 1.2 V, unless the conditions s
 | \|VOUT - VREF\| at 5 mA | low range, the same | 0.8 | 3.1 | 7.6 | mV | X |
 | VOUT at rest, sleep | no load (iq) | 1.197 | 1.197 | 1.204 | V | X |
 | dropout | 20 mA, VOUT 1 % below its value at 1.8 V, slow_cold | | | 89.1 | mV | X |
-| undershoot, high range | 0.1 to 20 mA in 200 ns | 84.7 | 91.2 | 97.7 | mV | X |
-| undershoot, low range | 0.05 to 5 mA in 200 ns | 89.9 | 95.1 | 104.7 | mV | X |
-| undershoot, sleep range | 0.01 to 0.5 mA in 200 ns, 5 and 50 us after a release | 129.4 | 140.3 | 159.6 | mV | X |
-| overshoot, high range | 20 to 0.1 mA in 200 ns | 98.2 | 119.7 | 145.2 | mV | X |
-| overshoot, low range | 5 to 0.05 mA in 200 ns | 89.9 | 99.3 | 108.7 | mV | X |
-| overshoot, sleep range | 0.5 to 0.01 mA in 200 ns, 5 us after the step / 50 us after it | 171.9 / 141.7 | 187.3 / 153.1 | 198.1 / 164.2 | mV | X |
-| settling to within 12 mV, high range, step up / release | 0.1 to 20 mA and back, from the edge's end | 1.65 / 0.37 | 2.51 / 0.55 | 2.61 / 0.74 | us | X |
-| settling to within 12 mV, low range, step up / release | 0.05 to 5 mA and back | 4.47 / 2.76 | 5.79 / 3.76 | 5.79 / 4.33 | us | X |
-| settling to within 12 mV, sleep range, step up / release | 0.01 to 0.5 mA and back | 29.0 / 4.4 | 38.6 / 5.3 | 39.7 / 5.9 | us | X |
-| undershoot of a burst, high range | 20-0.1-20 mA, gaps 20 ns to 2 us, from the settled VOUT | 92.9 | 98.1 | 100.3 | mV | X |
-| undershoot of a burst, low range | 5-0.05-5 mA, gaps 20 ns to 2 us | 114.2 | 114.2 | 118.2 | mV | X |
-| line step, high range, 0 mA | VIN 1.5 to 1.95 V and back, 1 us edges, largest move up / down | 71.5 / 59.8 | 72.5 / 62.5 | 72.5 / 63.2 | mV | X |
-| line step, high range, 20 mA | the same | 49.8 / 50.6 | 60.6 / 57.0 | 70.5 / 57.0 | mV | X |
-| line step, low range, 0 mA | the same | 73.6 / 89.6 | 77.5 / 93.9 | 78.0 / 101.8 | mV | X |
-| line step, low range, 5 mA | the same | 59.4 / 65.8 | 70.6 / 77.4 | 81.9 / 83.1 | mV | X |
-| line step, sleep range, 0 mA | the same, edges 50 us apart | 100.9 / 114.7 | 109.1 / 114.7 | 111.4 / 167.3 | mV | X |
-| line step, sleep range, 0.5 mA | the same | 136.5 / 187.5 | 150.7 / 193.4 | 150.7 / 204.3 | mV | X |
+| undershoot, high range | 0.1 to 20 mA in 200 ns | 77.3 | 84.1 | 94.0 | mV | X |
+| undershoot, low range | 0.05 to 5 mA in 200 ns | 87.3 | 92.4 | 103.4 | mV | X |
+| undershoot, sleep range | 0.01 to 0.5 mA in 200 ns, 5 and 50 us after a release | 121.8 | 134.2 | 151.6 | mV | X |
+| overshoot, high range | 20 to 0.1 mA in 200 ns | 108.0 | 127.4 | 146.2 | mV | X |
+| overshoot, low range | 5 to 0.05 mA in 200 ns | 93.8 | 102.5 | 104.2 | mV | X |
+| overshoot, sleep range | 0.5 to 0.01 mA in 200 ns, 5 us after the step / 50 us after it | 171.9 / 141.7 | 187.3 / 153.0 | 198.1 / 164.2 | mV | X |
+| settling to within 12 mV, high range, step up / release | 0.1 to 20 mA and back, from the edge's end | 1.64 / 0.41 | 2.51 / 0.57 | 2.62 / 0.76 | us | X |
+| settling to within 12 mV, low range, step up / release | 0.05 to 5 mA and back | 4.42 / 2.71 | 5.79 / 3.77 | 5.79 / 4.31 | us | X |
+| settling to within 12 mV, sleep range, step up / release | 0.01 to 0.5 mA and back | 28.9 / 4.4 | 38.5 / 5.2 | 39.7 / 5.8 | us | X |
+| undershoot of a burst, high range | 20-0.1-20 mA, gaps 20 ns to 2 us, from the settled VOUT | 84.8 | 89.6 | 95.4 | mV | X |
+| undershoot of a burst, low range | 5-0.05-5 mA, gaps 20 ns to 2 us | 110.8 | 112.2 | 116.6 | mV | X |
+| line step, high range, 0 mA | VIN 1.5 to 1.95 V and back, 1 us edges, largest move up / down | 71.0 / 59.6 | 72.2 / 62.2 | 72.2 / 62.8 | mV | X |
+| line step, high range, 20 mA | the same | 49.7 / 50.6 | 60.6 / 56.9 | 70.5 / 56.9 | mV | X |
+| line step, low range, 0 mA | the same | 73.5 / 89.4 | 77.4 / 93.6 | 77.6 / 101.2 | mV | X |
+| line step, low range, 5 mA | the same | 59.2 / 65.6 | 70.6 / 77.2 | 81.9 / 83.0 | mV | X |
+| line step, sleep range, 0 mA | the same, edges 50 us apart | 100.3 / 114.6 | 109.2 / 114.6 | 110.9 / 169.7 | mV | X |
+| line step, sleep range, 0.5 mA | the same | 136.2 / 185.5 | 150.3 / 191.4 | 150.3 / 202.3 | mV | X |
 | PSRR, high range, 20 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz, VIN at the corner's supply | | 35.7 / 30.2 / 11.8 / 9.1 | | dB | X |
-| PSRR, high range, 20 mA, at 100 kHz | the same | 11.1 | 11.8 | 13.6 | dB | X |
-| PSRR, high range, 0 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz | | 35.5 / 30.2 / 11.0 / 10.5 | | dB | X |
-| PSRR, low range, 5 mA | the same | | 39.2 / 23.9 / 6.6 / 5.6 | | dB | X |
-| PSRR, low range, 0 mA | the same | | 38.8 / 23.8 / 4.7 / 15.7 | | dB | X |
+| PSRR, high range, 20 mA, at 100 kHz | the same | 11.2 | 11.8 | 13.6 | dB | X |
+| PSRR, high range, 0 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz | | 35.5 / 30.2 / 11.0 / 10.6 | | dB | X |
+| PSRR, low range, 5 mA | the same | | 39.2 / 23.9 / 6.6 / 5.8 | | dB | X |
+| PSRR, low range, 0 mA | the same | | 38.8 / 23.8 / 4.7 / 15.8 | | dB | X |
 | sequencer supply current | 32.768 kHz, static pins, tt Liberty at 1.8 V, routed layout | | 18.5 | | nA | OpenSTA estimate |
-| phase margin, common-gate loop | least over 0 to 20 mA (high), 0 to 5 mA (low) and 0 to 0.5 mA (sleep) | 48.5 | 50.6 | 54.6 | deg | X |
-| crossover, common-gate loop | no load, high / low / sleep range | 0.91 / 0.27 / 0.025 | 1.01 / 0.30 / 0.030 | 1.20 / 0.34 / 0.032 | MHz | X |
+| phase margin, common-gate loop | least over 0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 1, 5 and 20 mA (high), 0, 0.05, 1 and 5 mA (low) and 0, 5, 50 and 500 uA (sleep), at 0.15 to 0.3 mA in the high range at every corner | 49.6 | 49.6 | 50.3 | deg | X |
+| crossover, common-gate loop | no load, high / low / sleep range | 0.91 / 0.27 / 0.025 | 1.01 / 0.30 / 0.030 | 1.19 / 0.34 / 0.032 | MHz | X |
 | phase margin, linking-voltage loop | least over the same loads, in sleep at every corner | 53.6 | 54.1 | 65.0 | deg | X |
-| start-up time | VIN ramped from 0 in 10 us, no load, to within 3 % of VREF | 4.7 | 9.6 | 17.3 | us | X |
-| VOUT move on a range change or reset | high and low, 0 and 5 mA, both ways, 4 us clock, and a 2 us reset pulse at 5 mA | 65.7 | 65.7 | 79.3 | mV | X |
-| VOUT move on entering or leaving sleep | 0 and 0.5 mA, both ways, and a reset pulse in sleep at 0.5 mA, 2 us clock | 109.8 | 144.1 | 145.8 | mV | X |
-| undershoot, 20 mA as soon as ready | hi rises at 0.1 mA in the low range, 2 us clock, 0.1 to 20 mA in 200 ns | 86.5 | 91.7 | 98.2 | mV | X |
-| undershoot, 20 mA as soon as ready after sleep | sleep falls with hi high at 0.1 mA, 2 us clock, 0.1 to 20 mA in 200 ns | 91.6 | 91.6 | 131.4 | mV | X |
+| start-up time | VIN ramped from 0 in 10 us, no load, hi high, sleep low, rst_n held low through the ramp, to within 3 % of VREF | 4.7 | 9.6 | 17.3 | us | X |
+| VOUT move on a range change or reset | high and low, 0 and 5 mA, both ways, 4 us clock, and a 2 us reset pulse at 5 mA | 65.7 | 65.7 | 79.1 | mV | X |
+| VOUT move on entering or leaving sleep | 0 and 0.5 mA, both ways, and a reset pulse in sleep at 0.5 mA, 2 us clock | 110.2 | 144.6 | 145.8 | mV | X |
+| undershoot, 20 mA as soon as ready | hi rises at 0.1 mA in the low range, 2 us clock, 0.1 to 20 mA in 200 ns | 78.9 | 83.1 | 90.9 | mV | X |
+| undershoot, 20 mA as soon as ready after sleep | sleep falls with hi high at 0.1 mA, 2 us clock, 0.1 to 20 mA in 200 ns; the sleep range was entered at power-up and had not settled | 82.4 | 82.4 | 131.6 | mV | X |
 | wake time | sleep pin to ready, high range, 2 us clock | 47.0 | 47.0 | 47.0 | us | X |
 | ready's fall after hi falls | | 1.98 | 2.08 | 2.29 | ns | X |
 | leakage of the off pass segments into the gate | gate 0.1 to 1 V below vin | | 0.02 | 8.9 | nA | S |
-| model against transistors, undershoot | high range, 0.1 to 20 mA, tt | | 12.9 | | % | M and X |
-| model, overshoot | high range, 20 to 0.1 mA, tt (transistors 121.3 mV in the same bench) | | 101.2 | | mV | M |
-| model, undershoot, sleep range | 0.01 to 0.5 mA, tt (transistors 140.2 mV in the same bench) | | 112.7 | | mV | M |
+| model against transistors, undershoot | high range, 0.1 to 20 mA, tt | | 9.7 | | % | M and X |
+| model, overshoot | high range, 20 to 0.1 mA, tt (transistors 127.5 mV in the same bench) | | 102.3 | | mV | M |
+| model, undershoot, sleep range | 0.01 to 0.5 mA, tt (transistors 135.3 mV in the same bench) | | 110.2 | | mV | M |
 | model, line step, high range, 20 mA | VIN 1.5 to 1.95 V and back, 1 us edges, tt, signed largest move | | -57.3 / -53.9 | | mV | M |
 | model, line step, high range, 0 mA | the same | | -73.3 / -52.6 | | mV | M |
 | model, line step, low range, 5 mA | the same | | -69.7 / -68.7 | | mV | M |
-| model, line step, low range, 0 mA | the same | | -84.4 / -78.6 | | mV | M |
+| model, line step, low range, 0 mA | the same | | -84.3 / -78.6 | | mV | M |
 | model, PSRR, high range, 20 mA | 1 kHz / 10 kHz / 100 kHz / 1 MHz, VIN 1.8 V, tt | | 34.6 / 29.2 / 11.4 / 10.4 | | dB | M |
-| model, PSRR, low range, 5 mA | the same | | 37.7 / 23.6 / 7.1 / 7.7 | | dB | M |
+| model, PSRR, low range, 5 mA | the same | | 37.7 / 23.6 / 7.0 / 7.7 | | dB | M |
 
 The off segments' leakage comes from the leak bench, which simulates the pass cell alone (schematic).
 
@@ -158,7 +158,9 @@ A change of range is asked for on `hi` and `sleep` and carried out by rangectl o
 
 `ready` falls a few ns after a pin edge (2.1 ns at tt) and is high only while the pins ask for the range in place, two clocks after its last step (17 clocks after a step of awake), and while no other request is in the synchronisers. Wait for it before loading more than 5 mA after raising `hi`, or more than 0.5 mA after lowering `sleep`. With the fastest clock that the sequencer allows (2 us), the table of electrical characteristics gives the dip of a 0.1 to 20 mA step at the moment ready rises, from the low range and from sleep.
 
-rst_n is asserted asynchronously and released through two flops. Reset selects the high range with awake high, which serves any load, so all three segments join at once, each still through its weak switch. A 2 us reset pulse in the low range at 5 mA moved VOUT by 65.7 mV at tt (73.6 mV at worst, fast_hot), and one taken in sleep at 0.5 mA by 144.1 mV at tt (139.0 mV at fast_hot), which misses the 120 mV row (Open rows). After the release the sequencer walks back to the range that the pins ask for. A reset is not held: after a reset taken in sleep, awake can fall again 8 clocks later.
+With sleep high from power-up at the 2 us clock, the sequencer reaches sleep before VOUT has risen, and start-up then fails the 50 us row at slow_cold. Power up with sleep low, or hold rst_n low, until VOUT is up.
+
+rst_n is asserted asynchronously and released through two flops. Reset selects the high range with awake high, which serves any load, so all three segments join at once, each still through its weak switch. A 2 us reset pulse in the low range at 5 mA moved VOUT by 65.7 mV at tt (73.5 mV at worst, fast_hot), and one taken in sleep at 0.5 mA by 144.6 mV at tt (138.6 mV at fast_hot), which misses the 120 mV row (Open rows). After the release the sequencer walks back to the range that the pins ask for. A reset is not held: after a reset taken in sleep, awake can fall again 8 clocks later.
 
 ## Model
 
@@ -173,7 +175,7 @@ signoff sim signoff/succor.toml model --corner tt --out build/model_tt
 
 then, in a deck, include build/model_tt/spec/model/tt/succor_models.spice, load the model with `pre_osdi build/model/succor.osdi` in the control block, and instantiate it as `nreg vin vout vref 0 succor_hi`. A range change is a change of card between runs; the model has no sequencer.
 
-On the 0.1 to 20 mA step the model dips 79.4 mV against 91.2 mV on the transistors at tt (12.9 %, against the 25 % row). On the release of the same step it overshoots 101.2 mV against 121.3 mV, and on the sleep range's 0.01 to 0.5 mA step it dips 112.7 mV against 140.2 mV, so it is optimistic on every edge by 13 to 20 %. Most of the undershoot's gap comes from the holds on vcm_t and vcm_b that the sleep range's bias brought, which move the model's common-mode nodes more than the transistors' (doc/design_notes.md, Model). Its line steps are within 7 mV of the transistors' size on the steps up and 3 to 15 mV small on the steps down, and its supply rejection within 2 dB from 1 kHz to 1 MHz, except the low range at 5 mA at 1 MHz (7.7 against 5.6 dB). With comp's coupling units wired as Miller units (tests/faults/comp_coupling.patch on a copy of commit f4db357) the model dips 251.2 mV against 241.9 mV on the transistors at tt, so it follows that slip within 4 %. Its undershoot holds while loop_cg and loop_lv keep their margin on the transistors; it was not shown to follow a loop that has lost its margin.
+On the 0.1 to 20 mA step the model dips 75.9 mV against 84.1 mV on the transistors at tt (9.7 %, against the 25 % row), both run with a largest time step of 2.5 ns. On the release of the same step it overshoots 102.3 mV against 127.5 mV, and on the sleep range's 0.01 to 0.5 mA step it dips 110.2 mV against 135.3 mV, so it is optimistic on every edge by 10 to 20 %. The holds on vcm_t and vcm_b that the sleep range's bias brought move the model's common-mode nodes more than the transistors' (doc/design_notes.md, Model). Its line steps are within 7 mV of the transistors' size on the steps up and 3 to 15 mV small on the steps down, and its supply rejection within 2 dB from 1 kHz to 1 MHz. With comp's coupling units wired as Miller units (tests/faults/comp_coupling.patch on a copy of commit f4db357) the model dips 251.2 mV against 241.9 mV on the transistors at tt, so it follows that slip within 4 %. Its undershoot holds while loop_cg and loop_lv keep their margin on the transistors; it was not shown to follow a loop that has lost its margin.
 
 ## Layout
 
@@ -184,7 +186,7 @@ The drawn core is the four leaf cells err, ota_t, ota_b and dynbias, drawn by la
 | err | 9760.8 | 42 devices and 11 ports match | 639 fF | vin vout vg x v1 vdyn vbn vbp ibn ibp vss |
 | ota_t | 3252.4 | 37 devices and 6 ports match | 363 fF | vin inp inn out ibn vss |
 | ota_b | 741.0 | 14 devices and 7 ports match | 107 fF | vin inp inn out kick ibp vss |
-| dynbias | 1099.1 | 17 devices and 6 ports match | 70 fF | vin vop vdyn kick ibn vss |
+| dynbias | 1099.1 | 17 devices and 6 ports match | 66 fF | vin vop vdyn kick ibn vss |
 
 Each port is a met2 pin with its label on the first routing track of its net. The core's own function on the extracted cells (core_function, VOUT error at 0 and 20 mA) is 4.16 / 4.54 / 4.61 mV at tt / slow_cold / fast_hot, against 36 mV.
 
@@ -198,12 +200,14 @@ Every row of the specification is met in the CI run, and so is every project row
 
 | item | best figure | against | why it stays open |
 |---|---|---|---|
-| undershoot_sleep (project row), every corner | 129.4 mV at slow_cold; 159.6 mV at fast_hot | 120 mV | each sleep edge needs several uA of gate current within about 100 ns, and dynbias's kick node must fall about 100 mV before Xcg, resting on a few nA, moves vdyn; three recorded attempts on the sleep lines within the iq row took it from 165 to 140 mV at tt |
+| undershoot_sleep (project row), every corner | 121.8 mV at slow_cold; 151.6 mV at fast_hot | 120 mV | each sleep edge needs several uA of gate current within about 100 ns, and dynbias's kick node must fall about 100 mV before Xcg, resting on a few nA, moves vdyn; three recorded attempts on the sleep lines within the iq row did not close it |
 | overshoot_sleep (project row), every corner | 171.9 mV at slow_cold; 198.1 mV at fast_hot | 120 mV | worst on the release 5 us after the step, when VOUT is still about 50 mV low, because the error stage recharges Cm + Cc at I = 0.12 uA (about 8 mV/us) |
-| line_sleep (project row), every corner | 187.5 mV at slow_cold; 204.3 mV at fast_hot | 120 mV | at 0.5 mA the rising supply fires ota_t and leaves VOUT low for tens of us, and the falling supply then takes it further down |
-| sleep_glitch (project row), tt and fast_hot | 109.8 mV at slow_cold; 145.8 mV at fast_hot | 120 mV | the change from sleep to low and the reset pulse in sleep, both at 0.5 mA, where the sleep loop recovers in tens of us |
-| psrr_full_load (stretch row) | 13.6 dB at fast_hot, 11.1 dB at slow_cold | 20 dB at 100 kHz | the regulation's bandwidth is still near 100 kHz; 20 dB needs it near 1 MHz |
-| settle_hi and settle_lo at the crossing ff_rc_high | 4.05 us (high) and 8.63 us (low), schematic, `make crossings` | 4 and 8 us | each on the step up, where the recovery runs at (Cm + Cc) / gm(M1) with the capacitors high |
+| line_sleep (project row), every corner | 185.5 mV at slow_cold; 202.3 mV at fast_hot | 120 mV | at 0.5 mA the rising supply fires ota_t and leaves VOUT low for tens of us, and the falling supply then takes it further down |
+| sleep_glitch (project row), tt and fast_hot | 110.2 mV at slow_cold; 145.8 mV at fast_hot | 120 mV | the change from sleep to low and the reset pulse in sleep, both at 0.5 mA, where the sleep loop recovers in tens of us |
+| psrr_full_load (stretch row) | 13.6 dB at fast_hot, 11.2 dB at slow_cold | 20 dB at 100 kHz | the regulation's bandwidth is still near 100 kHz; 20 dB needs it near 1 MHz |
+| burst_lo at the crossings ff_hot_low, ff_hot_low_rc_high and ss_hot_rc_high | 123.1 mV at ss_hot_rc_high, 130.7 mV at ff_hot_low, `make crossings` | 120 mV | after a release the kick node of dynbias returns at its sinks' current, and more current there takes iq_lo at fast_hot to its 20 uA row; met at the three corners of CI |
+| overshoot_lo at the crossing ss_hot_rc_high | 120.6 mV, `make crossings` | 120 mV | no attempt aimed at it yet |
+| settle_hi and settle_lo at the crossings ff_rc_high and ff_hot_low_rc_high | 4.10 and 4.18 us (high), 8.76 and 8.75 us (low), `make crossings` | 4 and 8 us | each on the step up, where the recovery runs at (Cm + Cc) / gm(M1) with the capacitors high |
 | the sleep rows at the crossings | as at the corners | | as at the corners |
 | strong switch of the pass segments at slow_cold | 12 ns as built, 6 ns at best of three recorded attempts | 2 ns, an aim of the plan that no row binds | an lvt PMOS side meets it but leaks 0.2 to 1.6 uA into the gate at fast_hot |
 | the trimmed on-chip reference, and review findings R20 to R22, R27 to R29, R34 (its reference half), R35, R38 and R39 | not built | | they belong to the on-chip reference and the drawn pass device, which are later steps of the plan |
