@@ -345,7 +345,7 @@ An lvt PMOS meets the 2 ns aim, but even at L 1 the three segments that are off 
 
 **Wiring capacitance of the OTAs slows the undershoot boost.** As a what-if, the schematic run folder of `signoff sim signoff/succor.toml step_hi --corner tt` was rerun by hand with ngspice after its err, ota_t, ota_b and dynbias were replaced by the netlists that `signoff run signoff/core.toml` extracted. With met1 columns at the right edge joining the channels, undershoot_mv was 274.1 against 254.7 on the schematic, and vbn crossed 0.5 V at 38.8 ns against 30.4 ns. Without the extracted wiring capacitors the same run gave 254.8 mV, so the finger binning above does not matter here, and without only err's wiring capacitors 272.2 mV, so the loss sits in the OTAs and dynbias. The columns are now met3 and stand where a net's tracks overlap, which took ota_b's out node from 21.9 to 18.4 fF of wiring and its mirror node left from 23.7 to 19.1 fF. The same what-if then gave 268.7 mV and 36.9 ns. Wider track spacing (0.6 um) changed these nodes by under 1 fF, so the rest is the straps and the tracks' own area.
 
-**MD3's diode node in the drawn dynbias.** With the step benches at a 2.5 ns step and the crossings on the extracted core (Benches), undershoot_lo missed at three fast crossings and pm_cg at two slow ones. Taking dynbias alone from its schematic gave 107.3 mV at ff_hot_low and 46.6 deg at ss_rc_low, so the loss sat in its layout. Most of it was the diode node of MD3, whose five gates of 0.5 x 0.5 um are kept light on purpose. Xcg stood at the far right of the n row, 40 um from MD3 and MD2, so the node ran about 54 um of met2 beside vdyn's track and took 14.5 fF of wiring, 5.5 fF of it to vdyn. vdyn moves against the diode node, so that coupling acts as a Miller capacitance. The node then followed Xcg's kick more slowly, and vdyn and M2's gate lagged both in the step and in the loop at light load.
+**MD3's diode node in the drawn dynbias.** With the step benches at a 2.5 ns step and the crossings on the extracted core (Benches), undershoot_lo missed at three fast crossings and pm_cg at two slow ones. With every extracted wiring capacitor of dynbias taken out by hand from the run folders, the same runs gave 112.3 mV at ff_hot_low_rc_high (126.8 mV as drawn) and 46.8 deg at ss_rc_low (42.8 deg), so the loss sat in its layout. Most of it was the diode node of MD3, whose five gates of 0.5 x 0.5 um are kept light on purpose. Xcg stood at the far right of the n row, 40 um from MD3 and MD2, so the node ran about 54 um of met2 beside vdyn's track and took 14.5 fF of wiring, 5.5 fF of it to vdyn. vdyn moves against the diode node, so that coupling acts as a Miller capacitance. The node then followed Xcg's kick more slowly, and vdyn and M2's gate lagged both in the step and in the loop at light load.
 
 We drew Xcg and MD1 at the left of the n row, under MD3 and MD2, and gave layout/core.py a track order for a row's channel. In the p channel the diode track is nearest the row, with vin between it and vdyn. In the n channel the kick track is kept off ibn, which is Xcg's gate, and the diode track is the top one, so its met3 column is short. Figures are from `signoff sim crossings/crossings.toml step_lo` or `loop_cg` (extracted core), and by hand from the run folder with the named extracted capacitors removed:
 
