@@ -21,7 +21,7 @@ iprobe 0 vg_err dc 0 ac 0
 .control
 set num_threads=1
 save v(vg_err) v(vg_pass) i(vprobe)
-foreach load 0 100 150 200 250 300 400 1000 5000 20000
+foreach load 0 100 150 200 250 300 400 500 700 1000 5000 20000
   let load_amps = $load * 1e-6
   alter iload dc = $&load_amps
   alter vprobe acmag = 1

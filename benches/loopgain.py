@@ -16,7 +16,7 @@ HIGH_LOADS_UA = (0, 100, 1000, 5000, 20000)
 LOW_LOADS_UA = (0, 50, 1000, 5000)
 SLEEP_LOADS_UA = (0, 5, 50, 500)
 # loop_cg's least margin in the high range lies between these loads
-HIGH_LIGHT_LOADS_UA = (150, 200, 250, 300, 400)
+HIGH_LIGHT_LOADS_UA = (150, 200, 250, 300, 400, 500, 700)
 
 
 def cases(light=False):

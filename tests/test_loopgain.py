@@ -137,7 +137,7 @@ def test_light_loads_join_the_high_range_in_order():
     assert plain == loopgain.CASES
     high = [case for case in light if case.startswith("hi_")]
     assert high == ["hi_0ua", "hi_100ua", "hi_150ua", "hi_200ua", "hi_250ua", "hi_300ua", "hi_400ua",
-                    "hi_1000ua", "hi_5000ua", "hi_20000ua"]
+                    "hi_500ua", "hi_700ua", "hi_1000ua", "hi_5000ua", "hi_20000ua"]
     assert [case for case in light if not case.startswith("hi_")] == [case for case in plain if not case.startswith("hi_")]
 
 
