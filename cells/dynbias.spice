@@ -4,10 +4,18 @@
 * line input and sink
 Xref1 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, two take the ibn line
 Xref2 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-Xsink1 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, four for twice the line through Xcg and MD3; with one unit the diode node was too slow for the kick
+* Xcg's rest current sets the kick path's corner, gm(Xcg) over the kick capacitor, and MD3's
+* gm the diode node's pole. Both lie near the common-gate loop's crossover at light load in the
+* high range, so the sinks carry three times the line and MD2 mirrors it three times: with two
+* times and four, the margin there was about 4 degrees lower at ss, 1.95 V and 85 C with the
+* passives low. Above the corner the path's gain is about Vov(MD1) / (2 n Vt) whatever the
+* ratio, while the ratio sets the kick current that an undershoot puts into vdyn.
+Xsink1 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, six for three times the line through Xcg and MD3; with one unit the diode node was too slow for the kick
 Xsink2 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xsink3 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xsink4 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xsink5 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+Xsink6 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * common-gate kick port
 * The kick capacitor (hpf) drives the source of Xcg, a node that the ibn line holds against
@@ -29,14 +37,13 @@ Xmd4_4 kick vop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * MD3 and MD2, mirror into vdyn
 * Small units keep the diode node light, because Xcg charges it with its own current.
 Xmd3 diode diode vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit; at W 1 L 1 the extracted burst_lo reached 122 mV at tt
-Xmd2_1 vdyn diode vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, four for 4x MD3 (8x the line); sixteen against a one-unit sink left the diode node slow
+Xmd2_1 vdyn diode vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, three for 3x MD3 (9x the line); sixteen against a one-unit sink left the diode node slow
 Xmd2_2 vdyn diode vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 Xmd2_3 vdyn diode vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-Xmd2_4 vdyn diode vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 
 * MD1, vdyn diode
 * W/L 0.21 gives vdyn a wide swing for a given kick current and puts it 0.9 V at rest in the
 * high range, which keeps x near 0.3 V with the narrow M2.
-Xmd1 vdyn vdyn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, 0.92 V at 3 uA (tt)
+Xmd1 vdyn vdyn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, 0.93 V at 3.4 uA (tt)
 
 .ends dynbias

@@ -41,10 +41,13 @@ XMBL_11 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd
 
 * cascodes on vdyn
 * Sky130 nfets lose a few percent of current below 0.4 V drain voltage even at long L. These
-* replicas of M2 at the same current density put the diode and ML7 drains at the level of x,
-* so M3, ML7 and the diode match.
+* cascodes put the diode and ML7 drains at or above the level of x, so M3, ML7 and the diode
+* match. MCD is a quarter of M2 at a quarter of its current, so the diode drain sits at x.
+* MC7's gate loads vdyn, whose pole sets the phase of the kick path at the common-gate loop's
+* light-load crossover, so it is a quarter of M2's width, lvt so that ML7's drain does not fall
+* below x at four times M2's current density.
 XMCD ibn vdyn diode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of M2 for the line current
-XMC7 vset vdyn sink vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ same as M2, same current
+XMC7 vset vdyn sink vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of M2's width at M2's current; at M2's width the margin above was about 2 degrees lower
 
 * pmos source from ibp
 XDP ibp ibp vin vin sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit device, wide for a low VSG at 1.38 V, long L for matching

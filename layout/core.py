@@ -21,9 +21,10 @@ PLACEMENT = {
     # runs between the diode and vdyn tracks.
     "dynbias": [
         ("n", [["Xcg"], ["Xmd1"], ["Xmd4_1", "Xmd4_2", "Xmd4_3", "Xmd4_4"],
-               ["dummy", "Xsink1", "Xref1", "Xsink2", "Xsink3", "Xref2", "Xsink4", "dummy"]],
+               ["dummy", "Xsink1", "Xsink2", "Xref1", "Xsink3", "Xsink4", "Xref2", "Xsink5",
+                "Xsink6", "dummy"]],
          ["ibn", "vop", "vdyn", "vss", "kick", "diode"]),
-        ("p", [["dummy", "Xmd2_1", "Xmd2_2", "Xmd3", "Xmd2_3", "Xmd2_4", "dummy"]],
+        ("p", [["dummy", "Xmd2_1", "Xmd3", "Xmd2_2", "Xmd2_3", "dummy"]],
          ["diode", "vin", "vdyn"]),
     ],
     "ota_t": [
@@ -48,7 +49,7 @@ PLACEMENT = {
                 "XM3_4", "XML7_2", "XM3_5", "XM3_6", "XML7_3", "XM3_7", "dummy"]]),
         ("n", [["dummy", "XMBL_0", "XMBL_1", "XMBL_2", "XMBL_3", "XMBL_4", "XMBL_5",
                 "XMBL_6", "XMBL_7", "XMBL_8", "XMBL_9", "XMBL_10", "XMBL_11", "dummy"]]),
-        ("n", [["XMCD", "XMC7", "XM2", "XM3B"]]),
+        ("n", [["XMCD"], ["XMC7"], ["XM2", "XM3B"]]),
         ("p", [["dummy", "XM4_0", "XM4_1", "XM4_2", "XM4_3", "XDP",
                 "XM4_4", "XM4_5", "XM4_6", "XM4_7", "dummy", "XM4B"]]),
         ("p", [["dummy", "XM1"], ["XML6", "XML6"], ["XM1", "dummy"]]),
