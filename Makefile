@@ -73,7 +73,7 @@ records: rtl
 		--title "Schematic records" \
 		--intro "Figures that CI does not print: device currents and headroom inside err, which the extracted core renumbers (records), the quiescent current of the schematic, which CI judges on the extracted core (iq, review finding R17), and the common-gate loop with both OTA tails off (loop_cg_quiet, review finding R3). Each comes from the schematic run named above its table."
 
-# The crossings of the specification's ranges, outside CI: every row at the six crossings, with
+# The crossings of the specification's ranges, outside CI: every row at the nine crossings, with
 # the drawn core extracted. doc/crossings.md quotes the run's table.md and values.csv, and
 # crossings-doc writes it again from the last run.
 crossings: gds rtl

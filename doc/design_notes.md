@@ -305,6 +305,48 @@ So the model's line records overstate the low range's supply steps (127.3 and 12
 
 **Bad bins.** An nfet of total width 5 to 7 um at L = 0.15 (for example W 6, nf 2), and pfets with nf above 1 in some bins (W 6, L 1, nf 3), picked model bins with a third of the expected current or negative saturation parameters. Every device was moved off those sizes, and multi-finger devices are avoided where matching matters.
 
+**The kick path and the light-load margin with fast passives.** The crossings paired slow transistors with fast passives (resistors and capacitors low) only at 1.5 V and -20 C. crossings.toml now adds the same pairing at 1.95 V and 85 C (ss_hot_rc_low), 1.5 V and 85 C (ss_hot_low_rc_low) and 1.95 V and -20 C (ss_cold_high_rc_low), and loop_cg adds 0.5 and 0.7 mA to the high range. On the cells of f2aeb9b, `signoff sim crossings/crossings.toml loop_cg --corner C` (extracted core) gave 39.44 deg (0.4 mA), 40.81 deg (0.4 mA) and 42.76 deg (0.3 mA) against 45, and 45.35 deg at ss_rc_low (0.25 mA). The high range's crossover rises with the load (5.4 MHz at 0.1 mA, 9.9 MHz at 0.4 mA, 15.3 MHz at 1 mA at ss_hot_rc_low), because the pass device's pole lies below it there and the loop is held up by the fast paths into the gate.
+
+We found the cause by hand in the run folder of that loop_cg (ss_hot_rc_low, high range, the extracted core, the deck's loads cut to 0.2, 0.4 and 0.7 mA). Each line changes one thing:
+
+| change | pm_cg at 0.2 / 0.4 / 0.7 mA |
+|---|---|
+| as built | 42.5 / 39.6 / 40.9 deg |
+| Xkick_dyn cut to a 1 x 1 um plate, a few fF (no kick path into dynbias) | 69.6 / 73.4 / 77.8 deg, crossover 6.0 MHz at 0.4 mA |
+| Xkick_ota or the three Xkick_tail cut the same way | within 0.1 deg |
+| Xkick_dyn 1.25 / 0.8 pF | 47.1 / 42.9 / 43.4, 54.4 / 48.4 / 47.5 deg |
+| Miller capacitor 6 / 7 units | 46.2 / 44.1 / 46.2, least 47.9 deg over the loads |
+| coupling capacitor 6 / 8 units | 44.6 / 41.1 / 42.0, 41.0 / 38.5 / 40.1 deg |
+| nulling resistor 0, 0.5, 2, 3 and 4 times | least 38.4 to 41.1 deg; 4 times takes 20 mA to 48.7 deg |
+| dynbias's high-range line at the low range's 0.094 uA | least 43.9 deg (0.25 mA) |
+| err's high-range line at 18 or 36 units of 26 | within 0.7 deg |
+
+So the loss lies in dynbias's kick path: the kick capacitor into Xcg's source, MD3's diode node, MD2 into vdyn, and M2's gate. Above its corner, gm(Xcg) / Ckick, about 2 MHz in the high range, the path's gain is flat at about Vov(MD1) / (2 n Vt), about 5 (vdyn against VOUT, 14 dB at 10 MHz), and the diode node's and vdyn's poles lag it by about 25 degrees near 10 MHz, where the high range crosses over at 0.3 to 0.7 mA with the capacitors low. The smaller kick capacitors and the larger Miller capacitor bought the margin with the low range's step, all by hand in the run folders of step_lo at ff_hot_low_rc_high and at fast_hot (extracted core, 117.7 and 103.4 mV as built):
+
+| change | undershoot_lo, ff_hot_low_rc_high / fast_hot | burst_lo at fast_hot | settle_lo at ff_hot_low_rc_high |
+|---|---|---|---|
+| as built | 117.7 / 103.4 mV | 116.6 mV | 8.75 us |
+| Xkick_dyn 0.8 pF | 121.7 / 109.4 mV | 123.8 mV | 8.39 us |
+| Xkick_dyn 1.25 pF | 119.3 / 105.1 mV | 120.2 mV | 8.51 us |
+| Miller capacitor 6 units | 119.1 / 105.3 mV | 118.3 mV | 9.05 us |
+| Miller capacitor 7 units | 120.5 / 107.7 mV | 118.9 mV | 9.38 us |
+
+The mend moves the path's corner and poles up instead of cutting its gain. These runs use the extracted err and dynbias from its schematic, whose own figures are the first line:
+
+| dynbias sinks, MD2 units; err's MC7 | pm_cg, least, ss_hot_rc_low | undershoot_lo / burst_lo / settle_lo, ff_hot_low_rc_high | settle_hi, ff_rc_high |
+|---|---|---|---|
+| 4, 4; W 16 (as built) | 41.4 deg | 112.3 mV / 123.1 mV / 8.68 us | 4.07 us |
+| 6, 3; W 16 | 45.4 deg | | |
+| 4, 4; MC7 and MCD gates on an ideal low-passed copy of vdyn | 42.2 deg | 109.4 mV / 120.7 mV / 8.65 us | 4.06 us |
+| 6, 3; the same copy | 48.2 deg | 108.8 mV / 123.9 mV / 8.21 us | 3.82 us |
+| 5, 3; the same copy | 47.3 deg | 112.0 mV / 126.0 mV / 8.35 us | 3.91 us |
+| 8, 2; the same copy | 53.1 deg | | |
+| 6, 3; MC7 W 4, MCD W 1 | 47.6 deg | 109.3 mV / 123.3 mV / 8.12 us | 3.81 us |
+
+Six sinks put three times the line through Xcg and MD3, which raises the corner and MD3's pole, and three MD2 units leave one gate fewer on the diode node while MD1 runs at nine times the line (eight before). Two MD2 units gave the most margin but halve the kick current per unit of VOUT's fall, which cost undershoot_lo in an earlier run (Drawn core). MC7, whose gate loads vdyn as M2's does, is a quarter of M2's width. At the regular Vt, with MCD also at a quarter (W 1), ML7's and the diode's drains sat below x, and function_corners rose from 3.4 to 10.1 mV at slow_cold (regulate, extracted). MC7 is now lvt at W 4 and MCD stays at W 4, which gave 4.45 / 3.14 / 9.61 mV at tt / slow_cold / fast_hot. The sizes cost 0.2 uA of iq_lo at fast_hot (19.70 uA in the CI run below, 19.85 uA with the regular-Vt MC7 and MCD at W 1, 19.47 uA before).
+
+In the CI run of 66530ce (extracted core) pm_cg is 53.8 / 54.5 / 54.5 deg at tt / slow_cold / fast_hot (49.6 / 50.2 / 50.3 deg before), undershoot_lo 89.4 / 85.0 / 100.0 mV (92.4 / 87.3 / 103.4), burst_lo 111.2 / 108.6 / 113.8 mV (112.2 / 110.8 / 116.6) and settle_lo 5.44 / 4.33 / 5.34 us (5.79 / 4.42 / 5.60). undershoot_hi rose to 87.8 / 83.8 / 96.6 mV (84.1 / 77.3 / 94.0), because three MD2 units put less kick current into vdyn for a given fall of VOUT, and ready_step_match to 4.95 % at slow_cold (1.17 %). vout_error is 1.47 % at worst (1.14 %). `make crossings` on the same cells gives pm_cg 45.81 / 47.35 / 48.74 deg at ss_hot_rc_low / ss_hot_low_rc_low / ss_cold_high_rc_low and 51.13 deg at ss_rc_low (45.35 before). settle_hi is met at every crossing (3.98 us at worst, from 4.18), settle_lo is 8.29 us at ff_rc_high and ff_hot_low_rc_high (8.76 and 8.75), undershoot_lo 113.9 mV at worst (117.7) and overshoot_lo 119.4 mV at ss_hot_rc_high (120.6). burst_lo still misses at four crossings, 121.3 to 129.3 mV (crossing_burst); at ss_hot_low_rc_low the cells before gave 123.4 mV (`signoff sim crossings/crossings.toml step_lo --corner ss_hot_low_rc_low` on a389ce0).
+
 ## Pass device
 
 **Width bins.** A single 1.125 mm instance would not load because the kit bins pfet_01v8 on total width up to 1.01 mm. Each segment is two 562.5 um instances.
