@@ -5,11 +5,12 @@
 Xref1 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, two take the ibn line
 Xref2 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 * Xcg's rest current sets the kick path's corner, gm(Xcg) over the kick capacitor, and MD3's
-* gm the diode node's pole. Both lie near the common-gate loop's crossover at light load in the
-* high range, so the sinks carry three times the line and MD2 mirrors it three times: with two
-* times and four, the margin there was about 4 degrees lower at ss, 1.95 V and 85 C with the
-* passives low. Above the corner the path's gain is about Vov(MD1) / (2 n Vt) whatever the
-* ratio, while the ratio sets the kick current that an undershoot puts into vdyn.
+* gm the diode node's pole. The corner lies below the common-gate loop's crossover at light
+* load in the high range (about 10 MHz) and the pole a few times above it, and both set how far
+* the path lags there. So the sinks carry three times the line and MD2 mirrors it three times:
+* with two times and four, the margin there was about 4 degrees lower at ss, 1.95 V and 85 C
+* with the passives low. Above the corner the path's gain is about Vov(MD1) / (2 n Vt) whatever
+* the ratio, while the ratio sets the kick current that an undershoot puts into vdyn.
 Xsink1 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, six for three times the line through Xcg and MD3; with one unit the diode node was too slow for the kick
 Xsink2 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 Xsink3 kick ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit

@@ -41,11 +41,12 @@ XMBL_11 vout ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd
 
 * cascodes on vdyn
 * Sky130 nfets lose a few percent of current below 0.4 V drain voltage even at long L. These
-* cascodes put the diode and ML7 drains at or above the level of x, so M3, ML7 and the diode
-* match. MCD is a quarter of M2 at a quarter of its current, so the diode drain sits at x.
-* MC7's gate loads vdyn, whose pole sets the phase of the kick path at the common-gate loop's
-* light-load crossover, so it is a quarter of M2's width, lvt so that ML7's drain does not fall
-* below x at four times M2's current density.
+* cascodes hold the diode and ML7 drains within tens of mV of x, so M3, ML7 and the diode
+* match: at rest in the high range ML7's drain sits 10 to 44 mV below x and the diode's 8 to 65
+* mV below it (tt, slow_cold, fast_hot). MC7's gate loads vdyn, whose pole sets the phase of
+* the kick path at the common-gate loop's light-load crossover, so MC7 is a quarter of M2's
+* width, and lvt to make up the VGS of four times M2's current density: at the regular Vt, with
+* MCD at W 1 too, function_corners rose from 3.4 to 10.1 mV at slow_cold.
 XMCD ibn vdyn diode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of M2 for the line current
 XMC7 vset vdyn sink vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of M2's width at M2's current; at M2's width the margin above was about 2 degrees lower
 

@@ -182,7 +182,7 @@ Kick capacitors from VOUT (cells/hpf.spice) start each boost with the edge rathe
 | kick_dyn | 1.8 pF | the source of Xcg, a common-gate lvt NMOS in dynbias between MD3's diode and six sink units | on a fall Xcg carries more, and MD3 and MD2 (3x) raise vdyn with the coupling current, so M2 can carry it without x falling into M3B's saturation voltage; the capacitor also slows MD4's pull on the same node |
 | kick_tail | 5.4 pF | ota_t's tail line (ibn_ota) | on a rise the tail and the two pull units on ota_t's output carry tens of times their rest current, so M4B comes on while the release edge still runs |
 
-kick_dyn is also a path of the common-gate loop. Above its corner, gm(Xcg) over the kick capacitor, it feeds VOUT into M2's gate with a flat gain of about Vov(MD1) / (2 n Vt), and at light load in the high range, where the pass device's pole lies below the crossover, it sets the crossover and the margin. So the sinks hold Xcg and MD3 at three times the line and MD2 mirrors three times, which keeps the corner and the diode node's pole above the crossover, and MC7, whose gate loads vdyn, is a quarter of M2's width (doc/design_notes.md, Error stage and loop).
+kick_dyn is also a path of the common-gate loop. Above its corner, gm(Xcg) over the kick capacitor, it feeds VOUT into M2's gate with a flat gain of about Vov(MD1) / (2 n Vt), and at light load in the high range, where the pass device's pole lies below the crossover, it sets the crossover and the margin. So the sinks hold Xcg and MD3 at three times the line and MD2 mirrors three times, which raises the corner (from about 2.3 to about 3.4 MHz) and the diode node's pole, and MC7, whose gate loads vdyn, is a quarter of M2's width. At ss, 1.95 V, 85 C with the passives low and 0.5 mA, vdyn then lags the inverse of VOUT by 3 degrees at 10 MHz instead of 14 (doc/design_notes.md, Error stage and loop).
 
 In revision 4 the dynbias and ota_t kicks held PMOS mirror gates on vin to VOUT, so a supply step acted on the transient path like a move of VOUT and line_lo missed at every corner. A 1200 um2 MOS capacitor now holds ota_t's mirror gate to vin, so the load keeps its rest current while the kicked tail raises the other side. The kick capacitors carry no DC, so the rest currents stay as the mirrors set them.
 

@@ -343,7 +343,7 @@ The mend moves the path's corner and poles up instead of cutting its gain. These
 | 8, 2; the same copy | 53.1 deg | | |
 | 6, 3; MC7 W 4, MCD W 1 | 47.6 deg | 109.3 mV / 123.3 mV / 8.12 us | 3.81 us |
 
-Six sinks put three times the line through Xcg and MD3, which raises the corner and MD3's pole, and three MD2 units leave one gate fewer on the diode node while MD1 runs at nine times the line (eight before). Two MD2 units gave the most margin but halve the kick current per unit of VOUT's fall, which cost undershoot_lo in an earlier run (Drawn core). MC7, whose gate loads vdyn as M2's does, is a quarter of M2's width. At the regular Vt, with MCD also at a quarter (W 1), ML7's and the diode's drains sat below x, and function_corners rose from 3.4 to 10.1 mV at slow_cold (regulate, extracted). MC7 is now lvt at W 4 and MCD stays at W 4, which gave 4.45 / 3.14 / 9.61 mV at tt / slow_cold / fast_hot. The sizes cost 0.2 uA of iq_lo at fast_hot (19.70 uA in the CI run below, 19.85 uA with the regular-Vt MC7 and MCD at W 1, 19.47 uA before).
+Six sinks put three times the line through Xcg and MD3, which raises the corner and MD3's pole, and three MD2 units leave one gate fewer on the diode node while MD1 runs at nine times the line (eight before). In the run folders of loop_cg at ss_hot_rc_low and 0.5 mA (extracted core, node voltages written by hand), the kick node follows VOUT to within 3 dB from about 3.4 MHz (about 2.3 MHz before), and vdyn lags the inverse of VOUT by 3 degrees at 10 MHz (14 degrees before). Two MD2 units gave the most margin but halve the kick current per unit of VOUT's fall, which cost undershoot_lo in an earlier run (Drawn core). MC7, whose gate loads vdyn as M2's does, is a quarter of M2's width. At the regular Vt, with MCD also at a quarter (W 1), ML7's and the diode's drains sat below x, and function_corners rose from 3.4 to 10.1 mV at slow_cold (regulate, extracted). MC7 is now lvt at W 4 and MCD stays at W 4, which gave 4.45 / 3.14 / 9.61 mV at tt / slow_cold / fast_hot. The sizes cost 0.2 uA of iq_lo at fast_hot (19.70 uA in the CI run below, 19.85 uA with the regular-Vt MC7 and MCD at W 1, 19.47 uA before).
 
 In the CI run of 66530ce (extracted core) pm_cg is 53.8 / 54.5 / 54.5 deg at tt / slow_cold / fast_hot (49.6 / 50.2 / 50.3 deg before), undershoot_lo 89.4 / 85.0 / 100.0 mV (92.4 / 87.3 / 103.4), burst_lo 111.2 / 108.6 / 113.8 mV (112.2 / 110.8 / 116.6) and settle_lo 5.44 / 4.33 / 5.34 us (5.79 / 4.42 / 5.60). undershoot_hi rose to 87.8 / 83.8 / 96.6 mV (84.1 / 77.3 / 94.0), because three MD2 units put less kick current into vdyn for a given fall of VOUT, and ready_step_match to 4.95 % at slow_cold (1.17 %). vout_error is 1.47 % at worst (1.14 %). `make crossings` on the same cells gives pm_cg 45.81 / 47.35 / 48.74 deg at ss_hot_rc_low / ss_hot_low_rc_low / ss_cold_high_rc_low and 51.13 deg at ss_rc_low (45.35 before). settle_hi is met at every crossing (3.98 us at worst, from 4.18), settle_lo is 8.29 us at ff_rc_high and ff_hot_low_rc_high (8.76 and 8.75), undershoot_lo 113.9 mV at worst (117.7) and overshoot_lo 119.4 mV at ss_hot_rc_high (120.6). burst_lo still misses at four crossings, 121.3 to 129.3 mV (crossing_burst); at ss_hot_low_rc_low the cells before gave 123.4 mV (`signoff sim crossings/crossings.toml step_lo --corner ss_hot_low_rc_low` on a389ce0).
 
