@@ -277,7 +277,7 @@ Revision 5 planned the sleep range (B) and the trimmed reference (C) on the buil
      - minor
      - Each bench's time is recorded; no long ramp moved to a make target.
      - the CI log's time.
-     - The CI run of 66530ce took 69 min 38 s in all on 8 cores, with the spec stage at 2530 s and the planted faults at 1604 s, while ``make crossings`` ran on the same cores; the run of 98cf7b2, alone on the machine, took 37 min 28 s, over the 30 minutes aimed at. At one corner in the run of 66530ce (from the run folders' file times, so about twice the times of a run alone): dropout 1472 s (slow_cold only, a DC sweep that steps gmin at each of its points), step_hi and step_lo 483 to 513 s (a largest time step of 2.5 ns over 100 us), line 303 to 325 s, sleep_glitch 276 to 291 s, regulate 258 to 276 s, wake 200 to 216 s, ready_step 173 to 197 s, loop_cg 98 to 166 s, iq about 140 s, step_sl about 135 s, bias_sleep 112 to 129 s, and the model bench 1044 s (tt only). These take more than the plan's 60 s at one corner and are not split yet.
+     - The CI run of 2016107, alone on 8 cores, took 25 min 27 s in all, under the 30 minutes aimed at, with the spec stage at 928 s and the planted faults at 562 s; the run of 66530ce, whose figures this table quotes, took 69 min 38 s while ``make crossings`` ran on the same cores, and the run of 98cf7b2 37 min 28 s. At one corner in the run of 2016107 (from the run folders' file times): dropout 542 s (slow_cold only, a DC sweep that steps gmin at each of its points), step_hi and step_lo 137 to 155 s (a largest time step of 2.5 ns over 100 us), line 109 to 118 s, sleep_glitch 97 to 116 s, regulate 101 to 109 s, ready_step 79 to 84 s, wake 69 to 81 s, iq 42 to 65 s, step_sl 45 to 53 s, loop_cg 32 to 49 s, bias_sleep 36 to 44 s, and the model bench 417 s (tt only). These take more than the plan's 60 s at one corner and are not split yet.
 
 Found at the crossings
 ----------------------

@@ -24,7 +24,7 @@ The datasheet for a designer who integrates the IP is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 66530ce, unless a line says otherwise. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). regulate, startup, ready_step, iq, sleep_glitch and wake run the sequencer rangectl in Icarus through ngspice's d_cosim. The other benches hold one range and drive awake, bias_hi and en1 to en3 from static sources. step_hi and step_lo run with a largest time step of 2.5 ns, which resolves the dip, and loop_cg sweeps the high range at 0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1, 5 and 20 mA, the low range at 0, 0.05, 1 and 5 mA, and sleep at 0, 5, 50 and 500 uA.
+Every figure below comes from `signoff run signoff/succor.toml` and `signoff run signoff/core.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 66530ce, unless a line says otherwise; the CI run of 2016107, whose cells differ only in comments, gave the same spec/values.csv for both configurations. In the whole-circuit benches the drawn core (err, ota_t, ota_b and dynbias) is simulated from its extracted layout (capacitance only), and bias, lvgc, comp, pass and hpf from their schematics. signoff's table calls such a mixed netlist "on the schematic", because not every cell has a layout. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, res and cap high), fast_hot (ff, 1.95 V, 85 C, res and cap low). regulate, startup, ready_step, iq, sleep_glitch and wake run the sequencer rangectl in Icarus through ngspice's d_cosim. The other benches hold one range and drive awake, bias_hi and en1 to en3 from static sources. step_hi and step_lo run with a largest time step of 2.5 ns, which resolves the dip, and loop_cg sweeps the high range at 0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1, 5 and 20 mA, the low range at 0, 0.05, 1 and 5 mA, and sleep at 0, 5, 50 and 500 uA.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

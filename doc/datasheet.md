@@ -2,7 +2,7 @@
 
 succor-rail is a capacitor-less low-dropout regulator that makes a 1.2 V digital rail from a 1.5 to 1.95 V cell. It needs no external capacitor: the load is the 100 pF of the chip's own rail. It has three load ranges: 0 to 20 mA (high) and 0 to 5 mA (low), chosen by the pin `hi`, and 0 to 0.5 mA (sleep), chosen by the pin `sleep`. The low range cuts the quiescent current to about a third, and sleep to under 2 uA at tt. A high-pass from VOUT drives two small transient OTAs and a dynamic bias stage, which add gate drive to the pass device only while VOUT moves, so a 0.1 to 20 mA step in 200 ns dips VOUT by about 88 mV at a quiescent current of 42 uA (tt), and a release of the same step ends the overshoot by turning the pass device off. It is built on SKY130 1.8 V devices and works from -20 to 85 C. At the tt, ss and ff corners the sleep range regulates its DC load within the same error as the other ranges. With fast NMOS and slow PMOS at 85 C it does not: VOUT rises well above 3 % from VREF in sleep. Its load steps and supply steps miss their rows at every corner (Open rows).
 
-Every figure on this page comes from the CI run (`bash .ci/run` on a clean clone) of commit 66530ce, unless the row says otherwise: `signoff run signoff/succor.toml` and `signoff run signoff/core.toml`, as copied from their spec/table.md and spec/values.csv and the benches' printed figures, and the plots are drawn by `make plots` (doc/plots.py) from that run's folders. The source of each figure is marked: **X** is the whole circuit with the drawn core (err, ota_t, ota_b, dynbias) simulated from its extracted layout (capacitance only) and the other cells from their schematics, **S** is the schematic alone, **M** is the Verilog-A model with parameters fitted at the same corner. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.95 V, 85 C, resistors and capacitors low). Min and max are over the three corners, and typ is tt.
+Every figure on this page comes from the CI run (`bash .ci/run` on a clean clone) of commit 66530ce (the run of 2016107, whose cells differ only in comments, gave the same figures), unless the row says otherwise: `signoff run signoff/succor.toml` and `signoff run signoff/core.toml`, as copied from their spec/table.md and spec/values.csv and the benches' printed figures, and the plots are drawn by `make plots` (doc/plots.py) from that run's folders. The source of each figure is marked: **X** is the whole circuit with the drawn core (err, ota_t, ota_b, dynbias) simulated from its extracted layout (capacitance only) and the other cells from their schematics, **S** is the schematic alone, **M** is the Verilog-A model with parameters fitted at the same corner. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.95 V, 85 C, resistors and capacitors low). Min and max are over the three corners, and typ is tt.
 
 ## Block diagram
 
