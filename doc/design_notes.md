@@ -337,7 +337,7 @@ The mend moves the path's corner and poles up instead of cutting its gain. These
 |---|---|---|---|
 | 4, 4; W 16 (as built) | 41.4 deg | 112.3 mV / 123.1 mV / 8.68 us | 4.07 us |
 | 6, 3; W 16 | 45.4 deg | | |
-| 4, 4; MC7 and MCD gates on an ideal low-passed copy of vdyn | 42.2 deg | 109.4 mV / 120.7 mV / 8.65 us | 4.06 us |
+| 4, 4; MC7 and MCD gates on an ideal low-passed copy of vdyn | 42.2 deg with dynbias extracted (39.4 as built) | 109.4 mV / 120.7 mV / 8.65 us | 4.06 us |
 | 6, 3; the same copy | 48.2 deg | 108.8 mV / 123.9 mV / 8.21 us | 3.82 us |
 | 5, 3; the same copy | 47.3 deg | 112.0 mV / 126.0 mV / 8.35 us | 3.91 us |
 | 8, 2; the same copy | 53.1 deg | | |
